@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff trim noise sim clean
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# production trim on the schematic, outside signoff
+trim:
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/trim/$(CORNER)
+
+# noise contributions at 1.5 GHz at the trimmed codes, e.g. make noise CORNER=ss_hot
+noise:
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/noise/$(CORNER) --noise
+
+# one bench at one corner while designing, e.g. make sim BENCH=function CORNER=tt
+sim:
+	signoff sim signoff/lna.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+noolin-cg-lna whole circuit from a supply ramp
+.include ../circuits/lna_cg.spice
+.include ../circuits/lna_main_bias.spice
+.include ../circuits/lna_aux_bias.spice
+.include ../circuits/lna_cas_bias.spice
+.include ../circuits/lna_buffer.spice
+.include ../circuits/lna_core.spice
+.include ../circuits/lna.spice
+
+* SUPPLY RAMP
+vsupply vdd 0 pwl(0 0 200n {vdd})
+
+* REFERENCE
+* 50 uA sunk by an nfet mirror, as the SoC bias generator does
+vbench bench_supply 0 {vdd}
+iset bench_supply iset_d 50u
+xref_diode iset_d iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_out iref iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vref_sense iref_pin iref 0
+
+* MID-SCALE CODES
+* gain 1000 and auxiliary 100, driven through 1 kohm and rising with the supply
+vhigh code_high 0 pwl(0 0 200n {vdd})
+rg3 code_high g3 1k
+rg2 0 g2 1k
+rg1 0 g1 1k
+rg0 0 g0 1k
+ra2 code_high a2 1k
+ra1 0 a1 1k
+ra0 0 a0 1k
+
+* RF SOURCE
+* -25 dBm available from 50 ohm at 1.5 GHz, switched on after the bias has settled
+vrf rf_emf 0 dc 0 sin(0 35.57m 1.5g 1.96u)
+rsource rf_emf rf_in 50
+
+xdut rf_in out iref_pin g3 g2 g1 g0 a2 a1 a0 vdd 0 lna
+
+* MIXER LOAD
+rload out 0 1k
+cload out 0 250f
+
+.control
+set num_threads=1
+save out vdd vsupply#branch vref_sense#branch
+tran 2p 2u 1.97u 20n
+linearize
+
+* DFT at 1.5 GHz over the last 20 ns (30 periods)
+let window = time ge 1.98e-6
+let samples = sum(window)
+let in_phase = 2*sum(window*v(out)*cos(2*pi*1.5e9*time))/samples
+let quadrature = 2*sum(window*v(out)*sin(2*pi*1.5e9*time))/samples
+let gain_db = db(2*sqrt(in_phase^2 + quadrature^2)/35.57m)
+echo "gain_db = $&gain_db"
+
+* supply and reference current, both at vdd
+let supply_ma = -sum(window*vsupply#branch)/samples*1e3
+let iref_ua = sum(window*vref_sense#branch)/samples*1e6
+let power_mw = -sum(window*v(vdd)*(vsupply#branch - vref_sense#branch))/samples*1e3
+echo "supply_ma = $&supply_ma"
+echo "iref_ua = $&iref_ua"
+echo "power_mw = $&power_mw"
+.endc
+
+.end

@@ -1,0 +1,51 @@
+.subckt lna_aux_bias vdd vss ibias_aux vrep a2 a1 a0 vga
+
+* REFERENCE MIRROR
+xmp_ref ibias_aux ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 20 units of 0.25 uA for the 5 uA sunk by lna_main_bias, L 4 for matching at low current
+
+* CODE INVERTERS
+xmn_a0_bar a0_bar a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmp_a0_bar a0_bar a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xmn_a0_buf a0_buf a0_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmp_a0_buf a0_buf a0_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xmn_a1_bar a1_bar a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmp_a1_bar a1_bar a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xmn_a1_buf a1_buf a1_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmp_a1_buf a1_buf a1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xmn_a2_bar a2_bar a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmp_a2_bar a2_bar a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xmn_a2_buf a2_buf a2_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmp_a2_buf a2_buf a2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+
+* AUXILIARY DAC
+* Diode current is 0.5 uA plus 1.25 uA per LSB, so the auxiliary device runs
+* at 10 times that: about 17 uA at code 1 up to 92 uA at code 7.
+xmp_base dac_base ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 units, 0.5 uA
+xms_base vga vss dac_base vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held on, same drop as the steered bits
+xmp_bit0 dac_bit0 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 5 units, 1.25 uA
+xms_on0 vga a0_bar dac_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low current
+xms_off0 vss a0_buf dac_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as its pair
+xmp_bit1 dac_bit1 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 10 units, 2.5 uA
+xms_on1 vga a1_bar dac_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low current
+xms_off1 vss a1_buf dac_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as its pair
+xmp_bit2 dac_bit2 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 20 units, 5 uA
+xms_on2 vga a2_bar dac_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low current
+xms_off2 vss a2_buf dac_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as its pair
+
+* AUXILIARY DIODE
+xmn_diode vga vga vrep vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 fingers of the auxiliary device, 1/10
+
+* OFF AT CODE ZERO
+xmp_nor2 nor_mid2 a2_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series stack, speed does not matter
+xmp_nor1 nor_mid1 a1_buf nor_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series stack
+xmp_nor0 code_zero a0_buf nor_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series stack
+xmn_nor2 code_zero a2_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_nor1 code_zero a1_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_nor0 code_zero a0_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_ground vga code_zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only sinks the 0.5 uA base
+
+* ESTIMATED WIRE LOADS
+cwire_ibias_aux ibias_aux vss 30f
+cwire_vga vga vss 40f
+cwire_vrep vrep vss 30f
+.ends lna_aux_bias

@@ -1,0 +1,315 @@
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from noolin_lna import iip3, spice, trim
+from noolin_lna.spice import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["lna_cg", "lna_main_bias", "lna_aux_bias", "lna_cas_bias", "lna_buffer"]
+HIERARCHY = ["circuits/lna_core.spice", "circuits/lna.spice"]
+
+GAIN_CODES = range(16)
+AUX_CODES = range(8)
+MID_GAIN = 8
+MID_AUX = 4
+TARGET_DB = 12.0
+S11_LIMIT_DB = -8.0
+
+BAND = (0.7e9, 2.5e9, 37)          # 50 MHz steps, 1.5 GHz on the grid
+NOISE_HZ = 1.5e9
+TONES = (1.9e9, 2.1e9)
+PIN_DBM = -25.0
+SETTLE = 4e-9
+WINDOW = 10e-9
+STEP = 2.5e-12
+SWEEP = (-0.03, 0.15, 0.0005)       # force range on src, wider than every operating point +- 36 mV
+HALF_WINDOW = 0.036
+
+# devices whose Vds - Vdsat makes sat_margin_mv: name, drain, source
+SATURATED = [
+    ("main", "xboard_core.xcg.xmain", "xboard_core.xcg.x", "src"),
+    ("aux", "xboard_core.xcg.xaux", "xboard_core.xcg.x", "src"),
+    ("cas", "xboard_core.xcg.xcas", "out_cg", "xboard_core.xcg.x"),
+    ("follower", "xboard_buffer.xfollower", "vdd", "xboard_buffer.source"),
+    ("sink", "xboard_buffer.xsink", "xboard_buffer.source", "0"),
+]
+
+
+def tone_emf():
+    # EMF amplitude of one tone of PIN_DBM available from 50 ohm
+    return math.sqrt(8 * 50 * 10 ** (PIN_DBM / 10) * 1e-3)
+
+
+def bits(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def code_params(gain_code, aux_code):
+    values = {f"gb{index}": bit for index, bit in enumerate(bits(gain_code, 4))}
+    values.update({f"ab{index}": bit for index, bit in enumerate(bits(aux_code, 3))})
+    return " ".join(f"{name}={value}" for name, value in values.items())
+
+
+def mos(path):
+    # the kit's MOS is a subcircuit around one BSIM4 instance
+    return f"@m.{path}.msky130_fd_pr__{'pfet' if 'pfet' in path else 'nfet'}_01v8"
+
+
+# TEST BOARD
+# The board carries the same parts and wiring as the top cell lna, with two relays a tester
+# needs: one opens the input inductor's return, one forces src. Every run of a trim loads
+# this exact text, so mismatch draws are the same in each and only parameters change.
+def board(temp_c):
+    rs_dtemp = 16.85 - temp_c
+    return f"""
+* TEST BOARD
+.param gb0=0 gb1=0 gb2=0 gb3=1 ab0=0 ab1=0 ab2=1
+.param tone=0 acmag=1 relay_lin=1m relay_force=1e12 vforce=0
+
+vsupply vdd 0 {{vdd}}
+
+* reference 50 uA from an nfet mirror, as the SoC bias generator sinks it
+iset vdd iset_d 50u
+xref_diode iset_d iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_out iref iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* code pins through 1 kohm
+vgb0 gd0 0 {{vdd*gb0}}
+vgb1 gd1 0 {{vdd*gb1}}
+vgb2 gd2 0 {{vdd*gb2}}
+vgb3 gd3 0 {{vdd*gb3}}
+rgb0 gd0 g0 1k
+rgb1 gd1 g1 1k
+rgb2 gd2 g2 1k
+rgb3 gd3 g3 1k
+vab0 ad0 0 {{vdd*ab0}}
+vab1 ad1 0 {{vdd*ab1}}
+vab2 ad2 0 {{vdd*ab2}}
+rab0 ad0 a0 1k
+rab1 ad1 a1 1k
+rab2 ad2 a2 1k
+
+* 50 ohm source at 290 K, two tones
+vtone1 rf_emf tone_mid dc 0 ac {{acmag}} sin(0 {{tone}} {TONES[0]:.6g})
+vtone2 tone_mid 0 dc 0 sin(0 {{tone}} {TONES[1]:.6g})
+rsource rf_emf rf_in 50 dtemp={rs_dtemp:.4f}
+
+xboard_core vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf lna_core
+xboard_buffer vdd 0 out_cg ibias_buf out lna_buffer
+llin src lin_mid {{lin_l}}
+rlin lin_mid lin_return {{2*3.14159265*ind_fq*lin_l/ind_q}}
+rrelay_lin lin_return 0 {{relay_lin}}
+lpk vdd pk_mid {{lpk_l}}
+rpk pk_mid pk {{2*3.14159265*ind_fq*lpk_l/ind_q}}
+
+* src force for the pair sweep
+vforce force 0 dc {{vforce}}
+rrelay_force force src {{relay_force}}
+
+* mixer-like load, noiseless
+rload out 0 1k noisy=0
+cload out 0 250f
+"""
+
+
+def netlist(temp_c, corner):
+    lines = spice.header_and_netlist([ROOT / "circuits" / f"{leaf}.spice" for leaf in LEAVES], corner)
+    lines += [f".include {ROOT / path}" for path in HIERARCHY]
+    return "* noolin-cg-lna trim\n" + "\n".join(lines) + board(temp_c)
+
+
+def deck(text, control):
+    return f"{text}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
+
+
+# GAIN CODE SEARCH
+def gain_sweep(text, folder, aux_code):
+    control = []
+    for code in GAIN_CODES:
+        control += [f"alterparam {code_params(code, aux_code).replace(' ', chr(10) + 'alterparam ')}",
+                    "reset",
+                    f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
+                    "let gain = db(2*v(out))",
+                    "let s11 = db(2*v(rf_in)-1)",
+                    f"wrdata gain_{code}.txt gain s11"]
+    spice.run(deck(text, "\n".join(control)), folder, "gain_sweep")
+    table = {}
+    for code in GAIN_CODES:
+        data = spice.read_table(folder / f"gain_{code}.txt", ncols=4)
+        frequency, gain, s11 = data[:, 0], data[:, 1], data[:, 3]
+        at = np.flatnonzero(np.isclose(frequency, NOISE_HZ, rtol=1e-9))
+        if len(at) != 1 or len(frequency) != BAND[2]:
+            raise MeasurementError(f"gain sweep of code {code}: 1.5 GHz not on the grid")
+        table[code] = (float(gain[at[0]]), float(s11.max()), float(gain.min()))
+    return table
+
+
+# AUXILIARY CODE SEARCH
+def aux_sweep(text, folder, gain_code):
+    aux_current = mos("xboard_core.xcg.xaux") + "[id]"
+    control = []
+    for code in AUX_CODES:
+        control += [f"alterparam {line}" for line in code_params(gain_code, code).split()]
+        control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "reset", "op",
+                    f"let src_op = v(src)", f"let aux_ua = {aux_current}*1e6",
+                    f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"',
+                    "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
+                    f"dc vforce {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+                    f"wrdata pair_{code}.txt i(vforce)"]
+    result = spice.run(deck(text, "\n".join(control)), folder, "aux_sweep")
+    fits, currents = {}, {}
+    for code in AUX_CODES:
+        data = spice.read_table(folder / f"pair_{code}.txt", ncols=2)
+        v0 = measure(result, f"src_op_{code}")
+        fits[code] = trim.fit_pair(data[:, 0], data[:, 1], half_window=HALF_WINDOW, v0=v0)
+        currents[code] = measure(result, f"maux_ua_code{code}")
+    return fits, currents
+
+
+def measure(result, name):
+    if name not in result.measures:
+        raise MeasurementError(f"{name} was not printed")
+    value = result.measures[name]
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return value
+
+
+# FIGURES AT THE CHOSEN CODES
+def final_runs(text, folder, gain_code, aux_code):
+    stop = SETTLE + WINDOW
+    drains = sorted({node for _, _, d, s in SATURATED for node in (d, s) if node != "0"})
+    control = [f"alterparam {line}" for line in code_params(gain_code, aux_code).split()]
+    control += ["reset", "op"]
+    for name, path, _, _ in SATURATED:
+        control += [f"let vdsat_{name} = {mos(path)}[vdsat]",
+                    f'echo "vdsat_{name} = $&vdsat_{name}"']
+    control += [f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
+                "let gain = db(2*v(out))",
+                "let s11 = db(2*v(rf_in)-1)",
+                "wrdata band.txt gain s11",
+                f"noise v(out) vtone1 lin 1 {NOISE_HZ:.6g} {NOISE_HZ:.6g} 1",
+                "let nf = db(onoise_spectrum/onoise_rsource)",
+                'echo "nf_db = $&nf"',
+                "setplot noise2", "setplot noise1",
+                "print all > noise.txt"]
+    for label, code in (("on", aux_code), ("off", 0)):
+        control += [f"alterparam {line}" for line in code_params(gain_code, code).split()]
+        control += [f"alterparam tone={tone_emf():.6g}", "alterparam acmag=0", "reset",
+                    f"save out {' '.join(drains)}",
+                    f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+                    "linearize",
+                    f"wrdata tone_{label}.txt v(out) {' '.join(f'v({node})' for node in drains)}",
+                    "destroy all"]
+    result = spice.run(deck(text, "\n".join(control)), folder, "final")
+    return result, drains
+
+
+def sat_margin_mv(result, drains, folder):
+    data = spice.read_table(folder / "tone_on.txt")
+    time_axis = data[:, 0]
+    columns = {node: data[:, 2 * (index + 1) + 1] for index, node in enumerate(drains)}
+    columns["0"] = np.zeros_like(time_axis)
+    window = time_axis >= SETTLE
+    margins = []
+    for name, _, drain, source in SATURATED:
+        vds = (columns[drain] - columns[source])[window]
+        margins.append(vds.min() - measure(result, f"vdsat_{name}"))
+    return 1e3 * min(margins)
+
+
+def two_tone(folder, label):
+    t, v = iip3.read_waveform(folder / f"tone_{label}.txt")
+    return iip3.two_tone(t, v, TONES[0], TONES[1], PIN_DBM, SETTLE, SETTLE + WINDOW)["iip3_dbm"]
+
+
+def corner_temperature(corner):
+    if "SIGNOFF_HEADER" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(spice.local_corner(corner)["temp"])
+
+
+def noise_listing(folder):
+    contributions = {}
+    for line in spice.read_lines(folder / "noise.txt"):
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name.startswith("onoise_") and not name.endswith(("_1overf", "_thermal", "_spectrum")):
+            contributions[name[len("onoise_"):]] = float(value)
+    if not contributions:
+        raise MeasurementError("no noise contributions in noise.txt")
+    total = sum(value ** 2 for value in contributions.values())
+    ranked = sorted(contributions.items(), key=lambda item: -item[1])
+    return [(name, value ** 2 / total) for name, value in ranked]
+
+
+def run_trim(folder, corner):
+    text = netlist(corner_temperature(corner), corner)
+    folder = Path(folder)
+
+    table = gain_sweep(text, folder, MID_AUX)
+    gain_code, s11_hold = trim.choose_gain_code(
+        {code: values[:2] for code, values in table.items()}, TARGET_DB, S11_LIMIT_DB)
+
+    fits, currents = aux_sweep(text, folder, gain_code)
+    aux_code, predicted = trim.choose_aux_code(fits)
+
+    result, drains = final_runs(text, folder, gain_code, aux_code)
+    band = spice.read_table(folder / "band.txt", ncols=4)
+    iip3_on = two_tone(folder, "on")
+    iip3_off = two_tone(folder, "off")
+
+    figures = {
+        "gain_min_db": float(band[:, 1].min()),
+        "s11_max_db": float(band[:, 3].max()),
+        "nf_db": measure(result, "nf_db"),
+        "iip3_dbm": iip3_on,
+        "iip3_off_dbm": iip3_off,
+        "iip3_gain_db": iip3_on - iip3_off,
+        "gain_code": gain_code,
+        "aux_code": aux_code,
+        "gain_untrimmed_db": table[MID_GAIN][0],
+        "s11_hold": s11_hold,
+        "sat_margin_mv": sat_margin_mv(result, drains, folder),
+    }
+    for code in AUX_CODES:
+        figures[f"maux_ua_code{code}"] = currents[code]
+        figures[f"iip3_predicted_code{code}_dbm"] = predicted[code]
+    for code in GAIN_CODES:
+        figures[f"gain_code{code}_db"] = table[code][0]
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="production trim of noolin-cg-lna")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
+                        help="corner of signoff/lna.limits.toml, for runs outside signoff")
+    parser.add_argument("--noise", action="store_true",
+                        help="also list the noise contributions at 1.5 GHz")
+    arguments = parser.parse_args()
+    started = time.time()
+    try:
+        figures = run_trim(Path(arguments.folder), arguments.corner)
+        listing = noise_listing(Path(arguments.folder)) if arguments.noise else []
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spent = os.times()
+    print(f"trim_seconds = {time.time() - started:.3g}")
+    print(f"trim_cpu_seconds = {spent.user + spent.system + spent.children_user + spent.children_system:.3g}")
+    for name, share in listing:
+        print(f"noise share {share * 100:6.2f} %  {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+import argparse
+import sys
+
+import numpy as np
+
+from noolin_lna.spice import MeasurementError, read_table
+
+UNIFORM_TOLERANCE = 1e-6
+CYCLE_TOLERANCE = 1e-6
+
+
+def read_waveform(path):
+    table = read_table(path)
+    if table.shape[1] < 2:
+        raise MeasurementError(f"{path}: need a time and a value column")
+    return table[:, 0], table[:, 1]
+
+
+def bin_amplitude(v, cycles):
+    # Single-bin DFT over the window, no window function.
+    n = np.arange(len(v))
+    return 2.0 * abs(np.sum(v * np.exp(-2j * np.pi * cycles * n / len(v)))) / len(v)
+
+
+def two_tone(t, v, f1, f2, pin_dbm, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasurementError("time and value arrays differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds non-finite samples")
+    if not all(np.isfinite([f1, f2, pin_dbm, start, stop])):
+        raise MeasurementError("non-finite tone, power or window argument")
+    if not stop > start:
+        raise MeasurementError(f"empty window {start:g} to {stop:g} s")
+
+    # window samples
+    slack = 1e-6 * (stop - start)
+    inside = (t >= start - slack) & (t < stop - slack)
+    window_t = t[inside]
+    window_v = v[inside]
+    if len(window_t) < 4:
+        raise MeasurementError(f"only {len(window_t)} samples in {start:g} to {stop:g} s")
+    steps = np.diff(window_t)
+    step = steps.mean()
+    if (steps.max() - steps.min()) / step >= UNIFORM_TOLERANCE:
+        raise MeasurementError("samples in the window are not uniformly spaced (linearize the transient)")
+    count = len(window_t)
+    length = count * step
+
+    # DFT bins
+    tones = {"f1": f1, "f2": f2, "2f1-f2": 2 * f1 - f2, "2f2-f1": 2 * f2 - f1}
+    amplitudes = {}
+    for label, frequency in tones.items():
+        if frequency <= 0:
+            raise MeasurementError(f"{label} = {frequency:g} Hz is not a positive frequency")
+        cycles = frequency * length
+        whole = round(cycles)
+        if whole < 1 or abs(cycles - whole) > CYCLE_TOLERANCE * cycles:
+            raise MeasurementError(f"window of {length:g} s holds {cycles:.6f} cycles of "
+                                   f"{label} = {frequency:g} Hz, not a whole number")
+        if 2 * whole >= count:
+            raise MeasurementError(f"{label} = {frequency:g} Hz is not below Nyquist "
+                                   f"({0.5 / step:g} Hz)")
+        amplitudes[label] = bin_amplitude(window_v, whole)
+    if len({round(frequency * length) for frequency in tones.values()}) < 4:
+        raise MeasurementError("tones and products share a DFT bin")
+
+    # intercept from the weaker fundamental and the stronger product
+    fundamental = min(amplitudes["f1"], amplitudes["f2"])
+    product = max(amplitudes["2f1-f2"], amplitudes["2f2-f1"])
+    if fundamental <= 0 or product <= 0:
+        raise MeasurementError("zero amplitude at a tone or product bin")
+    p1 = 10 * np.log10(fundamental ** 2 / 2)
+    p3 = 10 * np.log10(product ** 2 / 2)
+    return {
+        "iip3_dbm": float(pin_dbm + (p1 - p3) / 2),
+        "p1_dbm": float(p1),
+        "p3_dbm": float(p3),
+        "amp_f1": float(amplitudes["f1"]),
+        "amp_f2": float(amplitudes["f2"]),
+        "amp_2f1_f2": float(amplitudes["2f1-f2"]),
+        "amp_2f2_f1": float(amplitudes["2f2-f1"]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m noolin_lna.iip3",
+                                     description="Two-tone IIP3 from an ngspice wrdata file.")
+    parser.add_argument("file")
+    parser.add_argument("--f1", type=float, required=True)
+    parser.add_argument("--f2", type=float, required=True)
+    parser.add_argument("--pin", type=float, required=True, help="input power per tone, dBm")
+    parser.add_argument("--start", type=float, required=True)
+    parser.add_argument("--stop", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        t, v = read_waveform(args.file)
+        result = two_tone(t, v, args.f1, args.f2, args.pin, args.start, args.stop)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"iip3_dbm = {result['iip3_dbm']:.4f}")
+    print(f"p1_db = {result['p1_dbm']:.4f}")
+    print(f"p3_db = {result['p3_dbm']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from noolin_lna import bench, spice
+from noolin_lna.spice import MeasurementError
+
+G1 = 0.022
+G2 = 0.06
+G3 = -0.11
+V0 = 0.04
+# the pair's own current at V0 flows through Lin and the closed relay, so V0 is the operating point
+I0 = V0 / (2 * np.pi * 1.6e9 * 15e-9 / 8 + 1e-3)
+
+# A cubic pair on the trim's own test board. Its Lin (18.85 ohm at DC) would add 53 mS to
+# g1 if the sweep left the inductor's return closed.
+TOY = f"""
+.subckt toy_cg src vss
+xaux vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends toy_cg
+
+.subckt lna_core vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf
+xcg src vss toy_cg
+bpair vss src i = {I0} + {G1}*({V0}-v(src)) + {G2}*({V0}-v(src))*({V0}-v(src)) + {G3}*({V0}-v(src))*({V0}-v(src))*({V0}-v(src))
+rdrain pk out_cg 280
+rbias ibias_buf vss 10k
+rreference vdd iref 20k
+.ends lna_core
+
+.subckt lna_buffer vdd vss out_cg ibias_buf out
+rcouple out_cg out 1k
+.ends lna_buffer
+"""
+
+
+def toy_text():
+    lines, corner = spice.local_header("tt")
+    lines.append(f".include {bench.ROOT / 'circuits' / 'lna.spice'}")
+    return "* toy board\n" + "\n".join(lines) + TOY + bench.board(corner["temp"])
+
+
+def test_sweep_returns_the_pair_and_not_the_inductor(tmp_path):
+    fits, _ = bench.aux_sweep(toy_text(), tmp_path, gain_code=8)
+    for g1, g2, g3 in fits.values():
+        assert g1 == pytest.approx(G1, rel=1e-3)
+        assert g2 == pytest.approx(G2, rel=1e-2)
+        assert g3 == pytest.approx(G3, rel=1e-2)
+
+
+def test_sweep_with_inductor_attached_is_wrong(tmp_path):
+    # the same sweep with Lin's return left closed sees about 1/18.85 ohm more
+    text = toy_text().replace("rrelay_lin lin_return 0 {relay_lin}", "rrelay_lin lin_return 0 1m")
+    fits, _ = bench.aux_sweep(text, tmp_path, gain_code=8)
+    g1 = fits[0][0]
+    assert g1 == pytest.approx(G1 + 1 / 18.85, rel=0.02)
+
+
+def test_code_parameters():
+    assert bench.code_params(8, 4) == "gb0=0 gb1=0 gb2=0 gb3=1 ab0=0 ab1=0 ab2=1"
+    assert bench.code_params(5, 3) == "gb0=1 gb1=0 gb2=1 gb3=0 ab0=1 ab1=1 ab2=0"
+
+
+def test_tone_level():
+    # -25 dBm available from 50 ohm is 35.57 mV of EMF per tone
+    assert bench.tone_emf() == pytest.approx(35.57e-3, rel=1e-3)
+
+
+def test_garbled_sweep_fails(tmp_path):
+    text = toy_text().replace("bpair vss src i =", "bpair vss src i = garbled +")
+    with pytest.raises(MeasurementError):
+        bench.aux_sweep(text, tmp_path, gain_code=8)
