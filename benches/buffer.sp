@@ -8,8 +8,8 @@ ireference 0 ibias_buf 50u
 rreference ibias_buf 0 1meg
 
 * COMMON-GATE STAGE MODEL
-vstage stage 0 dc {1.2*vdd/1.8} ac 1
-rstage stage out_cg 280
+vstage stage 0 dc {vdd-0.8} ac 1
+rstage stage out_cg 215
 
 xdut vdd 0 out_cg ibias_buf out lna_buffer
 

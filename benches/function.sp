@@ -31,7 +31,7 @@ ra0 0 a0 1k
 
 * RF SOURCE
 * -25 dBm available from 50 ohm at 1.5 GHz, switched on after the bias has settled
-vrf rf_emf 0 dc 0 sin(0 35.57m 1.5g 1.96u)
+vrf rf_emf 0 dc 0 sin(0 35.57m 1.5g 1.975u)
 rsource rf_emf rf_in 50
 
 xdut rf_in out iref_pin g3 g2 g1 g0 a2 a1 a0 vdd 0 lna
@@ -40,26 +40,24 @@ xdut rf_in out iref_pin g3 g2 g1 g0 a2 a1 a0 vdd 0 lna
 rload out 0 1k
 cload out 0 250f
 
+* Gear with a tighter truncation tolerance: trapezoidal integration rings for a microsecond
+* on the slow bias nodes, and the default tolerance lets the 1.5 GHz tone lose 0.5 dB.
+.options method=gear trtol=3
+
 .control
 set num_threads=1
-save out vdd vsupply#branch vref_sense#branch
+save out vdd rf_emf vsupply#branch vref_sense#branch
 tran 2p 2u 1.97u 20n
-linearize
 
-* DFT at 1.5 GHz over the last 20 ns (30 periods)
-let window = time ge 1.98e-6
-let samples = sum(window)
-let in_phase = 2*sum(window*v(out)*cos(2*pi*1.5e9*time))/samples
-let quadrature = 2*sum(window*v(out)*sin(2*pi*1.5e9*time))/samples
-let gain_db = db(2*sqrt(in_phase^2 + quadrature^2)/35.57m)
-echo "gain_db = $&gain_db"
+* the tone is fitted by python3 -m noolin_lna.tone (gain_db)
+wrdata tone.txt v(out) v(rf_emf)
 
-* supply and reference current, both at vdd
-let supply_ma = -sum(window*vsupply#branch)/samples*1e3
-let iref_ua = sum(window*vref_sense#branch)/samples*1e6
-let power_mw = -sum(window*v(vdd)*(vsupply#branch - vref_sense#branch))/samples*1e3
-echo "supply_ma = $&supply_ma"
-echo "iref_ua = $&iref_ua"
+* supply and reference current, both drawn at vdd
+let supply_power = -v(vdd)*vsupply#branch
+let reference_power = v(vdd)*vref_sense#branch
+meas tran supply_energy integ supply_power from=1.98u to=2u
+meas tran reference_energy integ reference_power from=1.98u to=2u
+let power_mw = (supply_energy + reference_energy)/20n*1e3
 echo "power_mw = $&power_mw"
 .endc
 

@@ -8,10 +8,10 @@ xcc2 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrgate vdd gate vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * FOLLOWER
-* 3 mA, gm ~30 mS. L = 0.17 and 6 um fingers sit inside one model bin each, because
+* 4 mA, gm ~40 mS. L = 0.17 and 6 um fingers sit inside one model bin each, because
 * at the 0.18 um and 5 um bin edges the result depends on rounding (gds changes by 30 %).
-xfollower vdd gate source source sky130_fd_pr__nfet_01v8 l=0.17 w=120 nf=20
-+ ad=17.4 as=19.14 pd=125.8 ps=138.38
+xfollower vdd gate source source sky130_fd_pr__nfet_01v8 l=0.17 w=162 nf=27
++ ad=24.36 as=24.36 pd=176.5 ps=176.5
 * isolated p-well to deep n-well, 12.5 x 9 um well with its tap ring
 xwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=112.4 perim=43
 
@@ -19,9 +19,9 @@ xwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=112.4 perim=43
 * 50 uA reference, one 2 um finger; L = 0.8 for output resistance and matching
 xreference ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 60:1 for 3 mA with the reference finger, 0.38 V above Vdsat at ss, 1.62 V, 85 C
-xsink source ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=120 nf=60
-+ ad=17.4 as=17.98 pd=137.4 ps=141.98
+* 80:1 for 4 mA with the reference finger; the follower's IM3 falls with its bias current
+xsink source ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=160 nf=80
++ ad=23.2 as=23.78 pd=183.2 ps=187.8
 
 * OUTPUT COUPLING
 * 4 x 1.8 pF, keeps the series loss into 250 fF near 0.3 dB; bottom plate on the follower side

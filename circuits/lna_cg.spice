@@ -11,8 +11,8 @@ xcin6 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
 * INPUT PAIR
 * One row of 3 um fingers: dummy, Mmain and Maux interleaved, dummy.
-* 2 mA at gm/Id near 9, gm + gmb near 22 mS
-xmain x gate_main src vss sky130_fd_pr__nfet_01v8 w=75 l=0.18 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54
+* 3 mA at gm/Id near 7.5, where g2 is small enough for the cancellation to pay
+xmain x gate_main src vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 * weak inversion at 20 to 90 uA, 10x the auxiliary diode
 xaux x gate_aux src vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 * row-end dummies, off, drain on the shared src diffusion
@@ -20,13 +20,13 @@ xdummy1 src vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 
 xdummy2 src vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CASCODE
-* same row pitch as Mmain, minimum length for the x pole
-xcas out_cg gate_cas x vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54
+* wide for a low Vdsat, because the two-tone trough at out_cg sets its headroom
+xcas out_cg gate_cas x vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=36 ad=15.66 as=16.53 pd=121.7 ps=128.3
 
 * LOAD
-* two 560 ohm legs in parallel, 280 ohm, 1 mA each
-xrl1 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=3.66
-xrl2 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=3.66
+* two 430 ohm legs in parallel, 215 ohm, 1.5 mA each
+xrl1 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.52
+xrl2 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.52
 
 * GATE FEEDS AND BYPASS
 * about 10 kohm feeds, 5 pF keeps each gate under 50 ohm at 0.7 GHz

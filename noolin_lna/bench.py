@@ -28,7 +28,8 @@ PIN_DBM = -25.0
 SETTLE = 4e-9
 WINDOW = 10e-9
 STEP = 2.5e-12
-SWEEP = (-0.03, 0.15, 0.0005)       # force range on src, wider than every operating point +- 36 mV
+SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 mV
+SWEEP_STEP = 0.001
 HALF_WINDOW = 0.036
 
 # devices whose Vds - Vdsat makes sat_margin_mv: name, drain, source
@@ -159,8 +160,9 @@ def aux_sweep(text, folder, gain_code):
         control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "reset", "op",
                     f"let src_op = v(src)", f"let aux_ua = {aux_current}*1e6",
                     f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"',
+                    f"let sweep_low = src_op - {SWEEP_SPAN}", f"let sweep_high = src_op + {SWEEP_SPAN}",
                     "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
-                    f"dc vforce {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+                    f"dc vforce $&sweep_low $&sweep_high {SWEEP_STEP}",
                     f"wrdata pair_{code}.txt i(vforce)"]
     result = spice.run(deck(text, "\n".join(control)), folder, "aux_sweep")
     fits, currents = {}, {}
@@ -197,7 +199,7 @@ def final_runs(text, folder, gain_code, aux_code):
                 f"noise v(out) vtone1 lin 1 {NOISE_HZ:.6g} {NOISE_HZ:.6g} 1",
                 "let nf = db(onoise_spectrum/onoise_rsource)",
                 'echo "nf_db = $&nf"',
-                "setplot noise2", "setplot noise1",
+                "setplot noise1",
                 "print all > noise.txt"]
     for label, code in (("on", aux_code), ("off", 0)):
         control += [f"alterparam {line}" for line in code_params(gain_code, code).split()]

@@ -25,6 +25,8 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lna.limits.toml"
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
 FATAL_TEXT = ("Error", "ERROR", "error:", "singular matrix", "Timestep too small", "doAnalyses")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -69,8 +71,15 @@ def run(deck_text, folder, name, timeout_s=300, may_fail=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck_text)
 
+    # Outside a signoff run, give ngspice the same start-up settings that signoff gives it:
+    # the kit's models need HSPICE compatibility for their finger and scale handling.
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, errors="replace",
                               timeout=timeout_s)
