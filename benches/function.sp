@@ -40,6 +40,13 @@ xdut rf_in out iref_pin g3 g2 g1 g0 a2 a1 a0 vdd 0 lna
 rload out 0 1k
 cload out 0 250f
 
+* STEP PACER
+* An isolated RC driven at 6 GHz from the tone window on. Its truncation error keeps the
+* time step near 20 ps there, while the ramp before it runs on long steps.
+vpace pace 0 dc 0 sin(0 1 6g 1.97u)
+rpace pace pace_rc 1k
+cpace pace_rc 0 1p
+
 * Gear with a tighter truncation tolerance: trapezoidal integration rings for a microsecond
 * on the slow bias nodes, and the default tolerance lets the 1.5 GHz tone lose 0.5 dB.
 .options method=gear trtol=3

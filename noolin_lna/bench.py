@@ -133,8 +133,8 @@ def deck(text, control):
 def gain_sweep(text, folder, aux_code):
     control = []
     for code in GAIN_CODES:
-        control += [f"alterparam {code_params(code, aux_code).replace(' ', chr(10) + 'alterparam ')}",
-                    "reset",
+        control += [f"alterparam {line}" for line in code_params(code, aux_code).split()]
+        control += ["reset",
                     f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
                     "let gain = db(2*v(out))",
                     "let s11 = db(2*v(rf_in)-1)",
@@ -213,7 +213,7 @@ def final_runs(text, folder, gain_code, aux_code):
     return result, drains
 
 
-def sat_margin_mv(result, drains, folder):
+def sat_margin_mv(result, drains, folder, aux_code):
     data = spice.read_table(folder / "tone_on.txt")
     time_axis = data[:, 0]
     columns = {node: data[:, 2 * (index + 1) + 1] for index, node in enumerate(drains)}
@@ -221,6 +221,8 @@ def sat_margin_mv(result, drains, folder):
     window = time_axis >= SETTLE
     margins = []
     for name, _, drain, source in SATURATED:
+        if name == "aux" and aux_code == 0:
+            continue                # Maux is off at code zero
         vds = (columns[drain] - columns[source])[window]
         margins.append(vds.min() - measure(result, f"vdsat_{name}"))
     return 1e3 * min(margins)
@@ -238,17 +240,31 @@ def corner_temperature(corner):
 
 
 def noise_listing(folder):
-    contributions = {}
+    # ngspice names a MOS total onoise.m.PATH.MODEL and a kit resistor's parts
+    # onoise_r.PATH.rbody and .rhead; partial terms (.id, _thermal, ...) are skipped
+    values = {}
     for line in spice.read_lines(folder / "noise.txt"):
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if name.startswith("onoise_") and not name.endswith(("_1overf", "_thermal", "_spectrum")):
-            contributions[name[len("onoise_"):]] = float(value)
-    if not contributions:
+        name, equals, value = line.partition("=")
+        if equals:
+            values[name.strip()] = float(value.split()[0])
+    total = values.get("onoise_spectrum")
+    if not total:
+        raise MeasurementError("no onoise_spectrum in noise.txt")
+    shares = {}
+    for name, value in values.items():
+        if name.startswith("onoise.m.") and name.endswith("_01v8"):
+            device = name[len("onoise.m."):].rsplit(".", 1)[0]
+        elif name.startswith("onoise_r.") and name.endswith((".rbody", ".rhead")):
+            device = name[len("onoise_r."):].rsplit(".", 1)[0]
+        elif (name.startswith("onoise_") and "." not in name
+              and not name.endswith(("_thermal", "_1overf", "_spectrum"))):
+            device = name[len("onoise_"):]
+        else:
+            continue
+        shares[device] = shares.get(device, 0.0) + value ** 2 / total ** 2
+    if not shares:
         raise MeasurementError("no noise contributions in noise.txt")
-    total = sum(value ** 2 for value in contributions.values())
-    ranked = sorted(contributions.items(), key=lambda item: -item[1])
-    return [(name, value ** 2 / total) for name, value in ranked]
+    return sorted(shares.items(), key=lambda item: -item[1])
 
 
 def run_trim(folder, corner):
@@ -278,7 +294,7 @@ def run_trim(folder, corner):
         "aux_code": aux_code,
         "gain_untrimmed_db": table[MID_GAIN][0],
         "s11_hold": s11_hold,
-        "sat_margin_mv": sat_margin_mv(result, drains, folder),
+        "sat_margin_mv": sat_margin_mv(result, drains, folder, aux_code),
     }
     for code in AUX_CODES:
         figures[f"maux_ua_code{code}"] = currents[code]

@@ -68,3 +68,17 @@ def test_garbled_sweep_fails(tmp_path):
     text = toy_text().replace("bpair vss src i =", "bpair vss src i = garbled +")
     with pytest.raises(MeasurementError):
         bench.aux_sweep(text, tmp_path, gain_code=8)
+
+
+def test_noise_listing(tmp_path):
+    # a hand-written excerpt of ngspice's noise1 plot, totals of 0.36, 0.25 and 0.25 in power
+    (tmp_path / "noise.txt").write_text((bench.ROOT / "tests/cases/noise_listing.txt").read_text())
+    listing = dict(bench.noise_listing(tmp_path))
+    assert listing == pytest.approx({"xboard_core.xcg.xmain": 0.36,
+                                     "xboard_core.xcg.xrl1": 0.25, "rsource": 0.25})
+
+
+def test_noise_listing_without_total_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("onoise_rsource = 5e-10\n")
+    with pytest.raises(MeasurementError):
+        bench.noise_listing(tmp_path)

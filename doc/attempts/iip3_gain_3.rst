@@ -1,0 +1,38 @@
+IIP3 improvement, attempt 3: feedback around the follower
+=========================================================
+
+Row: iip3_gain_mismatch. Runs: a two-tone bench of the buffer alone (1.9 and 2.1 GHz,
+0.1 V per tone at out_cg through 215 ohm) at tt, ss 1.62 V -40 C, ss 1.62 V 85 C and
+ff 1.98 V -40 C, schematic, outside the repository.
+
+Design
+------
+
+The same 4 mA follower, with its gate biased at 0.83 vdd, a resistor of about 120 ohm
+from vdd to its drain, and the drain signal coupled through 3.6 pF to the gate of the
+sink, so the sink carries the load's signal current.
+
+Result
+------
+
+- Input-referred IIP3 of 3.97, 2.41, 1.70 and 5.17 V at the four corners, against 3.94,
+  3.73, 3.31 and 3.71 V for the plain follower. The aim was 8 V.
+- Loop gain 5.5 dB at 2 GHz, phase margin about 69 degrees at tt.
+
+Analysis
+--------
+
+The loop gain at 2 GHz is only about 2.6, because the resistor from vdd may drop no more
+than 0.4 V. The sink then swings its own Vgs by the whole load current and its
+nonlinearity takes over. A complementary push-pull or a pfet shunt device has no
+headroom at 1.62 V: the pfet needs about 0.9 V of Vsg at ss -40 C.
+
+Conclusion over the three attempts
+----------------------------------
+
+With the core improving by about 4 dB at out_cg, a 3 dB gain at the output needs the
+follower at about 14 dBm referred to the LNA input, 6 dB above its present figure. Bias
+current buys about 3.7 dB for each doubling, which would need 10 to 12 mA in the
+follower against the 15 mW power row. Within the present
+topology and power the row is out of reach. Its best figure is the one that
+signoff/pending prints.
