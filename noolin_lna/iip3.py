@@ -22,13 +22,18 @@ def bin_amplitude(v, cycles):
     return 2.0 * abs(np.sum(v * np.exp(-2j * np.pi * cycles * n / len(v)))) / len(v)
 
 
-def two_tone(t, v, f1, f2, pin_dbm, start, stop):
+def as_waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
         raise MeasurementError("time and value arrays differ in shape")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasurementError("waveform holds non-finite samples")
+    return t, v
+
+
+def two_tone(t, v, f1, f2, pin_dbm, start, stop):
+    t, v = as_waveform(t, v)
     if not all(np.isfinite([f1, f2, pin_dbm, start, stop])):
         raise MeasurementError("non-finite tone, power or window argument")
     if not stop > start:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from noolin_lna.iip3 import as_waveform
 from noolin_lna.spice import MeasurementError, read_table
 
 MIN_POINTS_PER_PERIOD = 8
@@ -16,12 +17,7 @@ MIN_PERIODS = 3
 # linearize, or a trapezoid integral over a non-uniform grid, it does not bias the
 # amplitude where the steps are coarse, as long as every point is accurate.
 def tone_amplitude(t, v, frequency, start, stop):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1:
-        raise MeasurementError("time and value arrays differ in shape")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("waveform holds non-finite samples")
+    t, v = as_waveform(t, v)
     if not (frequency > 0 and stop > start):
         raise MeasurementError("need a positive frequency and a non-empty window")
 

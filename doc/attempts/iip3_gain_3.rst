@@ -27,6 +27,11 @@ than 0.4 V. The sink then swings its own Vgs by the whole load current and its
 nonlinearity takes over. A complementary push-pull or a pfet shunt device has no
 headroom at 1.62 V: the pfet needs about 0.9 V of Vsg at ss -40 C.
 
+A further run of the plain follower alone at tt showed where its distortion comes from.
+Its input-referred IIP3 is 3.85 V into the full load, 5.86 V without the 250 fF and
+8.21 V with no load, while a wider follower (2 or 3 times) gave 3.19 and 3.12 V and a
+longer sink 3.25 V. The load current, not the device size, sets the distortion.
+
 Conclusion over the three attempts
 ----------------------------------
 

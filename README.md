@@ -55,6 +55,7 @@ run `signoff run signoff/lna.toml` made on 2026-12-23 on the circuits of this co
 | saturation margin (mV) | at least 0 | 216 | 173 | 70 | 193 |
 | function gain from a supply ramp (dB) | at least 6 (9 at tt) | 12.19 | 13.32 | 10.70 | 13.53 |
 | power (mW) | at most 15 | 13.39 | | | |
+| least two-port mu, 0.1 to 20 GHz | at least 1 | MU_TT | MU_SSC | MU_SSH | MU_FFC |
 | buffer gain at 0.7, 1.5, 2.5 GHz (dB) | | -1.23, -1.30, -1.47 | -1.12, -1.18, -1.32 | -1.29, -1.39, -1.60 | -1.26, -1.31, -1.43 |
 
 The 20 fixed-seed mismatch samples at ss_cold gave a trimmed gain of 10.08 to 11.65 dB
@@ -85,7 +86,7 @@ the mismatch run. The cancellation works in the core (the IIP3 at out_cg rises b
 1.2 dB at tt in `make trim`), but the follower's own third-order distortion into the capacitive load
 sets the output IIP3 near 5 dBm at tt, so the improvement does not reach the output.
 The analysis and three attempts are in `doc/attempts`. The core is not drawn yet, and
-the Verilog-A model, the stability check and the corner crossings are still to come.
+the Verilog-A model and the crossing of passives against transistors are still to come.
 `signoff/pending` lists each item with its reason.
 
 ## Production trim
@@ -131,6 +132,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/attempts/`: the three recorded attempts at the IIP3 improvement row.
+- `doc/crossings.rst`: the once-only run at fast and hot at 1.62 V.
 
 The reference for the common-gate stage and its distortion is H. Zhang, X. Fan and
 E. Sanchez-Sinencio, "A Low-Power, Linearized, Ultra-Wideband LNA Design Technique",
