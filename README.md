@@ -39,8 +39,9 @@ at 1.6 GHz. They sit outside the core, which holds lna_cg and the three bias blo
 ## Results
 
 Every figure below is from the schematic (no block is drawn or extracted yet), from the
-run `signoff run signoff/lna.toml` made on 2026-12-23 on the circuits of this commit
-(verdict SIGNOFF OPEN). The trim picks its codes in each run.
+CI run `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23, at commit
+b73bb88, whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN. The circuits and
+benches have not changed since. The trim picks its codes in each run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -55,7 +56,7 @@ run `signoff run signoff/lna.toml` made on 2026-12-23 on the circuits of this co
 | saturation margin (mV) | at least 0 | 216 | 173 | 70 | 193 |
 | function gain from a supply ramp (dB) | at least 6 (9 at tt) | 12.19 | 13.32 | 10.70 | 13.53 |
 | power (mW) | at most 15 | 13.39 | | | |
-| least two-port mu, 0.1 to 20 GHz | at least 1 | MU_TT | MU_SSC | MU_SSH | MU_FFC |
+| least two-port mu, 0.1 to 20 GHz | at least 1 | 1.051 | 1.057 | 1.045 | 1.056 |
 | buffer gain at 0.7, 1.5, 2.5 GHz (dB) | | -1.23, -1.30, -1.47 | -1.12, -1.18, -1.32 | -1.29, -1.39, -1.60 | -1.26, -1.31, -1.43 |
 
 The 20 fixed-seed mismatch samples at ss_cold gave a trimmed gain of 10.08 to 11.65 dB
