@@ -20,9 +20,9 @@ xmp_a2_buf a2_buf a2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 * AUXILIARY DAC
 * The diode runs at about 0.65 V Vds against 0.3 V for the auxiliary device,
 * and with DIBL the auxiliary device carries only 7 to 8 times the diode current
-* instead of 10. The DAC is scaled up by 1.25 to make up for it (0.62 uA base
-* plus 1.56 uA per LSB), which puts the auxiliary device at about 15 uA at code 1
-* and 85 uA at code 7.
+* instead of 10. The DAC is scaled up to make up for it (0.62 uA base plus
+* 1.9 uA per LSB), which puts the auxiliary device at 15 to 19 uA at code 1 and
+* 81 to 105 uA at code 7 over the four corners.
 xmp_base dac_base ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 units, 0.62 uA
 xms_base vga vss dac_base vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held on, same drop as the steered bits
 xmp_bit0 dac_bit0 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ 6 units, 1.9 uA

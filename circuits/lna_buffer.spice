@@ -4,7 +4,7 @@
 * 2 x 1.8 pF, about 34x the follower Cgg of 106 fF; bottom plate (c1) on the driven out_cg side
 xcc1 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 21 kohm, high-pass corner near 2 MHz and only 1.3 % load on the 280 ohm stage
+* 21 kohm, high-pass corner near 2 MHz and only 1.0 % load on the 215 ohm stage
 xrgate vdd gate vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * FOLLOWER

@@ -46,9 +46,9 @@ xms_main_off3 vss g3_buf main_bit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 a
 * MAIN REPLICA
 * The replica is cascoded so that its drain sits near node x of the core.
 * As a plain diode its Vds is about 0.9 V against 0.3 V for the main device,
-* which gave 15 to 35 % less main current than 25 times the replica current.
+* which gave 15 to 35 % less main current than the finger ratio.
 xmn_rep rep_drain vgm vrep vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the main device, 1/20
-xmn_rep_cas vgm rep_cas rep_drain vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the cascode device, 1/25
+xmn_rep_cas vgm rep_cas rep_drain vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the cascode device, 1/36
 xr_rep vrep vss vss sky130_fd_pr__res_high_po w=2.85 l=2.05 $ 377 ohm, 20 times the DC resistance of the input inductor
 
 * REPLICA CASCODE BIAS

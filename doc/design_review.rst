@@ -20,9 +20,10 @@ in this repository that covers it. No limit was eased.
      - Headroom had been tabulated at ss_cold, where the trim lowers the current. At
        ss_hot the trim raises it, out_cg falls near 0.76 V and Mcas enters triode at the
        two-tone trough.
-     - Headroom is budgeted at ss_hot at the highest code the trim picks there. Mmain
-       runs at gm/Id 8 to 10 and vcas follows the gain code through the code-following
-       cascode bias.
+     - Headroom is budgeted at ss_hot at the highest code the trim picks there, and
+       vcas follows the gain code through the code-following cascode bias. Mmain runs
+       at gm/Id near 7.5, denser than the planned 8 to 10, so that the cancellation
+       pays (see Design failures).
      - ``trim.sat_margin_mv`` (least Vds - Vdsat over Mmain, Maux, Mcas, the follower
        and its sink, taken at the two-tone trough of the trim's own transient) at every
        corner and mismatch sample, held at 0 mV or more by the row ``sat_margin``.
@@ -30,8 +31,9 @@ in this repository that covers it. No limit was eased.
      - blocker
      - Near match the gain moves with half of the change in gm, so code 15 adds only
        about 0.85 dB. With the first centring, ss_hot ended near 9 dB over the band.
-     - The untrimmed gain is centred about 1 dB above 12 dB at tt, so the trim works
-       mostly downward.
+     - The plan centred the untrimmed gain about 1 dB above 12 dB at tt. Trimming down
+       from there halved Mmain's current and cost NF, so the gain at code 8 is now
+       centred near 12.2 dB at tt (see Design failures).
      - ``trim.gain_untrimmed_db`` and ``trim.gain_code`` recorded at every corner by
        stretch rows, and the ``gain`` row at ss_hot.
    * - R3
