@@ -40,7 +40,7 @@ at 1.6 GHz. They sit outside the core, which holds lna_cg and the three bias blo
 
 Every figure below is from the schematic (no block is drawn or extracted yet), from the
 CI run `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23, at commit
-b73bb88, whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN. The circuits and
+4d8224b, whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN. The circuits and
 benches have not changed since. The trim picks its codes in each run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
@@ -78,7 +78,8 @@ At code zero Maux carries under 10 nA. The noise at ss_hot at its trimmed code
 25 % from RL, 15 % from the follower and its sink and under 2 % from each other device.
 
 A trim run took 20 to 24 s of CPU on one otherwise idle core (`make trim` at each
-corner), and 22 to 54 s of CPU inside a signoff run that shares the cores among 24 runs.
+corner). Inside that CI run, where 24 trims and the other benches share the 8 cores, a
+trim took 31 to 77 s of CPU, and the whole CI run took 194 s.
 
 ## Open items
 
