@@ -40,7 +40,7 @@ at 1.6 GHz. They sit outside the core, which holds lna_cg and the three bias blo
 
 Every figure below is from the schematic (no block is drawn or extracted yet), from the
 CI run `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23, at commit
-4d8224b, whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN. The circuits and
+587e9d4, whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN. The circuits and
 benches have not changed since. The trim picks its codes in each run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
@@ -79,7 +79,7 @@ At code zero Maux carries under 10 nA. The noise at ss_hot at its trimmed code
 
 A trim run took 20 to 24 s of CPU on one otherwise idle core (`make trim` at each
 corner). Inside that CI run, where 24 trims and the other benches share the 8 cores, a
-trim took 31 to 77 s of CPU, and the whole CI run took 194 s.
+trim took 29 to 59 s of CPU, and the whole CI run took 153 s.
 
 ## Open items
 
