@@ -45,7 +45,7 @@ foreach gain 0 8 15
       alterparam ab2=1
     end
     reset
-    sp dec 20 0.1g 20g
+    sp dec 20 0.1g 50g
     let delta = S_1_1*S_2_2 - S_1_2*S_2_1
     let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
     let mu_case = minimum(mu)

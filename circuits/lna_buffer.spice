@@ -1,5 +1,13 @@
 .subckt lna_buffer vdd vss out_cg ibias_buf out
 
+* WELL JUNCTION CARD
+* The kit's pw2dn subcircuit divides its series resistance by the area in um2, which
+* leaves picohms and a two-tone floor near -95 dBV. Its own rs = 0 card is used instead,
+* with the card's two multipliers tied to the combined library's corner function.
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult={sw_func_pw_dnw_cj}
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"
+
 * INPUT COUPLING AND GATE BIAS
 * 2 x 1.8 pF, about 34x the follower Cgg of 106 fF; bottom plate (c1) on the driven out_cg side
 xcc1 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -13,7 +21,7 @@ xrgate vdd gate vss sky130_fd_pr__res_high_po w=0.35 l=20
 xfollower vdd gate source source sky130_fd_pr__nfet_01v8 l=0.17 w=162 nf=27
 + ad=24.36 as=24.36 pd=176.5 ps=176.5
 * isolated p-well to deep n-well, 12.5 x 9 um well with its tap ring
-xwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=112.4 perim=43
+dwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=112.4 pj=43
 
 * SINK MIRROR
 * 50 uA reference, one 2 um finger; L = 0.8 for output resistance and matching

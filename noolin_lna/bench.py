@@ -207,9 +207,9 @@ def sat_margin_mv(result, drains, folder, aux_code):
     return 1e3 * min(margins)
 
 
-def two_tone(folder, label):
+def two_tone(folder, label, pin_dbm=PIN_DBM):
     t, v = iip3.read_waveform(folder / f"tone_{label}.txt")
-    return iip3.two_tone(t, v, TONES[0], TONES[1], PIN_DBM, SETTLE, SETTLE + WINDOW)["iip3_dbm"]
+    return iip3.two_tone(t, v, TONES[0], TONES[1], pin_dbm, SETTLE, SETTLE + WINDOW)
 
 
 def corner_temperature(corner):
@@ -259,8 +259,9 @@ def run_trim(folder, corner):
 
     result, drains = final_runs(text, folder, gain_code, aux_code)
     band = spice.read_table(folder / "band.txt", ncols=4)
-    iip3_on = two_tone(folder, "on")
-    iip3_off = two_tone(folder, "off")
+    tone_on = two_tone(folder, "on")
+    tone_off = two_tone(folder, "off")
+    iip3_on, iip3_off = tone_on["iip3_dbm"], tone_off["iip3_dbm"]
 
     figures = {
         "gain_min_db": float(band[:, 1].min()),
@@ -272,8 +273,10 @@ def run_trim(folder, corner):
         "gain_code": gain_code,
         "aux_code": aux_code,
         "gain_untrimmed_db": table[MID_GAIN][0],
+        "gain_trimmed_db": table[gain_code][0],
         "s11_hold": s11_hold,
         "sat_margin_mv": sat_margin_mv(result, drains, folder, aux_code),
+        "floor_margin_db": min(tone_on["floor_margin_db"], tone_off["floor_margin_db"]),
     }
     for code in AUX_CODES:
         figures[f"maux_ua_code{code}"] = currents[code]

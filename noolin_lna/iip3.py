@@ -7,6 +7,7 @@ from noolin_lna.spice import MeasurementError, read_table
 
 UNIFORM_TOLERANCE = 1e-6
 CYCLE_TOLERANCE = 1e-6
+FLOOR_MARGIN_DB = 20.0
 
 
 def read_waveform(path):
@@ -16,10 +17,28 @@ def read_waveform(path):
     return table[:, 0], table[:, 1]
 
 
-def bin_amplitude(v, cycles):
-    # Single-bin DFT over the window, no window function.
-    n = np.arange(len(v))
-    return 2.0 * abs(np.sum(v * np.exp(-2j * np.pi * cycles * n / len(v)))) / len(v)
+# A periodic Hann window reads a line on an exact bin at its full amplitude, and spreads it
+# only into the two bins beside it. A bias node that is still relaxing after the tones
+# start then leaks as 1/k^3 instead of 1/k, which a rectangular window let set the floor.
+def hann(count):
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+
+
+def spectrum(v):
+    window = hann(len(v))
+    return 2.0 * np.abs(np.fft.rfft(v * window)) / window.sum()
+
+
+# The floor is the median of the bins from the second up to twice the highest product,
+# less the tones, the products and the bins beside them. Second-order products and a few
+# higher-order ones are left in, so the floor reads high rather than low.
+def floor_amplitude(amplitudes, signal_bins):
+    top = 2 * max(signal_bins)
+    taken = {bin + step for bin in signal_bins for step in (-1, 0, 1)}
+    others = [bin for bin in range(2, top + 1) if bin not in taken]
+    if top >= len(amplitudes) or len(others) < 8:
+        raise MeasurementError(f"window too short to read a floor up to bin {top}")
+    return float(np.median(amplitudes[others]))
 
 
 def as_waveform(t, v):
@@ -32,7 +51,7 @@ def as_waveform(t, v):
     return t, v
 
 
-def two_tone(t, v, f1, f2, pin_dbm, start, stop):
+def two_tone(t, v, f1, f2, pin_dbm, start, stop, floor_margin_db=FLOOR_MARGIN_DB):
     t, v = as_waveform(t, v)
     if not all(np.isfinite([f1, f2, pin_dbm, start, stop])):
         raise MeasurementError("non-finite tone, power or window argument")
@@ -55,7 +74,7 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop):
 
     # DFT bins
     tones = {"f1": f1, "f2": f2, "2f1-f2": 2 * f1 - f2, "2f2-f1": 2 * f2 - f1}
-    amplitudes = {}
+    bins = set()
     for label, frequency in tones.items():
         if frequency <= 0:
             raise MeasurementError(f"{label} = {frequency:g} Hz is not a positive frequency")
@@ -67,9 +86,13 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop):
         if 2 * whole >= count:
             raise MeasurementError(f"{label} = {frequency:g} Hz is not below Nyquist "
                                    f"({0.5 / step:g} Hz)")
-        amplitudes[label] = bin_amplitude(window_v, whole)
-    if len({round(frequency * length) for frequency in tones.values()}) < 4:
+        bins.add(whole)
+    if len(bins) < 4:
         raise MeasurementError("tones and products share a DFT bin")
+    if min(abs(a - b) for a in bins for b in bins if a != b) < 2:
+        raise MeasurementError("tones and products lie in neighbouring DFT bins")
+    lines = spectrum(window_v)
+    amplitudes = {label: float(lines[round(frequency * length)]) for label, frequency in tones.items()}
 
     # intercept from the weaker fundamental and the stronger product
     fundamental = min(amplitudes["f1"], amplitudes["f2"])
@@ -78,6 +101,13 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop):
         raise MeasurementError("zero amplitude at a tone or product bin")
     p1 = 10 * np.log10(fundamental ** 2 / 2)
     p3 = 10 * np.log10(product ** 2 / 2)
+
+    # resolution: the stronger product must stand clear of the floor
+    floor = floor_amplitude(lines, bins)
+    margin = 20 * np.log10(product / floor) if floor > 0 else np.inf
+    if margin < floor_margin_db:
+        raise MeasurementError(f"IM3 product only {margin:.1f} dB above the spectrum's floor "
+                               f"({20 * np.log10(floor):.1f} dBV), need {floor_margin_db:g} dB")
     return {
         "iip3_dbm": float(pin_dbm + (p1 - p3) / 2),
         "p1_dbm": float(p1),
@@ -86,6 +116,8 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop):
         "amp_f2": float(amplitudes["f2"]),
         "amp_2f1_f2": float(amplitudes["2f1-f2"]),
         "amp_2f2_f1": float(amplitudes["2f2-f1"]),
+        "floor_dbv": float(20 * np.log10(floor)) if floor > 0 else -np.inf,
+        "floor_margin_db": float(margin),
     }
 
 
@@ -108,6 +140,7 @@ def main(argv=None):
     print(f"iip3_dbm = {result['iip3_dbm']:.4f}")
     print(f"p1_db = {result['p1_dbm']:.4f}")
     print(f"p3_db = {result['p3_dbm']:.4f}")
+    print(f"floor_margin_db = {result['floor_margin_db']:.2f}")
     return 0
 
 

@@ -84,6 +84,60 @@ def test_weaker_fundamental_wins(f1, f2, first, second):
     assert result["p1_dbm"] == pytest.approx(10 * math.log10(0.05 ** 2 / 2), abs=1e-6)
 
 
+# FLOOR
+# Every bin of the window but the tones, the products and their neighbours carries a line
+# of the given amplitude. Their phases step by a quarter turn from bin to bin at the window's
+# start, so the Hann window's spread from the two neighbours cancels and each line reads true.
+SIGNAL_BINS = {17, 19, 21, 23}
+
+
+def floor_lines(t, amplitude):
+    length = STOP - START
+    taken = {bin + step for bin in SIGNAL_BINS for step in (-1, 0, 1)}
+    return sum(amplitude * np.cos(2 * np.pi * bin * (t - START) / length + np.pi / 2 * bin)
+               for bin in range(1, 60) if bin not in taken)
+
+
+@pytest.mark.parametrize("f1, f2", [(F1, F2), (F2, F1)])
+@pytest.mark.parametrize("below_db, passes", [(10, False), (30, True)])
+def test_floor_under_product(f1, f2, below_db, passes):
+    a1 = 10.0
+    a_iip3 = 0.5
+    a3 = -4 / 3 * a1 / a_iip3 ** 2
+    amplitude = 5e-3
+    t = sample_times()
+    x = tones(t, [(F1, amplitude, 0.3), (F2, amplitude, 1.1)])
+    product = 0.75 * abs(a3) * amplitude ** 3
+    v = a1 * x + a3 * x ** 3 + floor_lines(t, product * 10 ** (-below_db / 20))
+    if passes:
+        result = two_tone(t, v, f1, f2, dbm(amplitude), START, STOP)
+        assert result["iip3_dbm"] == pytest.approx(dbm(a_iip3), abs=0.1)
+        assert result["floor_margin_db"] == pytest.approx(below_db, abs=0.1)
+    else:
+        with pytest.raises(MeasurementError, match="floor"):
+            two_tone(t, v, f1, f2, dbm(amplitude), START, STOP)
+
+
+def test_floor_reads_the_median():
+    # a few strong lines among the other bins do not move the median
+    t = sample_times()
+    v = tones(t, [(F1, 0.1, 0.0), (F2, 0.1, 0.5), (F_LOWER, 1e-3, 1.0), (F_UPPER, 1e-3, 2.0)])
+    v = v + floor_lines(t, 1e-6) + tones(t, [(0.2e9, 1e-2, 0.0), (4.0e9, 1e-2, 0.0)])
+    result = two_tone(t, v, F1, F2, -25.0, START, STOP)
+    assert result["floor_dbv"] == pytest.approx(-120.0, abs=0.1)
+    assert result["floor_margin_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_drift_does_not_set_the_floor():
+    # an output still relaxing with a 7 ns time constant, as an AC-coupled load does
+    t = sample_times()
+    v = tones(t, [(F1, 0.1, 0.0), (F2, 0.1, 0.5), (F_LOWER, 1e-4, 1.0), (F_UPPER, 1e-4, 2.0)])
+    v = v + 5e-3 * np.exp(-t / 7e-9)
+    result = two_tone(t, v, F1, F2, -25.0, START, STOP)
+    assert result["iip3_dbm"] == pytest.approx(5.0, abs=0.05)
+    assert result["floor_margin_db"] > 30
+
+
 # WINDOW AND BINS
 def test_window_not_whole_periods_fails():
     t = sample_times()
