@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff trim noise sim clean
+.PHONY: test unit signoff trim noise levels chain sim clean
 
 test: unit signoff
 
@@ -22,6 +22,14 @@ trim:
 # noise contributions at 1.5 GHz at the trimmed codes, e.g. make noise CORNER=ss_hot
 noise:
 	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/noise/$(CORNER) --noise
+
+# IIP3 at three input levels at both auxiliary codes, which must agree within 0.3 dB
+levels:
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/levels/$(CORNER) --levels -31 -28 -25
+
+# IIP3 at src, out_cg and out for every auxiliary code at the trimmed gain code
+chain:
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/chain/$(CORNER) --chain
 
 # one bench at one corner while designing, e.g. make sim BENCH=function CORNER=tt
 sim:

@@ -42,9 +42,9 @@ SATURATED = [
 ]
 
 
-def tone_emf():
-    # EMF amplitude of one tone of PIN_DBM available from 50 ohm
-    return math.sqrt(8 * 50 * 10 ** (PIN_DBM / 10) * 1e-3)
+def tone_emf(pin_dbm=PIN_DBM):
+    # EMF amplitude of one tone of pin_dbm available from 50 ohm
+    return math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
 
 
 def bits(code, width):
@@ -180,16 +180,27 @@ def final_runs(text, folder, gain_code, aux_code):
                 'echo "nf_db = $&nf"',
                 "setplot noise1",
                 "print all > noise.txt"]
-    for label, code in (("on", aux_code), ("off", 0)):
-        control += [f"alterparam {line}" for line in code_params(gain_code, code).split()]
-        control += [f"alterparam tone={tone_emf():.6g}", "alterparam acmag=0", "reset",
-                    f"save out {' '.join(drains)}",
-                    f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-                    "linearize",
-                    f"wrdata tone_{label}.txt v(out) {' '.join(f'v({node})' for node in drains)}",
-                    "destroy all"]
+    control += tone_control(gain_code, [("on", aux_code, PIN_DBM), ("off", 0, PIN_DBM)],
+                            ["out"] + drains)
     result = spice.run(deck(text, "\n".join(control)), folder, "final")
     return result, drains
+
+
+# TWO-TONE RUNS
+# One transient for each (label, auxiliary code, dBm per tone), writing tone_LABEL.txt
+# with the nodes in the order given.
+def tone_control(gain_code, runs, nodes):
+    stop = SETTLE + WINDOW
+    control = []
+    for label, aux_code, pin_dbm in runs:
+        control += [f"alterparam {line}" for line in code_params(gain_code, aux_code).split()]
+        control += [f"alterparam tone={tone_emf(pin_dbm):.6g}", "alterparam acmag=0", "reset",
+                    f"save {' '.join(nodes)}",
+                    f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+                    "linearize",
+                    f"wrdata tone_{label}.txt {' '.join(f'v({node})' for node in nodes)}",
+                    "destroy all"]
+    return control
 
 
 def sat_margin_mv(result, drains, folder, aux_code):
@@ -207,9 +218,12 @@ def sat_margin_mv(result, drains, folder, aux_code):
     return 1e3 * min(margins)
 
 
-def two_tone(folder, label, pin_dbm=PIN_DBM):
-    t, v = iip3.read_waveform(folder / f"tone_{label}.txt")
-    return iip3.two_tone(t, v, TONES[0], TONES[1], pin_dbm, SETTLE, SETTLE + WINDOW)
+def two_tone(folder, label, pin_dbm=PIN_DBM, column=0):
+    data = spice.read_table(folder / f"tone_{label}.txt")
+    if data.shape[1] < 2 * column + 2:
+        raise MeasurementError(f"tone_{label}.txt has no column {column}")
+    return iip3.two_tone(data[:, 0], data[:, 2 * column + 1], TONES[0], TONES[1], pin_dbm,
+                         SETTLE, SETTLE + WINDOW)
 
 
 def corner_temperature(corner):
@@ -247,6 +261,11 @@ def noise_listing(folder):
 
 
 def run_trim(folder, corner):
+    figures, _ = trim_and_text(folder, corner)
+    return figures
+
+
+def trim_and_text(folder, corner):
     text = netlist(corner_temperature(corner), corner)
     folder = Path(folder)
 
@@ -283,7 +302,44 @@ def run_trim(folder, corner):
         figures[f"iip3_predicted_code{code}_dbm"] = predicted[code]
     for code in GAIN_CODES:
         figures[f"gain_code{code}_db"] = table[code][0]
-    return figures
+    return figures, text
+
+
+# RECORDS OUTSIDE SIGNOFF
+def record_levels(folder, corner, levels):
+    folder = Path(folder)
+    figures, text = trim_and_text(folder, corner)
+    gain_code, aux_code = figures["gain_code"], figures["aux_code"]
+    runs = [(f"level{index}_{label}", code, level)
+            for index, level in enumerate(levels)
+            for label, code in (("on", aux_code), ("off", 0))]
+    spice.run(deck(text, "\n".join(tone_control(gain_code, runs, ["out"]))), folder, "levels")
+    lines = [f"gain_code = {gain_code}", f"aux_code = {aux_code}"]
+    for label, code in (("on", aux_code), ("off", 0)):
+        readings = []
+        for index, level in enumerate(levels):
+            result = two_tone(folder, f"level{index}_{label}", level)
+            readings.append(result["iip3_dbm"])
+            lines.append(f"iip3_code{code}_at_{level:g}dbm = {result['iip3_dbm']:.3f} "
+                         f"(floor margin {result['floor_margin_db']:.1f} dB)")
+        lines.append(f"iip3_code{code}_spread_db = {max(readings) - min(readings):.3f}")
+    return lines
+
+
+def record_chain(folder, corner):
+    folder = Path(folder)
+    figures, text = trim_and_text(folder, corner)
+    gain_code = figures["gain_code"]
+    nodes = ["src", "out_cg", "out"]
+    runs = [(f"chain{code}", code, PIN_DBM) for code in AUX_CODES]
+    spice.run(deck(text, "\n".join(tone_control(gain_code, runs, nodes))), folder, "chain")
+    lines = [f"gain_code = {gain_code}", f"aux_code = {figures['aux_code']}",
+             "aux_code  " + "  ".join(f"{node:>8}" for node in nodes) + "  (IIP3 in dBm)  floor margin (dB)"]
+    for code in AUX_CODES:
+        results = [two_tone(folder, f"chain{code}", PIN_DBM, column) for column in range(len(nodes))]
+        lines.append(f"{code:8d}  " + "  ".join(f"{result['iip3_dbm']:8.2f}" for result in results)
+                     + "  " + " ".join(f"{result['floor_margin_db']:5.1f}" for result in results))
+    return lines
 
 
 def main():
@@ -293,9 +349,20 @@ def main():
                         help="corner of signoff/lna.limits.toml, for runs outside signoff")
     parser.add_argument("--noise", action="store_true",
                         help="also list the noise contributions at 1.5 GHz")
+    parser.add_argument("--levels", type=float, nargs="+",
+                        help="record IIP3 at these dBm per tone at both auxiliary codes")
+    parser.add_argument("--chain", action="store_true",
+                        help="record IIP3 at src, out_cg and out at every auxiliary code")
     arguments = parser.parse_args()
     started = time.time()
     try:
+        if arguments.levels or arguments.chain:
+            if arguments.levels:
+                lines = record_levels(arguments.folder, arguments.corner, arguments.levels)
+            else:
+                lines = record_chain(arguments.folder, arguments.corner)
+            print("\n".join(lines))
+            return 0
         figures = run_trim(Path(arguments.folder), arguments.corner)
         listing = noise_listing(Path(arguments.folder)) if arguments.noise else []
     except MeasurementError as error:
