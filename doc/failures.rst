@@ -72,3 +72,63 @@ Source resistor temperature
 ngspice took the resistor's instance ``temp=16.85`` relative to the nominal 27 C and
 held the source at 317 K, which understated NF. The trim gives the source resistor
 ``dtemp = 16.85 - T``, which held it at 290 K at every corner in a small check deck.
+
+Two-tone floor from the well junction card
+------------------------------------------
+
+The follower's p-well to deep n-well junction used the kit's pw2dn subcircuit, whose
+series resistance of 900e-12 is divided by the area in um2 and leaves a node behind a
+few picohms. Every bin of the output spectrum then sat near -95 dBV, only 10 to 13 dB
+under the IM3 products at -25 dBm per tone, so the IIP3 readings at the output were
+not resolved.
+
+The junction is now a D element on the kit's own rs = 0 card
+(sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor), included from the kit inside
+lna_buffer with its two multipliers tied to the combined library's corner function.
+signoff's schematic reader turns a D element on a kit card into a subcircuit call and
+drops the include, so signoff/lna.toml gives it the buffer's file to include as it is.
+Measured at tt on the first-cut sizes (buffer bench and the trim, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - pw2dn subcircuit
+     - rs = 0 card
+   * - buffer supply current (DC)
+     - 3.912 mA
+     - 3.907 mA
+   * - buffer gain at 0.7, 1.5, 2.5 GHz (AC)
+     - -1.233, -1.305, -1.468 dB
+     - -1.232, -1.304, -1.468 dB
+   * - least gain over the band after trim (AC)
+     - 11.020 dB
+     - 11.021 dB
+   * - NF at 1.5 GHz (.noise)
+     - 5.726 dB
+     - 5.726 dB
+   * - floor at out, trimmed code and code zero
+     - -95.9, -94.6 dBV
+     - -125.9, -129.5 dBV
+   * - IM3 margin over the floor
+     - 13.1, 10.2 dB
+     - 43.2, 47.7 dB
+   * - IIP3, trimmed code and code zero
+     - 5.10, 5.68 dBm
+     - 5.01, 4.35 dBm
+
+Settling leakage set the floor in a rectangular window
+------------------------------------------------------
+
+With the rs = 0 card a rectangular window still read a floor near -102 dBV that fell
+as 1/k over the bins. The tones start at t = 0, their rectified part moves the
+follower's DC level, and the AC-coupled output (Cout into 1 kohm, 7 ns) and the
+follower's gate (75 ns) were still relaxing in the window. That leakage also reached
+the product bins.
+
+The extractor now reads the spectrum through a periodic Hann window, which keeps an
+exact-bin line at its amplitude and makes such leakage fall as 1/k^3, and it leaves the
+bins beside each tone and product out of the floor. In a 64 ns run at tt the Hann
+reading of the 4 to 14 ns window was 5.006 dBm, the rectangular reading of a settled
+34 to 44 ns window 5.001 dBm, and the rectangular reading of the 4 to 14 ns window
+4.946 dBm.
