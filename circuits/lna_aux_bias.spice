@@ -46,9 +46,4 @@ xmn_nor2 code_zero a2_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xmn_nor1 code_zero a1_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmn_nor0 code_zero a0_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmn_ground vga code_zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only sinks the base current
-
-* ESTIMATED WIRE LOADS
-cwire_ibias_aux ibias_aux vss 30f
-cwire_vga vga vss 40f
-cwire_vrep vrep vss 30f
 .ends lna_aux_bias

@@ -17,8 +17,4 @@ xr_stack stack_source vss vss sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 kohm, 
 * No filter is placed here. The core already bypasses the cascode gate, and a
 * second RC in series with it slows the start-up from a supply ramp.
 xr_gate_line ibias_cas vcas vss sky130_fd_pr__res_high_po w=1.41 l=3 $ about 1 kohm, keeps the gate line apart from the current input
-
-* ESTIMATED WIRE LOADS
-cwire_ibias_cas ibias_cas vss 30f
-cwire_vcas vcas vss 40f
 .ends lna_cas_bias

@@ -42,11 +42,4 @@ xrfeed_cas vcas gate_cas vss sky130_fd_pr__res_high_po w=0.69 l=20
 xcbyp_cas1 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 xcbyp_cas2 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 xcbyp_cas3 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-
-* ESTIMATED WIRE LOADS
-cwire_src src vss 40f
-cwire_x x vss 20f
-cwire_out out_cg vss 40f
-cwire_pk pk vss 30f
-
 .ends lna_cg

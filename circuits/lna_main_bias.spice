@@ -98,12 +98,4 @@ xmn_aux_out ibias_aux aux_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=
 
 * BUFFER REFERENCE
 xmp_buf ibias_buf iref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.8 $ 10 units, sources 50 uA into the buffer diode
-
-* ESTIMATED WIRE LOADS
-cwire_iref iref vss 30f
-cwire_vgm vgm vss 40f
-cwire_vrep vrep vss 40f
-cwire_ibias_aux ibias_aux vss 30f
-cwire_ibias_cas ibias_cas vss 30f
-cwire_ibias_buf ibias_buf vss 30f
 .ends lna_main_bias

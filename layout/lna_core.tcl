@@ -1,0 +1,831 @@
+# Draws lna_core from the kit's device generators and writes build/layout/lna_core.gds.
+
+# SIZES
+# Every finger width, length and count below is copied from circuits/*.spice.
+set pair_finger_w 3
+set pair_l 0.18
+set main_fingers 20
+set aux_fingers 20
+set diode_fingers 2
+
+set cas_finger_w 3
+set cas_l 0.15
+set cas_fingers 36
+
+set mirror_finger_w 2
+set mirror_l 1
+set gain_dac_unit_fingers 15
+set gain_dac_columns 5
+# drain net and number of units, one unit of gain_dac_unit_fingers fingers each
+set gain_dac {main_base 8 main_bit0 1 main_bit1 2 main_bit2 4 main_bit3 8}
+
+set aux_finger_w 1
+set aux_l 4
+set aux_dac_columns 8
+# drain net and number of single-finger units, the reference diode among them
+set aux_dac {ibias_aux 20 dac_base 2 dac_bit0 6 dac_bit1 12 dac_bit2 24}
+
+# other mirror devices of lna_main_bias: name, drain, fingers (gate iref, source vdd)
+set mirrors {
+    xmp_ref iref 80
+    xmp_buf ibias_buf 80
+    xmp_rep_base rep_base 16
+    xmp_cas_base cas_base 16
+    xmp_aux aux_diode 10
+    xmp_rep3 rep_bit3 8
+    xmp_cas3 cas_bit3 8
+    xmp_rep2 rep_bit2 4
+    xmp_cas2 cas_bit2 4
+    xmp_rep1 rep_bit1 2
+    xmp_cas1 cas_bit1 2
+    xmp_rep0 rep_bit0 1
+    xmp_cas0 cas_bit0 1
+}
+set mirror_chunk 16
+
+# small devices: name, type, finger width, length, fingers, drain, gate, source
+set switches {
+    xms_main_base pfet 1 0.15 8 vgm vss main_base
+    xms_main_on0 pfet 1 0.15 1 vgm g0_bar main_bit0
+    xms_main_off0 pfet 1 0.15 1 vss g0_buf main_bit0
+    xms_main_on1 pfet 1 0.15 2 vgm g1_bar main_bit1
+    xms_main_off1 pfet 1 0.15 2 vss g1_buf main_bit1
+    xms_main_on2 pfet 1 0.15 4 vgm g2_bar main_bit2
+    xms_main_off2 pfet 1 0.15 4 vss g2_buf main_bit2
+    xms_main_on3 pfet 1 0.15 8 vgm g3_bar main_bit3
+    xms_main_off3 pfet 1 0.15 8 vss g3_buf main_bit3
+}
+set bias_switches {
+    xms_rep_base pfet 1 0.15 4 rep_cas vss rep_base
+    xms_rep_on0 pfet 0.42 0.15 1 rep_cas g0_bar rep_bit0
+    xms_rep_off0 pfet 0.42 0.15 1 vss g0_buf rep_bit0
+    xms_rep_on1 pfet 0.42 0.15 1 rep_cas g1_bar rep_bit1
+    xms_rep_off1 pfet 0.42 0.15 1 vss g1_buf rep_bit1
+    xms_rep_on2 pfet 1 0.15 1 rep_cas g2_bar rep_bit2
+    xms_rep_off2 pfet 1 0.15 1 vss g2_buf rep_bit2
+    xms_rep_on3 pfet 1 0.15 2 rep_cas g3_bar rep_bit3
+    xms_rep_off3 pfet 1 0.15 2 vss g3_buf rep_bit3
+    xms_cas_base pfet 1 0.15 4 ibias_cas vss cas_base
+    xms_cas_on0 pfet 0.42 0.15 1 ibias_cas g0_bar cas_bit0
+    xms_cas_off0 pfet 0.42 0.15 1 vss g0_buf cas_bit0
+    xms_cas_on1 pfet 0.42 0.15 1 ibias_cas g1_bar cas_bit1
+    xms_cas_off1 pfet 0.42 0.15 1 vss g1_buf cas_bit1
+    xms_cas_on2 pfet 1 0.15 1 ibias_cas g2_bar cas_bit2
+    xms_cas_off2 pfet 1 0.15 1 vss g2_buf cas_bit2
+    xms_cas_on3 pfet 1 0.15 2 ibias_cas g3_bar cas_bit3
+    xms_cas_off3 pfet 1 0.15 2 vss g3_buf cas_bit3
+}
+set aux_switches {
+    xms_base pfet 0.42 0.15 1 vga vss dac_base
+    xms_on0 pfet 0.42 0.15 1 vga a0_bar dac_bit0
+    xms_off0 pfet 0.42 0.15 1 vss a0_buf dac_bit0
+    xms_on1 pfet 0.42 0.15 1 vga a1_bar dac_bit1
+    xms_off1 pfet 0.42 0.15 1 vss a1_buf dac_bit1
+    xms_on2 pfet 0.42 0.15 1 vga a2_bar dac_bit2
+    xms_off2 pfet 0.42 0.15 1 vss a2_buf dac_bit2
+}
+set logic_p {
+    xmp_g0_bar pfet 0.84 0.15 1 g0_bar g0 vdd
+    xmp_g0_buf pfet 0.84 0.15 1 g0_buf g0_bar vdd
+    xmp_g1_bar pfet 0.84 0.15 1 g1_bar g1 vdd
+    xmp_g1_buf pfet 0.84 0.15 1 g1_buf g1_bar vdd
+    xmp_g2_bar pfet 0.84 0.15 1 g2_bar g2 vdd
+    xmp_g2_buf pfet 0.84 0.15 1 g2_buf g2_bar vdd
+    xmp_g3_bar pfet 0.84 0.15 1 g3_bar g3 vdd
+    xmp_g3_buf pfet 0.84 0.15 1 g3_buf g3_bar vdd
+    xmp_a0_bar pfet 0.84 0.15 1 a0_bar a0 vdd
+    xmp_a0_buf pfet 0.84 0.15 1 a0_buf a0_bar vdd
+    xmp_a1_bar pfet 0.84 0.15 1 a1_bar a1 vdd
+    xmp_a1_buf pfet 0.84 0.15 1 a1_buf a1_bar vdd
+    xmp_a2_bar pfet 0.84 0.15 1 a2_bar a2 vdd
+    xmp_a2_buf pfet 0.84 0.15 1 a2_buf a2_bar vdd
+    xmp_nor2 pfet 0.84 0.15 1 nor_mid2 a2_buf vdd
+    xmp_nor1 pfet 0.84 0.15 1 nor_mid1 a1_buf nor_mid2
+    xmp_nor0 pfet 0.84 0.15 1 code_zero a0_buf nor_mid1
+}
+set logic_n {
+    xmn_g0_bar nfet 0.42 0.15 1 g0_bar g0 vss
+    xmn_g0_buf nfet 0.42 0.15 1 g0_buf g0_bar vss
+    xmn_g1_bar nfet 0.42 0.15 1 g1_bar g1 vss
+    xmn_g1_buf nfet 0.42 0.15 1 g1_buf g1_bar vss
+    xmn_g2_bar nfet 0.42 0.15 1 g2_bar g2 vss
+    xmn_g2_buf nfet 0.42 0.15 1 g2_buf g2_bar vss
+    xmn_g3_bar nfet 0.42 0.15 1 g3_bar g3 vss
+    xmn_g3_buf nfet 0.42 0.15 1 g3_buf g3_bar vss
+    xmn_a0_bar nfet 0.42 0.15 1 a0_bar a0 vss
+    xmn_a0_buf nfet 0.42 0.15 1 a0_buf a0_bar vss
+    xmn_a1_bar nfet 0.42 0.15 1 a1_bar a1 vss
+    xmn_a1_buf nfet 0.42 0.15 1 a1_buf a1_bar vss
+    xmn_a2_bar nfet 0.42 0.15 1 a2_bar a2 vss
+    xmn_a2_buf nfet 0.42 0.15 1 a2_buf a2_bar vss
+    xmn_nor2 nfet 0.42 0.15 1 code_zero a2_buf vss
+    xmn_nor1 nfet 0.42 0.15 1 code_zero a1_buf vss
+    xmn_nor0 nfet 0.42 0.15 1 code_zero a0_buf vss
+    xmn_ground nfet 0.42 0.15 1 vga code_zero vss
+}
+set analog_n {
+    xmn_rep nfet 3 0.18 1 rep_drain vgm vrep
+    xmn_rep_cas nfet 3 0.15 1 vgm rep_cas rep_drain
+    xmn_rep_stack_top nfet 0.86 0.15 1 rep_cas rep_cas rep_stack_mid
+    xmn_rep_stack_foot nfet 0.42 1.22 1 rep_stack_mid rep_cas rep_stack_source
+    xmn_stack_top nfet 0.86 0.15 1 ibias_cas ibias_cas stack_mid
+    xmn_stack_foot nfet 0.42 1.22 1 stack_mid ibias_cas stack_source
+    xmn_aux_diode nfet 2 1 1 aux_diode aux_diode vss
+    xmn_aux_out nfet 2 1 1 ibias_aux aux_diode vss
+}
+
+# resistors: name, width, length, first terminal, second terminal (body on vss)
+set resistors {
+    xrl1 2.85 2.52 out_cg pk
+    xrl2 2.85 2.52 out_cg pk
+    xrfeed_main 0.69 20 vgm gate_main
+    xrfeed_aux 0.69 20 vga gate_aux
+    xrfeed_cas 0.69 20 vcas gate_cas
+    xr_gate_line 1.41 3 ibias_cas vcas
+    xr_stack 0.69 10 stack_source vss
+    xr_rep 2.85 2.05 vrep vss
+    xr_rep_stack 0.69 10 rep_stack_source vss
+}
+
+# MIM capacitors: name, width, length, top plate, bottom plate
+set input_caps {}
+foreach index {1 2 3 4 5 6} { lappend input_caps xcin$index 30 28 rf_in src }
+set gate_caps {}
+foreach gate {main aux} {
+    foreach index {1 2 3} { lappend gate_caps xcbyp_${gate}$index 30 28 gate_$gate vss }
+}
+set cas_caps {}
+foreach index {1 2 3} { lappend cas_caps xcbyp_cas$index 30 28 gate_cas vss }
+lappend cas_caps xc_ref 20 20 iref vdd
+
+set ports {vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf}
+
+# DRAWING RULES
+# Metal3 risers and metal2 tracks keep a 0.9 um pitch, which clears the 0.4 um spacing
+# that metal3 needs next to the MIM bottom plates.
+set pitch 0.9
+set wire 0.4
+set margin 0.8
+set row_x0 4.0
+
+# HELPERS
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# contact stack between two metals, centred at x y (1 is metal1, 0 is local interconnect)
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        switch $level {
+            0 { rect li [expr {$x - 0.1}] [expr {$y - 0.17}] [expr {$x + 0.1}] [expr {$y + 0.17}]; square mcon $x $y 0.085; square m1 $x $y 0.16 }
+            1 { square m1 $x $y 0.16; square via1 $x $y 0.13; square m2 $x $y 0.2 }
+            2 { square m2 $x $y 0.2; square via2 $x $y 0.14; rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}] }
+            3 { rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]; square via3 $x $y 0.16; rect m4 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}] }
+        }
+    }
+}
+
+proc place {gencell instance x y args} {
+    set cell [magic::gencell_makecell sky130::$gencell {*}$args]
+    load lna_core
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $cell child 0 0
+    identify $instance
+    select clear
+}
+
+# MOS
+# The generator centres the device on its origin. Stripes of diffusion contact sit at
+# multiples of the finger pitch, which is read back from the drawn width.
+proc mos_pitch {type l fingers} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w 1 l $l nf $fingers guard 0 topc 1 botc 1]
+    load $cell
+    select top cell
+    set width [expr {[magic::i2u [box width]]}]
+    load lna_core
+    set side [expr {$type eq "pfet" ? 0.18 : 0}]
+    return [expr {($width - 0.29 - 2 * $side) / $fingers}]
+}
+
+proc mos_extent {w} {
+    return [expr {$w / 2.0 + 0.55}]
+}
+
+# Draws one device and its straps; returns the riser feet {net x y layer}.
+# Even stripes (from the left) carry net even, odd stripes net odd.
+proc mos {name type w l fingers gate even odd x y} {
+    place sky130_fd_pr__${type}_01v8 $name $x $y w $w l $l nf $fingers guard 0 topc 1 botc 1 \
+        full_metal 1
+    set p [mos_pitch $type $l $fingers]
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set last [expr {$x + $fingers * $p / 2.0}]
+    set left [expr {$first - 0.115}]
+    set right [expr {$last + 0.115}]
+    set offset [expr {$type eq "pfet" ? 0.205 : 0.16}]
+    set pad_y [expr {$y + $w / 2.0 + $offset + 0.115}]
+
+    # gate strap over the top contacts, poly bar where the contacts alternate
+    set gate_x [expr {$left - 1.4}]
+    if {$fingers > 1 && $l < 0.26} {
+        rect poly [expr {$first + $p / 2.0 - 0.165}] [expr {$y + $w / 2.0 + 0.1}] \
+            [expr {$last - $p / 2.0 + 0.165}] [expr {$y + $w / 2.0 + $offset + 0.28}]
+    }
+    set half [expr {$l < 0.26 ? 0.145 : $l / 2.0 - 0.02}]
+    rect m1 $gate_x [expr {$pad_y - 0.115}] [expr {$last - $p / 2.0 + $half}] [expr {$pad_y + 0.115}]
+    stack $gate_x $pad_y 1 3
+    # the contacts below are strapped too, as lone pads are under the metal1 area rule
+    set low_y [expr {$y - $w / 2.0 - $offset - 0.115}]
+    rect m1 [expr {$first + $p / 2.0 - 0.3}] [expr {$low_y - 0.115}] [expr {$last - $p / 2.0 + 0.3}] [expr {$low_y + 0.115}]
+
+    # source and drain straps
+    if {$fingers == 1} {
+        set even_y $y
+        set odd_y $y
+    } else {
+        set even_y [expr {$y + $w / 4.0}]
+        set odd_y [expr {$y - $w / 4.0}]
+    }
+    set even_x [expr {$left - 0.5}]
+    set odd_x [expr {$right + 0.5}]
+    set last_even $first
+    set first_odd [expr {$first + $p}]
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set sx [expr {$first + $stripe * $p}]
+        set sy [expr {$stripe % 2 == 0 ? $even_y : $odd_y}]
+        rect m1 [expr {$sx - 0.13}] [expr {$sy - 0.17}] [expr {$sx + 0.13}] [expr {$sy + 0.17}]
+        rect m2 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$sy + 0.16}]
+        square via1 $sx $sy 0.13
+        if {$stripe % 2 == 0} { set last_even $sx }
+    }
+    rect m2 $even_x [expr {$even_y - 0.13}] [expr {$last_even + 0.13}] [expr {$even_y + 0.13}]
+    rect m2 [expr {$first_odd - 0.13}] [expr {$odd_y - 0.13}] $odd_x [expr {$odd_y + 0.13}]
+    stack $even_x $even_y 2 3
+    stack $odd_x $odd_y 2 3
+    return [list [list $gate $gate_x $pad_y m3] [list $even $even_x $even_y m3] [list $odd $odd_x $odd_y m3]]
+}
+
+proc mos_size {w l fingers type} {
+    set p [mos_pitch $type $l $fingers]
+    set half [expr {$fingers * $p / 2.0 + 0.115}]
+    return [list [expr {$half + 1.6}] [expr {$half + 0.7}] [mos_extent $w] [mos_extent $w]]
+}
+
+# RESISTOR
+proc res_variant {w} {
+    return [string map {. p} [format %.2f $w]]
+}
+
+proc res {name w l first second x y} {
+    place sky130_fd_pr__res_high_po_[res_variant $w] $name $x $y w $w l $l
+    set top [expr {$y + $l / 2.0 + 1.0}]
+    set bottom [expr {$y - $l / 2.0 - 1.0}]
+    set side [expr {$x - $w / 2.0 - 1.3}]
+    stack $x $top 1 3
+    stack $x $bottom 1 2
+    rect m2 $side [expr {$bottom - 0.2}] $x [expr {$bottom + 0.2}]
+    stack $side $bottom 2 3
+    return [list [list $first $x $top m3] [list $second $side $bottom m3]]
+}
+
+proc res_size {w l} {
+    return [list [expr {$w / 2.0 + 1.5}] [expr {$w / 2.0 + 0.8}] [expr {$l / 2.0 + 2.9}] [expr {$l / 2.0 + 2.9}]]
+}
+
+# MIM CAPACITOR
+proc cap {name w l top bottom x y} {
+    place sky130_fd_pr__cap_mim_m3_1 $name $x $y w $w l $l
+    set top_x [expr {$x - $w / 2.0}]
+    set bottom_x [expr {$x + $w / 2.0 + 0.6}]
+    return [list [list $top $top_x [expr {$y + $l / 2.0 - 0.4}] m4] \
+        [list $bottom $bottom_x [expr {$y + $l / 2.0}] m3]]
+}
+
+proc cap_size {w l} {
+    return [list [expr {$w / 2.0 + 1.5}] [expr {$w / 2.0 + 1.5}] [expr {$l / 2.0 + 0.3}] [expr {$l / 2.0 + 0.3}]]
+}
+
+# SUBSTRATE AND WELL TAPS
+proc tap {kind net x y} {
+    if {$kind eq "p"} {
+        rect psd [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        square psc $x $y 0.085
+    } else {
+        rect nsd [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        square nsc $x $y 0.085
+    }
+    stack $x $y 0 3
+    return [list [list $net $x $y m3]]
+}
+
+# ROWS AND CHANNELS
+# A row is placed left to right at one centre line. Its riser feet rise to the channel
+# above it, where each net of the row has one metal2 track.
+set cursor_y 0
+set channels {}
+set row_boxes {}
+
+proc row {items args} {
+    global cursor_y pitch margin row_x0 channels row_boxes
+    array set option {-pad 0 -tap "" -well 0}
+    array set option $args
+    set pad $option(-pad)
+
+    # substrate or well taps, close enough for the latch-up rule
+    if {$option(-tap) ne ""} {
+        set net [expr {$option(-tap) eq "p" ? "vss" : "vdd"}]
+        set tap [list tap $option(-tap) $net]
+        set tapped {}
+        set run 1e9
+        foreach item $items {
+            set size [item_size $item]
+            set width [expr {[lindex $size 0] + [lindex $size 1] + 0.5}]
+            if {$run + $width > 20} {
+                lappend tapped $tap
+                set run 0
+            }
+            lappend tapped $item
+            set run [expr {$run + $width}]
+        }
+        lappend tapped $tap
+        set items $tapped
+    }
+
+    set below 0
+    set above 0
+    set sizes {}
+    foreach item $items {
+        set size [item_size $item]
+        lappend sizes $size
+        set below [expr {max($below, [lindex $size 2])}]
+        set above [expr {max($above, [lindex $size 3])}]
+    }
+    set y [expr {$cursor_y + $pad + $below}]
+    set x $row_x0
+    set feet {}
+    foreach item $items size $sizes {
+        set x [expr {$x + [lindex $size 0]}]
+        lappend feet {*}[item_draw $item $x $y]
+        set x [expr {$x + [lindex $size 1] + 0.5}]
+    }
+    if {$option(-well)} {
+        rect nwell [expr {$row_x0 - 0.4}] [expr {$y - $below}] $x [expr {$y + $above}]
+    }
+    lappend row_boxes [list [expr {$row_x0 - 0.4}] [expr {$y - $below}] $x [expr {$y + $above}]]
+    channel $feet [expr {$y + $above + $pad}]
+    return $y
+}
+
+proc channel {feet base} {
+    global cursor_y pitch margin wire channels
+    set nets {}
+    foreach foot $feet {
+        set net [lindex $foot 0]
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set tracks {}
+    set index 0
+    foreach net $nets {
+        set track_y [expr {$base + $margin + $index * $pitch}]
+        set low 1e9
+        set high -1e9
+        foreach foot $feet {
+            lassign $foot name fx fy layer
+            if {$name ne $net} continue
+            set low [expr {min($low, $fx)}]
+            set high [expr {max($high, $fx)}]
+            switch $layer {
+                m3 {
+                    rect m3 [expr {$fx - $wire / 2}] $fy [expr {$fx + $wire / 2}] $track_y
+                    stack $fx $track_y 2 3
+                }
+                m4 {
+                    rect m4 [expr {$fx - $wire / 2}] $fy [expr {$fx + $wire / 2}] $track_y
+                    stack $fx $track_y 2 4
+                }
+                m1 {
+                    rect m1 [expr {$fx - 0.115}] $fy [expr {$fx + 0.115}] $track_y
+                    stack $fx $track_y 1 2
+                }
+            }
+        }
+        lappend tracks [list $net $track_y $low $high]
+        incr index
+    }
+    lappend channels $tracks
+    set cursor_y [expr {$base + $margin + max(0, [llength $nets] - 1) * $pitch + $margin}]
+}
+
+proc item_size {item} {
+    set kind [lindex $item 0]
+    switch $kind {
+        mos {
+            lassign $item kind name type w l fingers gate even odd
+            return [mos_size $w $l $fingers $type]
+        }
+        res { lassign $item kind name w l; return [res_size $w $l] }
+        cap { lassign $item kind name w l; return [cap_size $w $l] }
+        tap { return {0.6 0.6 0.5 0.5} }
+    }
+}
+
+proc item_draw {item x y} {
+    set kind [lindex $item 0]
+    switch $kind {
+        mos {
+            lassign $item kind name type w l fingers gate even odd
+            return [mos $name $type $w $l $fingers $gate $even $odd $x $y]
+        }
+        res {
+            lassign $item kind name w l first second
+            return [res $name $w $l $first $second $x $y]
+        }
+        cap {
+            lassign $item kind name w l top bottom
+            return [cap $name $w $l $top $bottom $x $y]
+        }
+        tap {
+            lassign $item kind type net
+            return [tap $type $net $x $y]
+        }
+    }
+}
+
+# item lists from the tables above
+proc mos_items {table} {
+    set items {}
+    foreach {name type w l fingers drain gate source} $table {
+        lappend items [list mos $name $type $w $l $fingers $gate $drain $source]
+    }
+    return $items
+}
+
+proc res_items {table} {
+    set items {}
+    foreach {name w l first second} $table { lappend items [list res $name $w $l $first $second] }
+    return $items
+}
+
+proc cap_items {table} {
+    set items {}
+    foreach {name w l top bottom} $table { lappend items [list cap $name $w $l $top $bottom] }
+    return $items
+}
+
+# INPUT PAIR
+# One row of equal fingers: a dummy, half of the interleaved Mmain and Maux fingers, the
+# auxiliary diode in the centre, the mirror image of the first half and a dummy. Each half
+# is one device of the generator, so the fingers share their diffusion stripes.
+proc pair_sequence {} {
+    global main_fingers aux_fingers
+    if {$main_fingers % 2 || $aux_fingers % 2} {
+        error "the pair is mirrored about the diode, so each finger count must be even"
+    }
+    set half_main [expr {$main_fingers / 2}]
+    set half_aux [expr {$aux_fingers / 2}]
+    set total [expr {$half_main + $half_aux}]
+    set sequence {}
+    set placed_main 0
+    for {set index 0} {$index < $total} {incr index} {
+        # Mmain whenever it lags its share, so the two spread evenly from the outer end
+        if {$placed_main * $total < ($index + 1) * $half_main} {
+            lappend sequence gate_main
+            incr placed_main
+        } else {
+            lappend sequence gate_aux
+        }
+    }
+    return $sequence
+}
+
+proc pair_half {name sequence x y mirrored} {
+    global pair_finger_w pair_l
+    set w $pair_finger_w
+    set fingers [expr {[llength $sequence] + 1}]
+    if {$mirrored} {
+        set gates [concat [lreverse $sequence] vss]
+    } else {
+        set gates [concat vss $sequence]
+    }
+    place sky130_fd_pr__nfet_01v8 $name $x $y w $w l $pair_l nf $fingers guard 0 topc 1 botc 1 \
+        full_metal 1
+    set p [mos_pitch nfet $pair_l $fingers]
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set top_y [expr {$y + $w / 2.0 + 0.275}]
+    set bottom_y [expr {$y - $w / 2.0 - 0.275}]
+
+    # stripes: vss at the outer end, then src and x in turn
+    set nets {}
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set from_end [expr {$mirrored ? $fingers - $stripe : $stripe}]
+        if {$from_end == 0} {
+            lappend nets vss
+        } elseif {$from_end % 2} {
+            lappend nets src
+        } else {
+            lappend nets x
+        }
+    }
+    set strap_y [dict create vss $y x [expr {$y + $w / 4.0}] src [expr {$y - $w / 4.0}]]
+    set span [dict create]
+    foreach net $nets stripe [lsearch -all $nets *] {
+        set sx [expr {$first + $stripe * $p}]
+        set sy [dict get $strap_y $net]
+        rect m1 [expr {$sx - 0.13}] [expr {$sy - 0.17}] [expr {$sx + 0.13}] [expr {$sy + 0.17}]
+        rect m2 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$sy + 0.16}]
+        square via1 $sx $sy 0.13
+        dict lappend span $net $sx
+    }
+
+    # straps run out of the outer end to the risers
+    set outer [expr {$mirrored ? $first + $fingers * $p + 0.115 : $first - 0.115}]
+    set step [expr {$mirrored ? 0.9 : -0.9}]
+    set feet {}
+    set offset 0.5
+    foreach net {vss x src} {
+        set rx [expr {$outer + ($mirrored ? $offset : -$offset)}]
+        set sy [dict get $strap_y $net]
+        set xs [dict get $span $net]
+        rect m2 $rx [expr {$sy - 0.13}] [expr {$mirrored ? [tcl::mathfunc::min {*}$xs] - 0.13 : [tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$sy + 0.13}]
+        stack $rx $sy 2 3
+        lappend feet [list $net $rx $sy m3]
+        set offset [expr {$offset + 0.9}]
+    }
+
+    # gate contacts alternate, bottom first from the left
+    set down {}
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set fx [expr {$first + ($finger + 0.5) * $p}]
+        set net [lindex $gates $finger]
+        if {$finger % 2} {
+            lappend feet [list $net $fx $top_y m1]
+        } else {
+            lappend down [list $net $fx $bottom_y]
+        }
+    }
+    return [list $feet $down [expr {$first - 0.115}] [expr {$first + $fingers * $p + 0.115}]]
+}
+
+proc pair_row {} {
+    global pair_finger_w pair_l diode_fingers cursor_y pitch margin row_x0 row_boxes
+    set w $pair_finger_w
+    set sequence [pair_sequence]
+    set fingers [expr {[llength $sequence] + 1}]
+    set p [mos_pitch nfet $pair_l $fingers]
+    set half_width [expr {$fingers * $p + 0.23}]
+    set low_nets {gate_main gate_aux vss}
+    set low_depth [expr {$w / 2.0 + 0.44 + $margin + ([llength $low_nets] - 1) * $pitch}]
+    set below [expr {$low_depth + 1.0}]
+    set above [expr {$w / 2.0 + 0.44 + 0.8}]
+    set y [expr {$cursor_y + 0.6 + $below}]
+
+    # left half, diode, right half
+    set left_x [expr {$row_x0 + 7.0 + $half_width / 2.0}]
+    lassign [pair_half xpair_left $sequence $left_x $y 0] feet down left_edge inner_left
+    set diode_size [mos_size $w $pair_l $diode_fingers nfet]
+    set diode_x [expr {$inner_left + 0.6 + [lindex $diode_size 0]}]
+    lappend feet {*}[mos xmn_diode nfet $w $pair_l $diode_fingers vga vrep vga $diode_x $y]
+    set right_x [expr {$diode_x + [lindex $diode_size 1] + 0.6 + $half_width / 2.0}]
+    lassign [pair_half xpair_right $sequence $right_x $y 1] right_feet right_down inner_right right_edge
+    lappend feet {*}$right_feet
+    lappend down {*}$right_down
+
+    # lower gate tracks, tied up at the left end
+    set jumper_x [expr {$left_edge - 3.2}]
+    set ring_left [expr {$jumper_x - 2.0}]
+    set index 0
+    foreach net $low_nets {
+        set track_y [expr {$y - $w / 2.0 - 0.44 - $margin - $index * $pitch}]
+        set high $jumper_x
+        foreach stub $down {
+            lassign $stub name fx fy
+            if {$name ne $net} continue
+            rect m1 [expr {$fx - 0.115}] $track_y [expr {$fx + 0.115}] $fy
+            stack $fx $track_y 1 2
+            set high [expr {max($high, $fx)}]
+        }
+        set low [expr {$net eq "vss" ? $ring_left : $jumper_x}]
+        rect m2 [expr {$low - 0.2}] [expr {$track_y - 0.2}] [expr {$high + 0.2}] [expr {$track_y + 0.2}]
+        if {$net eq "vss"} {
+            stack $ring_left $track_y 0 2
+        } else {
+            stack $jumper_x $track_y 2 3
+            lappend feet [list $net $jumper_x $track_y m3]
+            set jumper_x [expr {$jumper_x - $pitch}]
+        }
+        incr index
+    }
+
+    # guard ring
+    set ring_right [expr {$right_edge + 3.2}]
+    box [on_grid $ring_left]um [on_grid [expr {$y - $below + 0.4}]]um [on_grid $ring_right]um [on_grid [expr {$y + $above - 0.2}]]um
+    sky130::subconn_guard_draw
+    lappend row_boxes [list $ring_left [expr {$y - $below}] $ring_right [expr {$y + $above}]]
+    channel $feet [expr {$y + $above}]
+}
+
+# COMMON-CENTROID ARRAY
+# Units are placed in point-symmetric pairs about the centre of a rows x columns grid, the
+# pairs nearest the centre first, each group taking its share of every distance.
+proc centroid {groups columns} {
+    set total 0
+    set odd {}
+    foreach {net units} $groups {
+        incr total $units
+        if {$units % 2} { lappend odd $net }
+    }
+    if {[llength $odd] > 1} { error "only one group may have an odd number of units: $odd" }
+    set rows [expr {int(ceil(double($total) / $columns))}]
+    while {($rows * $columns - $total) % 2 || ([llength $odd] && $rows * $columns % 2 == 0)} {
+        incr rows
+        if {$rows > 100} { error "no symmetric grid of $columns columns holds $total units" }
+    }
+    set slots [expr {$rows * $columns}]
+    set cells [lrepeat $slots dummy]
+    if {[llength $odd]} {
+        lset cells [expr {$slots / 2}] [lindex $odd 0]
+    }
+    set centre_r [expr {($rows - 1) / 2.0}]
+    set centre_c [expr {($columns - 1) / 2.0}]
+    set pairs {}
+    for {set slot 0} {$slot < $slots / 2} {incr slot} {
+        set r [expr {$slot / $columns}]
+        set c [expr {$slot % $columns}]
+        lappend pairs [list $slot [expr {hypot($r - $centre_r, ($c - $centre_c) * 2)}]]
+    }
+    set pairs [lsort -real -index 1 $pairs]
+    set shares [dict create]
+    set used [dict create]
+    foreach {net units} $groups {
+        dict set shares $net [expr {$units / 2}]
+        dict set used $net 0
+    }
+    set count [llength $pairs]
+    set assigned 0
+    dict set shares dummy [expr {$count - [tcl::mathop::+ {*}[dict values $shares]]}]
+    dict set used dummy 0
+    foreach pair $pairs {
+        incr assigned
+        set best ""
+        set best_lag -1e9
+        dict for {net share} $shares {
+            set lag [expr {$share * double($assigned) / $count - [dict get $used $net]}]
+            if {[dict get $used $net] < $share && $lag > $best_lag} {
+                set best $net
+                set best_lag $lag
+            }
+        }
+        dict incr used $best
+        set slot [lindex $pair 0]
+        lset cells $slot $best
+        lset cells [expr {$slots - 1 - $slot}] $best
+    }
+    set grid {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend grid [lrange $cells [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+    }
+    return $grid
+}
+
+proc dac_array {prefix w l fingers groups columns gate} {
+    global cursor_y channels row_x0
+    set grid [centroid $groups $columns]
+    set first_channel [llength $channels]
+    set bottom [expr {$cursor_y + 0.5}]
+    set right 0
+    set pad 1.0
+    set index 0
+    foreach cells $grid {
+        set items {}
+        foreach net $cells {
+            if {$net eq "dummy"} {
+                lappend items [list mos ${prefix}_$index pfet $w $l $fingers vdd vdd vdd]
+            } else {
+                lappend items [list mos ${prefix}_$index pfet $w $l $fingers $gate $net vdd]
+            }
+            incr index
+        }
+        row $items -tap n -well 1 -pad $pad
+        set pad 0
+        global row_boxes
+        set right [expr {max($right, [lindex $row_boxes end 2])}]
+    }
+    set top [expr {$cursor_y - 0.4}]
+    set ring_left [expr {$row_x0 - 1.2}]
+    box [on_grid $ring_left]um [on_grid $bottom]um [on_grid [expr {$right + 0.8}]]um [on_grid $top]um
+    sky130::nwell_draw
+    foreach track [lindex $channels $first_channel] {
+        if {[lindex $track 0] eq "vdd"} { stack $ring_left [lindex $track 1] 0 2 }
+    }
+    set cursor_y [expr {$cursor_y + 1.6}]
+    return $grid
+}
+
+# TRUNKS AND PORTS
+# Nets that reach more than one channel climb metal3 trunks to the left of the rows.
+proc trunks {} {
+    global channels ports pitch wire
+    set order {}
+    set seen [dict create]
+    foreach tracks $channels {
+        foreach track $tracks {
+            set net [lindex $track 0]
+            dict lappend seen $net $track
+            if {[lsearch -exact $order $net] < 0} { lappend order $net }
+        }
+    }
+    set trunk_x -1.0
+    foreach net $order {
+        set tracks [dict get $seen $net]
+        set is_trunk [expr {[llength $tracks] > 1}]
+        set ys {}
+        foreach track $tracks {
+            lassign $track name track_y low high
+            set start [expr {$is_trunk ? $trunk_x : $low - 1.0}]
+            rect m2 [expr {$start - 0.2}] [expr {$track_y - $wire / 2}] [expr {$high + 0.2}] [expr {$track_y + $wire / 2}]
+            if {$is_trunk} { stack $trunk_x $track_y 2 3 }
+            lappend ys $track_y
+        }
+        set label_y [tcl::mathfunc::min {*}$ys]
+        if {$is_trunk} {
+            rect m3 [expr {$trunk_x - $wire / 2}] $label_y [expr {$trunk_x + $wire / 2}] [tcl::mathfunc::max {*}$ys]
+            set label_x $trunk_x
+            set label_y [expr {$label_y + 0.55}]
+            set label_layer metal3
+            set trunk_x [expr {$trunk_x - $pitch}]
+        } else {
+            set label_x [expr {[lindex $tracks 0 2] - 0.7}]
+            set label_layer metal2
+        }
+        if {[lsearch -exact $ports $net] >= 0} {
+            box [on_grid $label_x]um [on_grid $label_y]um [on_grid $label_x]um [on_grid $label_y]um
+            label $net c $label_layer
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $seen $net]} { error "port $net has no wire" }
+    }
+}
+
+# TOP CELL
+cellname create lna_core
+load lna_core
+drc off
+
+row [cap_items $input_caps] -pad 0.7
+pair_row
+row [list [list mos xcas nfet $cas_finger_w $cas_l $cas_fingers gate_cas out_cg x]] -tap p
+row [res_items $resistors]
+row [cap_items $gate_caps] -pad 0.7
+row [cap_items $cas_caps] -pad 0.7
+row [mos_items $analog_n] -tap p
+row [mos_items $logic_n] -tap p
+row [mos_items $logic_p] -tap n -well 1
+row [mos_items $switches] -tap n -well 1
+row [mos_items [concat $bias_switches $aux_switches]] -tap n -well 1
+dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac $gain_dac_columns iref
+
+# mirror devices, split into devices of at most mirror_chunk fingers
+set items {}
+foreach {name drain fingers} $mirrors {
+    set part 0
+    while {$fingers > 0} {
+        set size [expr {min($fingers, $mirror_chunk)}]
+        lappend items [list mos ${name}_$part pfet $mirror_finger_w $mirror_l $size iref $drain vdd]
+        incr fingers -$size
+        incr part
+    }
+}
+set line {}
+set width 0
+foreach item $items {
+    set size [item_size $item]
+    set item_width [expr {[lindex $size 0] + [lindex $size 1]}]
+    if {$width + $item_width > 110 && [llength $line]} {
+        row $line -tap n -well 1
+        set line {}
+        set width 0
+    }
+    lappend line $item
+    set width [expr {$width + $item_width}]
+}
+row $line -tap n -well 1
+
+dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac $aux_dac_columns ibias_aux
+trunks
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/lna_core.gds
+puts "lna_core drawn"
