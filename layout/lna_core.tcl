@@ -829,3 +829,4 @@ select top cell
 file mkdir build/layout
 gds write build/layout/lna_core.gds
 puts "lna_core drawn"
+quit -noprompt
