@@ -1,5 +1,3 @@
-# Draws lna_core from the kit's device generators and writes build/layout/lna_core.gds.
-
 # SIZES
 # Every finger width, length and count below is copied from circuits/*.spice.
 set pair_finger_w 3
@@ -184,14 +182,20 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# contact stack between two metals, centred at x y (1 is metal1, 0 is local interconnect)
+# rectangle of half sizes dx dy centred at x y
+proc pad {layer x y dx dy} {
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# Contact stack between two levels, centred at x y (0 is local interconnect, 1 is metal1).
+# Metal3 and metal4 pads are drawn tall, because a square one is under their area rule.
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         switch $level {
-            0 { rect li [expr {$x - 0.1}] [expr {$y - 0.17}] [expr {$x + 0.1}] [expr {$y + 0.17}]; square mcon $x $y 0.085; square m1 $x $y 0.16 }
+            0 { pad li $x $y 0.1 0.17; square mcon $x $y 0.085; square m1 $x $y 0.16 }
             1 { square m1 $x $y 0.16; square via1 $x $y 0.13; square m2 $x $y 0.2 }
-            2 { square m2 $x $y 0.2; square via2 $x $y 0.14; rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}] }
-            3 { rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]; square via3 $x $y 0.16; rect m4 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}] }
+            2 { square m2 $x $y 0.2; square via2 $x $y 0.14; pad m3 $x $y 0.2 0.31 }
+            3 { pad m3 $x $y 0.2 0.31; square via3 $x $y 0.16; pad m4 $x $y 0.2 0.31 }
         }
     }
 }
