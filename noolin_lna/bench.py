@@ -7,12 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from noolin_lna import iip3, spice, trim
+from noolin_lna import iip3, probes, spice, trim
 from noolin_lna.spice import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["lna_cg", "lna_main_bias", "lna_aux_bias", "lna_cas_bias", "lna_buffer"]
-HIERARCHY = ["circuits/lna_core.spice", "circuits/lna.spice"]
+SCHEMATIC = ["lna_cg", "lna_main_bias", "lna_aux_bias", "lna_cas_bias", "lna_core", "lna_buffer"]
+HIERARCHY = ["circuits/lna.spice"]
+CORE_NETS = "vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf"
+BUFFER_NETS = "vdd 0 out_cg ibias_buf out"
 
 GAIN_CODES = range(16)
 AUX_CODES = range(8)
@@ -32,14 +34,15 @@ SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 m
 SWEEP_STEP = 0.001
 HALF_WINDOW = 0.036
 
-# devices whose Vds - Vdsat makes sat_margin_mv: name, drain, source
+# devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, drain, source
 SATURATED = [
-    ("main", "xboard_core.xcg.xmain", "xboard_core.xcg.x", "src"),
-    ("aux", "xboard_core.xcg.xaux", "xboard_core.xcg.x", "src"),
-    ("cas", "xboard_core.xcg.xcas", "out_cg", "xboard_core.xcg.x"),
-    ("follower", "xboard_buffer.xfollower", "vdd", "xboard_buffer.source"),
-    ("sink", "xboard_buffer.xsink", "xboard_buffer.source", "0"),
+    ("main", "lna_cg", "gate_main", "x", "src"),
+    ("aux", "lna_cg", "gate_aux", "x", "src"),
+    ("cas", "lna_cg", "gate_cas", "out_cg", "x"),
+    ("follower", "lna_buffer", "gate", "vdd", "source"),
+    ("sink", "lna_buffer", "ibias_buf", "source", "vss"),
 ]
+AUX_DEVICE = ("lna_cg", "gate_aux", ("x", "src"))
 
 
 def tone_emf(pin_dbm=PIN_DBM):
@@ -55,11 +58,6 @@ def code_params(gain_code, aux_code):
     values = {f"gb{index}": bit for index, bit in enumerate(bits(gain_code, 4))}
     values.update({f"ab{index}": bit for index, bit in enumerate(bits(aux_code, 3))})
     return " ".join(f"{name}={value}" for name, value in values.items())
-
-
-def mos(path):
-    # the kit's MOS is a subcircuit around one BSIM4 instance
-    return f"@m.{path}.msky130_fd_pr__{'pfet' if 'pfet' in path else 'nfet'}_01v8"
 
 
 # TEST BOARD
@@ -80,8 +78,8 @@ vtone1 rf_emf tone_mid dc 0 ac {{acmag}} sin(0 {{tone}} {TONES[0]:.6g})
 vtone2 tone_mid 0 dc 0 sin(0 {{tone}} {TONES[1]:.6g})
 rsource rf_emf rf_in 50 dtemp={rs_dtemp:.4f}
 
-xboard_core vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf lna_core
-xboard_buffer vdd 0 out_cg ibias_buf out lna_buffer
+xboard_core {CORE_NETS} lna_core
+xboard_buffer {BUFFER_NETS} lna_buffer
 llin src lin_mid {{lin_l}}
 rlin lin_mid lin_return {{2*3.14159265*ind_fq*lin_l/ind_q}}
 rrelay_lin lin_return 0 {{relay_lin}}
@@ -99,9 +97,21 @@ cload out 0 250f
 
 
 def netlist(temp_c, corner):
-    lines = spice.header_and_netlist([ROOT / "circuits" / f"{leaf}.spice" for leaf in LEAVES], corner)
+    lines = spice.header_and_netlist([ROOT / "circuits" / f"{leaf}.spice" for leaf in SCHEMATIC], corner)
     lines += [f".include {ROOT / path}" for path in HIERARCHY]
     return "* noolin-cg-lna trim\n" + "\n".join(lines) + board(temp_c)
+
+
+# DEVICE PROBES
+# Devices and nets are named as the schematic has them and found in the netlist that is
+# simulated, which holds the drawn core flat and finger by finger under signoff.
+def probe_board():
+    schematic = "\n".join("\n".join(spice.read_lines(ROOT / "circuits" / f"{leaf}.spice"))
+                          for leaf in SCHEMATIC)
+    netlist_file = os.environ.get("SIGNOFF_NETLIST")
+    simulated = probes.read_netlist(netlist_file) if netlist_file else schematic
+    return probes.Board(simulated, schematic, {"xboard_core": ("lna_core", CORE_NETS.split()),
+                                               "xboard_buffer": ("lna_buffer", BUFFER_NETS.split())})
 
 
 def deck(text, control):
@@ -131,13 +141,14 @@ def gain_sweep(text, folder, aux_code):
 
 
 # AUXILIARY CODE SEARCH
-def aux_sweep(text, folder, gain_code):
-    aux_current = mos("xboard_core.xcg.xaux") + "[id]"
+def aux_sweep(text, folder, gain_code, aux_devices):
+    # fingers drawn with drain and source exchanged report a negative drain current
+    aux_current = " + ".join(f"abs({probes.mos(path, model)}[id])" for path, model in aux_devices)
     control = []
     for code in AUX_CODES:
         control += [f"alterparam {line}" for line in code_params(gain_code, code).split()]
         control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "reset", "op",
-                    f"let src_op = v(src)", f"let aux_ua = {aux_current}*1e6",
+                    f"let src_op = v(src)", f"let aux_ua = ({aux_current})*1e6",
                     f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"',
                     f"let sweep_low = src_op - {SWEEP_SPAN}", f"let sweep_high = src_op + {SWEEP_SPAN}",
                     "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
@@ -163,13 +174,14 @@ def measure(result, name):
 
 
 # FIGURES AT THE CHOSEN CODES
-def final_runs(text, folder, gain_code, aux_code):
-    stop = SETTLE + WINDOW
-    drains = sorted({node for _, _, d, s in SATURATED for node in (d, s) if node != "0"})
+def final_runs(text, folder, gain_code, aux_code, board_probes):
+    drains = sorted({board_probes.node(block, net) for _, block, _, drain, source in SATURATED
+                     for net in (drain, source)} - {"0"})
     control = [f"alterparam {line}" for line in code_params(gain_code, aux_code).split()]
     control += ["reset", "op"]
-    for name, path, _, _ in SATURATED:
-        control += [f"let vdsat_{name} = {mos(path)}[vdsat]",
+    for name, block, gate, drain, source in SATURATED:
+        path, model = board_probes.devices(block, gate, (drain, source))[0]
+        control += [f"let vdsat_{name} = {probes.mos(path, model)}[vdsat]",
                     f'echo "vdsat_{name} = $&vdsat_{name}"']
     control += [f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
                 "let gain = db(2*v(out))",
@@ -203,17 +215,17 @@ def tone_control(gain_code, runs, nodes):
     return control
 
 
-def sat_margin_mv(result, drains, folder, aux_code):
+def sat_margin_mv(result, drains, folder, aux_code, board_probes):
     data = spice.read_table(folder / "tone_on.txt")
     time_axis = data[:, 0]
     columns = {node: data[:, 2 * (index + 1) + 1] for index, node in enumerate(drains)}
     columns["0"] = np.zeros_like(time_axis)
     window = time_axis >= SETTLE
     margins = []
-    for name, _, drain, source in SATURATED:
+    for name, block, _, drain, source in SATURATED:
         if name == "aux" and aux_code == 0:
             continue                # Maux is off at code zero
-        vds = (columns[drain] - columns[source])[window]
+        vds = (columns[board_probes.node(block, drain)] - columns[board_probes.node(block, source)])[window]
         margins.append(vds.min() - measure(result, f"vdsat_{name}"))
     return 1e3 * min(margins)
 
@@ -273,10 +285,11 @@ def trim_and_text(folder, corner):
     gain_code, s11_hold = trim.choose_gain_code(
         {code: values[:2] for code, values in table.items()}, TARGET_DB, S11_LIMIT_DB)
 
-    fits, currents = aux_sweep(text, folder, gain_code)
+    board_probes = probe_board()
+    fits, currents = aux_sweep(text, folder, gain_code, board_probes.devices(*AUX_DEVICE))
     aux_code, predicted = trim.choose_aux_code(fits)
 
-    result, drains = final_runs(text, folder, gain_code, aux_code)
+    result, drains = final_runs(text, folder, gain_code, aux_code, board_probes)
     band = spice.read_table(folder / "band.txt", ncols=4)
     tone_on = two_tone(folder, "on")
     tone_off = two_tone(folder, "off")
@@ -294,7 +307,7 @@ def trim_and_text(folder, corner):
         "gain_untrimmed_db": table[MID_GAIN][0],
         "gain_trimmed_db": table[gain_code][0],
         "s11_hold": s11_hold,
-        "sat_margin_mv": sat_margin_mv(result, drains, folder, aux_code),
+        "sat_margin_mv": sat_margin_mv(result, drains, folder, aux_code, board_probes),
         "floor_margin_db": min(tone_on["floor_margin_db"], tone_off["floor_margin_db"]),
     }
     for code in AUX_CODES:

@@ -32,6 +32,9 @@ rcouple out_cg out 1k
 """
 
 
+TOY_AUX = [("xboard_core.xcg.xaux", "sky130_fd_pr__nfet_01v8")]
+
+
 def toy_text():
     lines, corner = spice.local_header("tt")
     lines.append(f".include {bench.ROOT / 'circuits' / 'lna.spice'}")
@@ -39,7 +42,7 @@ def toy_text():
 
 
 def test_sweep_returns_the_pair_and_not_the_inductor(tmp_path):
-    fits, _ = bench.aux_sweep(toy_text(), tmp_path, gain_code=8)
+    fits, _ = bench.aux_sweep(toy_text(), tmp_path, 8, TOY_AUX)
     for g1, g2, g3 in fits.values():
         assert g1 == pytest.approx(G1, rel=1e-3)
         assert g2 == pytest.approx(G2, rel=1e-2)
@@ -49,7 +52,7 @@ def test_sweep_returns_the_pair_and_not_the_inductor(tmp_path):
 def test_sweep_with_inductor_attached_is_wrong(tmp_path):
     # the same sweep with Lin's return left closed sees about 1/18.85 ohm more
     text = toy_text().replace("rrelay_lin lin_return 0 {relay_lin}", "rrelay_lin lin_return 0 1m")
-    fits, _ = bench.aux_sweep(text, tmp_path, gain_code=8)
+    fits, _ = bench.aux_sweep(text, tmp_path, 8, TOY_AUX)
     g1 = fits[0][0]
     assert g1 == pytest.approx(G1 + 1 / 18.85, rel=0.02)
 
@@ -67,7 +70,7 @@ def test_tone_level():
 def test_garbled_sweep_fails(tmp_path):
     text = toy_text().replace("bpair vss src i =", "bpair vss src i = garbled +")
     with pytest.raises(MeasurementError):
-        bench.aux_sweep(text, tmp_path, gain_code=8)
+        bench.aux_sweep(text, tmp_path, 8, TOY_AUX)
 
 
 def test_noise_listing(tmp_path):
