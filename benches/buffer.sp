@@ -20,7 +20,7 @@ cload out 0 250f
 .control
 set num_threads=1
 op
-* vdd carries only the follower current, the reference comes from ireference
+* vdd carries the whole buffer but its 50 uA reference, which comes from ireference
 let buf_current_ma = -vsupply#branch*1000
 echo "buf_current_ma = $&buf_current_ma"
 

@@ -9,43 +9,87 @@
 .include "$PDK_ROOT/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"
 
 * INPUT COUPLING AND GATE BIAS
-* 2 x 1.8 pF, about 34x the follower Cgg of 106 fF; bottom plate (c1) on the driven out_cg side
+* 5 x 1.8 pF; bottom plate (c1) on the driven out_cg side
 xcc1 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 21 kohm, high-pass corner near 2 MHz and only 1.0 % load on the 215 ohm stage
-xrgate vdd gate vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcc3 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc4 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc5 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 1 % load on the 215 ohm stage
 
 * FOLLOWER
-* 4 mA, gm ~40 mS. L = 0.17 and 6 um fingers sit inside one model bin each, because
-* at the 0.18 um and 5 um bin edges the result depends on rounding (gds changes by 30 %).
-xfollower vdd gate source source sky130_fd_pr__nfet_01v8 l=0.17 w=162 nf=27
-+ ad=24.36 as=24.36 pd=176.5 ps=176.5
-* isolated p-well to deep n-well, 12.5 x 9 um well with its tap ring
-dwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=112.4 pj=43
+* Its drain current is held by the loop, so the load current flows in the sink and not
+* through the follower's Vgs. 6 um fingers stay inside one model bin.
+xfollower drain gate source source sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=28
++ ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 3.5 mA, gm 37 mS; a wider follower loads the loop node and lowers the loop gain
+* isolated p-well to deep n-well, 13 x 9 um well with its tap ring
+dwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=116.6 pj=43.9
 
-* SINK MIRROR
-* 50 uA reference, one 2 um finger; L = 0.8 for output resistance and matching
-xreference ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 80:1 for 4 mA with the reference finger; the follower's IM3 falls with its bias current
-xsink source ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=160 nf=80
-+ ad=23.2 as=23.78 pd=183.2 ps=187.8
+* DRAIN CURRENT SOURCE
+xsupply_pfet drain vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=228 nf=38
++ ad=33.06 as=34.8 pd=239.02 ps=251.6 $ 38:1 with the supply diode for 3.6 mA; 0.26 V of Vdsat trades its noise against headroom
+
+* LEVEL SHIFT AND DRIVEN SINK
+* The sink's gate sits 0.4 V under the follower's drain, which gives the follower and the
+* sink each more than 0.5 V of Vds at tt. 5.4 pF passes the drain signal.
+xcshift1 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcshift2 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcshift3 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrshift drain shifted vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 7.9 kohm at 50 uA
+xmirror_shift shifted ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 1:1 with the reference, 50 uA through the shift resistor
+xsink source shifted vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24
++ ad=20.88 as=22.62 pd=150.96 ps=163.54 $ gm 34 mS into about 0.5 pF on the loop node sets the loop gain
+
+* REFERENCE MIRROR
+xreference ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 50 uA in four 2 um fingers, 0.18 V overdrive leaves the mirrors room under vbp_ref
+xmirror_supply vbp_ref ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=16 nf=8
++ ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 2:1, 100 uA into the supply diode
+xmirror_replica vrep_ref ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 1:1, 50 uA into the replica diode
+
+* SUPPLY GATE
+* The resistor in the diode lowers its Vsd to that of the current source at tt, which
+* sits only 0.3 to 0.6 V under vdd. The RC keeps the diode's noise out of the 38:1 copy.
+xdiode_supply vbp_drain vbp_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit of the current source
+xrmatch vbp_drain vbp_ref vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 3.9 kohm, 0.4 V at 100 uA
+xrfilter vbp_ref vbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm
+xcfilter vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to the source, corner near 4 MHz
+
+* FOLLOWER GATE BIAS
+* One follower finger in its own isolated well on top of a resistor, so the output sits
+* near 0.57 V at tt and follows the follower's threshold.
+xdiode_replica vrep_ref vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.17 w=24 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74 $ low overdrive, its copy has only 0.25 V at ss_cold
+xsource_replica vbias vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.17 w=24 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as its diode
+xreplica vbias vbias rep_source rep_source sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one follower finger
+* isolated p-well to deep n-well, 3 x 9 um
+dwell_replica rep_source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27 pj=24
+xrlevel rep_source vss vss sky130_fd_pr__res_high_po w=0.35 l=18 $ 19 kohm sets the output level
 
 * OUTPUT COUPLING
-* 4 x 1.8 pF, keeps the series loss into 250 fF near 0.3 dB; bottom plate on the follower side
+* 5 x 1.8 pF, keeps the series loss into 250 fF near 0.25 dB; bottom plate on the follower side
 xcout1 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout2 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout3 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout4 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout5 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PARASITIC ESTIMATES
 * The kit MIM model has no bottom-plate capacitance. Metal3 to substrate is taken
 * as 0.0126 fF/um2, so 900 um2 per plate adds about 11 fF on the bottom-plate net.
-cbottom_input out_cg vss 23f
-cbottom_output source vss 45f
+cbottom_input out_cg vss 57f
+cbottom_output source vss 57f
+cbottom_shift shifted vss 34f
 * estimated wire loads
 cwire_gate gate vss 20f
 cwire_source source vss 30f
+cwire_drain drain vss 20f
+cwire_shifted shifted vss 10f
 cwire_out out vss 20f
 
 .ends lna_buffer

@@ -37,8 +37,9 @@ SATURATED = [
     ("main", "xboard_core.xcg.xmain", "xboard_core.xcg.x", "src"),
     ("aux", "xboard_core.xcg.xaux", "xboard_core.xcg.x", "src"),
     ("cas", "xboard_core.xcg.xcas", "out_cg", "xboard_core.xcg.x"),
-    ("follower", "xboard_buffer.xfollower", "vdd", "xboard_buffer.source"),
+    ("follower", "xboard_buffer.xfollower", "xboard_buffer.drain", "xboard_buffer.source"),
     ("sink", "xboard_buffer.xsink", "xboard_buffer.source", "0"),
+    ("supply", "xboard_buffer.xsupply_pfet", "vdd", "xboard_buffer.drain"),  # pfet, source node first
 ]
 
 
