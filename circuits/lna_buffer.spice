@@ -20,8 +20,8 @@ xrgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 1 % load 
 * FOLLOWER
 * Its drain current is held by the loop, so the load current flows in the sink and not
 * through the follower's Vgs. 6 um fingers stay inside one model bin.
-xfollower drain gate source source sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=28
-+ ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 3.5 mA, gm 37 mS; a wider follower loads the loop node and lowers the loop gain
+xfollower drain gate source source sky130_fd_pr__nfet_01v8 l=0.16 w=168 nf=28
++ ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 3.5 mA, gm 37 mS; 0.16 um cuts gds by a quarter for gain at fast and hot, more width loads the loop node
 * isolated p-well to deep n-well, 13 x 9 um well with its tap ring
 dwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=116.6 pj=43.9
 
@@ -60,12 +60,12 @@ xcfilter vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to the source, co
 
 * FOLLOWER GATE BIAS
 * One follower finger in its own isolated well on top of a resistor, so the output sits
-* near 0.57 V at tt and follows the follower's threshold.
+* near 0.54 V at tt and follows the follower's threshold.
 xdiode_replica vrep_ref vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.17 w=24 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74 $ low overdrive, its copy has only 0.25 V at ss_cold
 xsource_replica vbias vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.17 w=24 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as its diode
-xreplica vbias vbias rep_source rep_source sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1
+xreplica vbias vbias rep_source rep_source sky130_fd_pr__nfet_01v8 l=0.16 w=6 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one follower finger
 * isolated p-well to deep n-well, 3 x 9 um
 dwell_replica rep_source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27 pj=24
