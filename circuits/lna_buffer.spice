@@ -9,7 +9,8 @@
 .include "$PDK_ROOT/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"
 
 * INPUT COUPLING AND GATE BIAS
-* 5 x 1.8 pF; bottom plate (c1) on the driven out_cg side
+* 9 pF, 120 times the 75 fF at the gate; 3.6 pF lost 0.1 dB of gain and 0.17 dB of IIP3.
+* Bottom plate (c1) on the driven out_cg side.
 xcc1 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -31,11 +32,12 @@ xsupply_pfet drain vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=228 nf=38
 
 * LEVEL SHIFT AND DRIVEN SINK
 * The sink's gate sits 0.4 V under the follower's drain, which gives the follower and the
-* sink each more than 0.5 V of Vds at tt. 5.4 pF passes the drain signal.
+* sink each more than 0.5 V of Vds at tt. 5.4 pF, 22 times the sink's 0.25 pF, passes the
+* drain signal.
 xcshift1 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcshift2 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcshift3 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrshift drain shifted vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 7.9 kohm at 50 uA
+xrshift drain shifted vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 7.9 kohm, 0.4 V at 50 uA
 xmirror_shift shifted ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=4
 + ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 1:1 with the reference, 50 uA through the shift resistor
 xsink source shifted vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24
@@ -55,8 +57,8 @@ xmirror_replica vrep_ref ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=
 xdiode_supply vbp_drain vbp_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit of the current source
 xrmatch vbp_drain vbp_ref vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 3.9 kohm, 0.4 V at 100 uA
-xrfilter vbp_ref vbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm
-xcfilter vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to the source, corner near 4 MHz
+xrfilter vbp_ref vbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, with 1.8 pF a corner near 4 MHz
+xcfilter vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one plate, to the source of the current source
 
 * FOLLOWER GATE BIAS
 * One follower finger in its own isolated well on top of a resistor, so the output sits

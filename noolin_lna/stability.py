@@ -22,7 +22,10 @@ SINK = "xsink"
 # LOOP GAIN
 # Tian's two-injection formula. Run 1 drives the series source at the sink's gate, run 2
 # the shunt current into the gate side; v is the gate-side voltage and i the current
-# through the series source, from the gate side into the driving side.
+# through the series source, from the gate side into the driving side. Both sides of the
+# break are capacitances of the same order (about 0.27 and 0.25 pF at 2 GHz) and the
+# sink's Cgd feeds the output back into its gate, so one voltage injection would misread
+# the loop; the two runs give the return ratio of the single loop through that point.
 def tian_loop_gain(v1, i1, v2, i2):
     v1, i1, v2, i2 = (np.asarray(x, dtype=complex) for x in (v1, i1, v2, i2))
     inner = 2 * (i1 * v2 - v1 * i2) + v1 + i2
