@@ -34,13 +34,14 @@ SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 m
 SWEEP_STEP = 0.001
 HALF_WINDOW = 0.036
 
-# devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, drain, source
+# devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, upper and lower channel net
 SATURATED = [
     ("main", "lna_cg", "gate_main", "x", "src"),
     ("aux", "lna_cg", "gate_aux", "x", "src"),
     ("cas", "lna_cg", "gate_cas", "out_cg", "x"),
-    ("follower", "lna_buffer", "gate", "vdd", "source"),
-    ("sink", "lna_buffer", "ibias_buf", "source", "vss"),
+    ("follower", "lna_buffer", "gate", "drain", "source"),
+    ("sink", "lna_buffer", "shifted", "source", "vss"),
+    ("supply", "lna_buffer", "vbp", "vdd", "drain"),
 ]
 AUX_DEVICE = ("lna_cg", "gate_aux", ("x", "src"))
 
