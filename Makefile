@@ -2,12 +2,16 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff trim noise levels chain sim clean
+.PHONY: test unit layout signoff trim noise levels chain sim clean
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# drawn core and its C-only extraction from layout/lna_core.tcl
+layout:
+	$(MAKE) -f layout/Makefile
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -132,3 +132,98 @@ bins beside each tone and product out of the floor. In a 64 ns run at tt the Han
 reading of the 4 to 14 ns window was 5.006 dBm, the rectangular reading of a settled
 34 to 44 ns window 5.001 dBm, and the rectangular reading of the 4 to 14 ns window
 4.946 dBm.
+
+Super source follower without a level shift
+-------------------------------------------
+
+With the sink's gate on the follower's drain, the follower and the sink share the sink's
+Vgs (0.8 to 0.9 V) as their two drain-source voltages. With the output at 0.35 V the sink
+kept only 0.09 V over Vdsat at the two-tone trough, and the buffer alone read 4.7 dBm of
+IIP3 at tt (referred to the LNA input), below the plain follower's 7.7 dBm, with its two
+input levels 0.65 dB apart. A 7.9 kohm resistor carrying 50 uA and bypassed by 5.4 pF now
+sits between the follower's drain and the sink's gate, so that each device gets more than
+0.5 V at tt. A cascoded sink was tried too. Its source node added a pole inside the loop,
+the phase margin fell to 29 degrees and the sink kept only 0.17 V, so it was dropped.
+
+Buffer current source mirrored from a plain diode
+-------------------------------------------------
+
+The pfet diode sat at Vsd = Vsg (1.0 to 1.25 V) while the current source sits only 0.25 to
+0.6 V under vdd, and a 0.15 um pfet has about 3 mS of output conductance at 3.5 mA. The
+source gave 3.4 mA at tt but 2.4 mA at ss_cold, with 65 mV over Vdsat. A 3.9 kohm resistor
+in the diode lowers its Vsd by 0.4 V, and the nfet reference runs at 0.18 V of overdrive
+to leave room under the diode. The buffer now draws 2.74 mA at ss_cold and 4.37 mA at
+ff_cold (3.74 mA at tt), from the buffer bench on the schematic.
+
+Longer follower for output conductance
+--------------------------------------
+
+At L = 0.3 um the follower's gm fell and its drain capacitance on the loop node rose.
+The loop gain at 2 GHz fell from 4.7 to 2.5 and the buffer alone read -1.3 dBm at tt. The
+follower stays near the minimum length. Its 0.16 um cuts gds by a quarter against 0.15 um,
+which holds the buffer gain at ff, 85 C and 1.62 V at -1.03 dB instead of -1.40 dB.
+
+Stability sweep short of its range
+----------------------------------
+
+The stability deck swept ``sp dec 20 0.1g 50g``, whose last point is 44.7 GHz, so the
+figure said 50 GHz and was read to 44.7 GHz. The stability bench now sweeps 500 linear
+points from 0.1 to 50 GHz and fails when its file does not reach 50 GHz.
+
+Model-bin edges
+---------------
+
+First cuts of the buffer used 5 um pfet fingers and L = 0.18 um, both bin edges of the
+kit's models, where the result depends on rounding. The buffer uses 6 um fingers and
+L of 0.15, 0.16 or 0.17 um.
+
+Layout script: a helper that shadowed Magic's own command
+---------------------------------------------------------
+
+A Tcl procedure named ``snap`` replaced Magic's own ``snap`` command, which the kit's
+device generators call, and every generated device came out as an empty cell ("wrong #
+args: should be snap value" in the Magic log). The procedure is now ``on_grid``.
+
+Layout script: generator placement and contact rows
+---------------------------------------------------
+
+``magic::gencell`` places a device by the lower-left corner of its bounding box, so its
+centre moved with its size. The script makes the cell with ``magic::gencell_makecell`` and
+places its origin. With the lower gate contact row off, the generator also moved a narrow
+device off its origin (0.155 um for a 0.42 um finger), and the via pads missed the contact
+stripes (392 metal1 spacing errors in Magic's full rules). Both contact rows are now drawn,
+and the lower row has its own metal1 strap, which also cleared 54 metal1 area errors of the
+generator's lone 0.29 x 0.23 um gate pads.
+
+Layout script: design-rule fixes
+--------------------------------
+
+Each was found by Magic's full rules on the built GDS and cleared by a change to the script.
+
+- A 0.26 um via1 on a 0.23 um contact stripe broke the metal1 and metal2 overlap rules
+  (424 via.5a and 72 met2.5 errors). Each stripe via has its own metal1 and metal2 pads.
+- Square 0.4 um metal3 pads of the via stacks were under the metal3 area rule (18 met3.6
+  errors). The metal3 and metal4 pads are 0.4 x 0.62 um.
+- The via stack that takes a MIM top plate down to its metal2 track sat 0.9 um from the
+  capacitor layer against 1.34 um (48 capm.11 errors). Capacitor rows keep 0.7 um more
+  space under their channel.
+- Every n diffusion must lie within 15 um of a p tap (19 LU.2 errors). Rows get a tap at
+  least every 20 um, and the rows inside the DAC guard rings get n taps of their own.
+- The poly bar that ties alternate gate contacts started 0.025 um above the pfet fingers'
+  ends instead of overlapping them (72 poly.2 errors). It now starts 0.1 um above the
+  diffusion.
+- The well of the gain DAC's guard ring came 0.7 um from the next row's well against
+  1.27 um (one nwell.2a error, also in the kit's KLayout deck). The array leaves 1.6 um.
+- Port labels placed on a via were moved by Magic onto via2. Labels sit 0.55 um off the
+  via on plain metal.
+
+Trim probes on the flat extracted core
+--------------------------------------
+
+With lna_core taken from its layout, the trim stopped in its auxiliary sweep ("no such
+device or model name m.xboard_core.xcg.xaux.msky130_fd_pr__nfet_01v8"). The extracted
+netlist is flat, one device a finger, with the inner nets renamed (xcg_x and so on), so
+the trim's probes by instance name found nothing. The trim now names each device by its
+block, gate and channel nets as the schematic has them, finds every finger with those nets
+in the netlist that is simulated (``noolin_lna/probes.py``), and sums the auxiliary
+device's current over its fingers.

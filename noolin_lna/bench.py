@@ -31,7 +31,7 @@ SETTLE = 4e-9
 WINDOW = 10e-9
 STEP = 2.5e-12
 SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 mV
-SWEEP_STEP = 0.001
+SWEEP_STEP = 0.002
 HALF_WINDOW = 0.036
 
 # devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, upper and lower channel net
