@@ -1,47 +1,47 @@
 .subckt lna_cg rf_in src pk out_cg vgm vga vcas vss
 
 * INPUT COUPLING
-* 10 pF keeps S11 under -8 dB at 0.7 GHz with Lin near 15 nH
-xcin1 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcin2 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcin3 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcin4 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcin5 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcin6 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+* 13.4 pF holds S11 under -8 dB at 0.7 GHz against Lin, with x near 1.6 at ss_hot
+xcin1 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ 1.7 pF unit, eight in parallel
+xcin2 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcin3 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcin4 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcin5 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcin6 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcin7 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcin8 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
 
 * INPUT PAIR
-* One row of 3 um fingers: dummy, Mmain and Maux interleaved, dummy.
-* 3 mA at gm/Id near 7.5, where g2 is small enough for the cancellation to pay
-xmain x gate_main src vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-* weak inversion at 20 to 90 uA, 10x the auxiliary diode
-xaux x gate_aux src vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-* row-end dummies, off, drain on the shared src diffusion
-xdummy1 src vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdummy2 src vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* One row of 3.5 um fingers at L 0.15: dummy, Mmain and Maux interleaved, dummy.
+* The finger stays inside the 3 to 5 um model bin, because at the 3 um edge the
+* model depends on rounding. At L 0.15 the trimmed NF at ss_hot read 0.3 dB lower
+* than at L 0.2.
+xmain x gate_main src vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=121.28 ps=128.86 $ k near 9.6 S/A and x near 1.6 at 3.3 mA, the trimmed code at ss_hot, 32 times the replica
+xaux x gate_aux src vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22 $ 8 times the auxiliary diode, weak inversion up to 0.1 mA
+xdummy1 src vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ row-end dummy, one finger
+xdummy2 src vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ row-end dummy, one finger
 
 * CASCODE
-* wide for a low Vdsat, because the two-tone trough at out_cg sets its headroom
-xcas out_cg gate_cas x vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=36 ad=15.66 as=16.53 pd=121.7 ps=128.3
+xcas out_cg gate_cas x vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=121.28 ps=128.86 $ one finger per main finger for the replica cascode, Vdsat 0.17 V at code 15 at ss_hot
 
 * LOAD
-* two 430 ohm legs in parallel, 215 ohm, 1.5 mA each
-xrl1 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.52
-xrl2 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.52
+* 200 ohm in all, so the drop is 0.68 V at code 15 at ss_hot
+xrl1 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.254 $ 400 ohm leg, 1.9 mA at most
+xrl2 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.254 $ 400 ohm leg
 
 * GATE FEEDS AND BYPASS
-* about 10 kohm feeds, 5 pF keeps each gate under 50 ohm at 0.7 GHz
-xrfeed_main vgm gate_main vss sky130_fd_pr__res_high_po w=0.69 l=20
-xcbyp_main1 gate_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcbyp_main2 gate_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcbyp_main3 gate_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xrfeed_aux vga gate_aux vss sky130_fd_pr__res_high_po w=0.69 l=20
-xcbyp_aux1 gate_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcbyp_aux2 gate_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcbyp_aux3 gate_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xrfeed_cas vcas gate_cas vss sky130_fd_pr__res_high_po w=0.69 l=20
-xcbyp_cas1 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcbyp_cas2 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcbyp_cas3 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+xrfeed_main vgm gate_main vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, 50 ns with the bypass to filter the bias noise
+xcbyp_main1 gate_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ three units, 5 pF, under 50 ohm at 0.7 GHz
+xcbyp_main2 gate_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcbyp_main3 gate_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xrfeed_aux vga gate_aux vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, as the main feed
+xcbyp_aux1 gate_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ three units, 5 pF
+xcbyp_aux2 gate_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcbyp_aux3 gate_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xrfeed_cas vcas gate_cas vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, as the main feed
+xcbyp_cas1 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ three units, 5 pF
+xcbyp_cas2 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
+xcbyp_cas3 gate_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
 
 * ESTIMATED WIRE LOADS
 cwire_src src vss 40f

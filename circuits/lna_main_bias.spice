@@ -28,18 +28,21 @@ xmp_g3_buf g3_buf g3_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 * GAIN DAC
 * Units are steered to vgm or dumped, so the supply current is the same at
 * every code. The base group passes a switch that is held on to see the same drop.
-xmp_main_base main_base iref vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.4 $ 8 units of 15 fingers, half of mid-scale
-xms_main_base vgm vss main_base vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 1 um of switch per unit
-xmp_main0 main_bit0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 1 unit, 15 fingers, 9.4 uA
+* A unit is 10 fingers, 6.25 uA, for 0.2 mA of main current. The base of
+* 4 units sets code 0 near 0.8 mA, where ff_cold reads under 11.7 dB, and
+* code 15 near 3.7 mA, which keeps the drop across RL at ss_hot under 0.79 V.
+xmp_main_base main_base iref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 4 units
+xms_main_base vgm vss main_base vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 1 um of switch per unit
+xmp_main0 main_bit0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 1 unit
 xms_main_on0 vgm g0_bar main_bit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um of switch per unit
 xms_main_off0 vss g0_buf main_bit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its pair
-xmp_main1 main_bit1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ 2 units
+xmp_main1 main_bit1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 2 units
 xms_main_on1 vgm g1_bar main_bit1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 1 um of switch per unit
 xms_main_off1 vss g1_buf main_bit1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as its pair
-xmp_main2 main_bit2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=60 ad=17.4 as=17.98 pd=137.4 ps=142 $ 4 units
+xmp_main2 main_bit2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 4 units
 xms_main_on2 vgm g2_bar main_bit2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 1 um of switch per unit
 xms_main_off2 vss g2_buf main_bit2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ same as its pair
-xmp_main3 main_bit3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.4 $ 8 units
+xmp_main3 main_bit3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.8 $ 8 units
 xms_main_on3 vgm g3_bar main_bit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 1 um of switch per unit
 xms_main_off3 vss g3_buf main_bit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ same as its pair
 
@@ -47,9 +50,9 @@ xms_main_off3 vss g3_buf main_bit3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 a
 * The replica is cascoded so that its drain sits near node x of the core.
 * As a plain diode its Vds is about 0.9 V against 0.3 V for the main device,
 * which gave 15 to 35 % less main current than the finger ratio.
-xmn_rep rep_drain vgm vrep vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the main device, 1/20
-xmn_rep_cas vgm rep_cas rep_drain vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the cascode device, 1/36
-xr_rep vrep vss vss sky130_fd_pr__res_high_po w=2.85 l=2.05 $ 377 ohm, 20 times the DC resistance of the input inductor
+xmn_rep rep_drain vgm vrep vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ one finger of the main device, 1/32
+xmn_rep_cas vgm rep_cas rep_drain vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ one finger of the cascode device, 1/32
+xr_rep vrep vss vss sky130_fd_pr__res_high_po w=2.85 l=4.04 $ 603 ohm, 32 times the DC resistance of the input inductor
 
 * REPLICA CASCODE BIAS
 * Local copy of the lna_cas_bias stack and of its DAC, because this block has
@@ -74,7 +77,7 @@ xr_rep_stack rep_stack_source vss vss sky130_fd_pr__res_high_po w=0.69 l=10 $ sa
 
 * CASCODE BIAS DAC
 * Sourced into the lna_cas_bias stack, 15 uA at code 8. The base is 16 units
-* against 8 in the gain DAC because the stack drop must follow the code less
+* against 4 in the gain DAC because the stack drop must follow the code less
 * steeply than the main current does.
 xmp_cas_base cas_base iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 16 units of one finger, 0.625 uA each
 xms_cas_base ibias_cas vss cas_base vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ wide, the DAC has little headroom under vcas
