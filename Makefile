@@ -21,19 +21,20 @@ signoff:
 
 # production trim on the schematic, outside signoff
 trim:
-	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/trim/$(CORNER)
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/trim/$(CORNER) --extracted
 
 # noise contributions at 1.5 GHz at the trimmed codes, e.g. make noise CORNER=ss_hot
 noise:
-	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/noise/$(CORNER) --noise
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/noise/$(CORNER) --noise --extracted
 
+# Outside signoff these run on the extracted core, so make layout must come first.
 # IIP3 at three input levels at both auxiliary codes, which must agree within 0.3 dB
 levels:
-	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/levels/$(CORNER) --levels -31 -28 -25
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/levels/$(CORNER) --levels -31 -28 -25 --extracted
 
 # IIP3 at src, out_cg and out for every auxiliary code at the trimmed gain code
 chain:
-	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/chain/$(CORNER) --chain
+	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/chain/$(CORNER) --chain --extracted
 
 # one bench at one corner while designing, e.g. make sim BENCH=function CORNER=tt
 sim:

@@ -40,14 +40,14 @@ lpk vdd pk_mid {lpk_l}
 rpk pk_mid pk {2*3.14159265*ind_fq*lpk_l/ind_q}
 
 * BUFFER INPUT
-* The two 1.8 pF coupling capacitors in series with the follower gate (about 106 fF),
-* its 21 kohm gate feed and the 23 fF bottom-plate estimate on out_cg
-cbuffer_plate out_cg 0 23f
-cbuffer_couple out_cg buffer_gate 3.6p
-cbuffer_gate buffer_gate 0 106f
+* The 9 pF coupling capacitor in series with the follower gate (about 75 fF), its
+* 21 kohm gate feed and the 57 fF bottom-plate estimate on out_cg
+cbuffer_plate out_cg 0 57f
+cbuffer_couple out_cg buffer_gate 9p
+cbuffer_gate buffer_gate 0 75f
 rbuffer_feed vdd buffer_gate 21k
 * the buffer's reference diode takes the 50 uA that the core sources into ibias_buf
-xbuffer_reference ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 l=0.8 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuffer_reference ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 .control
 set num_threads=1

@@ -26,8 +26,8 @@ xcas out_cg gate_cas x vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=32 ad=16.24 a
 
 * LOAD
 * 200 ohm in all, so the drop is 0.68 V at code 15 at ss_hot
-xrl1 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.254 $ 400 ohm leg, 1.9 mA at most
-xrl2 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=2.254 $ 400 ohm leg
+xrl1 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=1.95 $ 400 ohm leg, 1.9 mA at most
+xrl2 out_cg pk vss sky130_fd_pr__res_high_po w=2.85 l=1.95 $ 400 ohm leg
 
 * GATE FEEDS AND BYPASS
 xrfeed_main vgm gate_main vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, 50 ns with the bypass to filter the bias noise

@@ -227,3 +227,74 @@ the trim's probes by instance name found nothing. The trim now names each device
 block, gate and channel nets as the schematic has them, finds every finger with those nets
 in the netlist that is simulated (``noolin_lna/probes.py``), and sums the auxiliary
 device's current over its fingers.
+
+Wide main device loses the cancellation
+---------------------------------------
+
+Sized for x near 1.45 at ss_hot, Mmain became 112 um. The trim then lowers its current
+at ss_cold to about 1 mA (9 uA/um), where its own g3 is positive (+0.106 A/V^3 at
+auxiliary code zero) and its g2 squared term through the source network outgrows any g3
+that Maux can add within 0.1 mA. The pair's predicted IIP3 at ss_cold moved only from
+0.14 to 0.75 dBm over the auxiliary codes, and the trim took code 7 at every corner. Not
+fixed, because the swing at ss_cold needs about 45 um while ss_hot needs about 112 um
+(see the sixth attempt at the IIP3 improvement).
+
+Finger size on two model bin edges
+----------------------------------
+
+The first cut's 3 um x 0.18 um fingers sat on a width and a length bin edge of
+nfet_01v8 (bins at W 3 and 5 um, L 0.15, 0.18 and 0.25 um), where the result depends on
+rounding. Mmain, Maux, the auxiliary diode, the replica, the dummies and Mcas now use
+3.5 um x 0.15 um fingers.
+
+Longer main channel raised the noise
+------------------------------------
+
+The plan expected a channel longer than 0.15 um to lower the noise. At ss_hot at the
+trimmed code NF read 6.08 dB at L 0.2, 6.01 dB at L 0.17 and 5.69 dB at L 0.15, with
+Mmain's share falling from 33.5 % to 28 to 30 %. L stays at 0.15 um.
+
+S11 at 0.7 GHz limits x
+-----------------------
+
+With Cin at 10 pF, Lin's susceptance at 0.7 GHz and an input resistance near 30 ohm gave
+an S11 of -7.86 dB at ss_hot. Cin is now 13.4 pF (eight units), which reads -8.95 dB
+there on the schematic.
+
+Higher buffer gain moved the trim and the noise
+-----------------------------------------------
+
+The super source follower loses 0.6 to 0.7 dB less than the plain follower. With the
+resized pair and RL at 200 ohm, the trim at ss_hot then took gain code 7 instead of 13,
+x fell, and NF rose to 6.18 dB. RL is now 183 ohm, which brings the trim at ss_hot back
+to code 13 and NF to 5.79 dB with the core extracted. The same change had earlier moved
+the first-cut core at ss_cold onto gain code 15, past the gain peak where Mcas leaves
+saturation, in 6 of 20 mismatch samples. The downward extension of the gain DAC keeps the
+trim there at codes 0 to 3.
+
+Cascode and x node with the wider pair
+--------------------------------------
+
+The wider pair and cascode carry about twice the x-node capacitance, and the IIP3 of
+Mcas's drain current over the pair's (read through 0 V sense sources in a copy of
+lna_cg) fell from 14.1 to 11.2 dBm at tt. A narrower Mcas raised that reading (8 fingers
+15.4 dBm) but lowered the pair's own drain-current IIP3 by more, so Mcas stays at 32
+fingers.
+
+Bias current of the wider replica
+---------------------------------
+
+With the replica at 1/20 of the wider Mmain, the gain DAC alone would have carried
+186 uA at 3.7 mA. The replica is now one finger of 32, with a 6.25 uA DAC unit, and the
+bias branches take 279 uA at tt at mid codes.
+
+Trim checks S11 at the middle auxiliary code
+--------------------------------------------
+
+The trim keeps gain codes that hold S11 in a sweep at auxiliary code 4, then picks the
+auxiliary code, which adds Maux's conductance. At ff, -40 C, 1.98 V with low resistance
+and capacitance (a crossing, run once) it chose gain code 11, and S11 at 0.7 GHz read
+-7.96 dB at auxiliary code 7, where the sweep had read -8.13 dB. The trim now checks S11
+over the band at the chosen codes and, where it fails, takes the next gain code in its
+order and searches the auxiliary code again (``gain_codes_tried``). At that crossing it
+then chose gain code 10 and read -8.19 dB.

@@ -1,27 +1,27 @@
 # SIZES
 # Every finger width, length and count below is copied from circuits/*.spice.
-set pair_finger_w 3
-set pair_l 0.18
-set main_fingers 20
-set aux_fingers 20
+set pair_finger_w 3.5
+set pair_l 0.15
+set main_fingers 32
+set aux_fingers 16
 set diode_fingers 2
 
-set cas_finger_w 3
+set cas_finger_w 3.5
 set cas_l 0.15
-set cas_fingers 36
+set cas_fingers 32
 
 set mirror_finger_w 2
 set mirror_l 1
-set gain_dac_unit_fingers 15
+set gain_dac_unit_fingers 10
 set gain_dac_columns 5
 # drain net and number of units, one unit of gain_dac_unit_fingers fingers each
-set gain_dac {main_base 8 main_bit0 1 main_bit1 2 main_bit2 4 main_bit3 8}
+set gain_dac {main_base 4 main_bit0 1 main_bit1 2 main_bit2 4 main_bit3 8}
 
 set aux_finger_w 1
 set aux_l 4
 set aux_dac_columns 8
 # drain net and number of single-finger units, the reference diode among them
-set aux_dac {ibias_aux 20 dac_base 2 dac_bit0 6 dac_bit1 12 dac_bit2 24}
+set aux_dac {ibias_aux 22 dac_base 2 dac_bit0 6 dac_bit1 12 dac_bit2 24}
 
 # other mirror devices of lna_main_bias: name, drain, fingers (gate iref, source vdd)
 set mirrors {
@@ -43,7 +43,7 @@ set mirror_chunk 16
 
 # small devices: name, type, finger width, length, fingers, drain, gate, source
 set switches {
-    xms_main_base pfet 1 0.15 8 vgm vss main_base
+    xms_main_base pfet 1 0.15 4 vgm vss main_base
     xms_main_on0 pfet 1 0.15 1 vgm g0_bar main_bit0
     xms_main_off0 pfet 1 0.15 1 vss g0_buf main_bit0
     xms_main_on1 pfet 1 0.15 2 vgm g1_bar main_bit1
@@ -122,8 +122,8 @@ set logic_n {
     xmn_ground nfet 0.42 0.15 1 vga code_zero vss
 }
 set analog_n {
-    xmn_rep nfet 3 0.18 1 rep_drain vgm vrep
-    xmn_rep_cas nfet 3 0.15 1 vgm rep_cas rep_drain
+    xmn_rep nfet 3.5 0.15 1 rep_drain vgm vrep
+    xmn_rep_cas nfet 3.5 0.15 1 vgm rep_cas rep_drain
     xmn_rep_stack_top nfet 0.86 0.15 1 rep_cas rep_cas rep_stack_mid
     xmn_rep_stack_foot nfet 0.42 1.22 1 rep_stack_mid rep_cas rep_stack_source
     xmn_stack_top nfet 0.86 0.15 1 ibias_cas ibias_cas stack_mid
@@ -134,20 +134,20 @@ set analog_n {
 
 # resistors: name, width, length, first terminal, second terminal (body on vss)
 set resistors {
-    xrl1 2.85 2.52 out_cg pk
-    xrl2 2.85 2.52 out_cg pk
+    xrl1 2.85 1.95 out_cg pk
+    xrl2 2.85 1.95 out_cg pk
     xrfeed_main 0.69 20 vgm gate_main
     xrfeed_aux 0.69 20 vga gate_aux
     xrfeed_cas 0.69 20 vcas gate_cas
     xr_gate_line 1.41 3 ibias_cas vcas
     xr_stack 0.69 10 stack_source vss
-    xr_rep 2.85 2.05 vrep vss
+    xr_rep 2.85 4.04 vrep vss
     xr_rep_stack 0.69 10 rep_stack_source vss
 }
 
 # MIM capacitors: name, width, length, top plate, bottom plate
 set input_caps {}
-foreach index {1 2 3 4 5 6} { lappend input_caps xcin$index 30 28 rf_in src }
+foreach index {1 2 3 4 5 6 7 8} { lappend input_caps xcin$index 30 28 rf_in src }
 set gate_caps {}
 foreach gate {main aux} {
     foreach index {1 2 3} { lappend gate_caps xcbyp_${gate}$index 30 28 gate_$gate vss }

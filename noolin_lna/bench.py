@@ -33,6 +33,7 @@ STEP = 2.5e-12
 SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 mV
 SWEEP_STEP = 0.002
 HALF_WINDOW = 0.036
+C_IN = 13.4e-12                     # lna_cg's input coupling, for the IIP3 prediction
 
 # devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, upper and lower channel net
 SATURATED = [
@@ -97,8 +98,21 @@ cload out 0 250f
 """
 
 
+# Outside signoff the blocks are simulated from their schematics, or with --extracted the
+# core from the C-only extraction that make layout leaves.
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "lna_core.spice"
+local_leaves = [ROOT / "circuits" / f"{leaf}.spice" for leaf in SCHEMATIC]
+
+
+def use_extracted_core():
+    global local_leaves
+    if not EXTRACTED_CORE.is_file():
+        raise MeasurementError(f"{EXTRACTED_CORE} not found (make layout)")
+    local_leaves = [EXTRACTED_CORE, ROOT / "circuits" / "lna_buffer.spice"]
+
+
 def netlist(temp_c, corner):
-    lines = spice.header_and_netlist([ROOT / "circuits" / f"{leaf}.spice" for leaf in SCHEMATIC], corner)
+    lines = spice.header_and_netlist(local_leaves, corner)
     lines += [f".include {ROOT / path}" for path in HIERARCHY]
     return "* noolin-cg-lna trim\n" + "\n".join(lines) + board(temp_c)
 
@@ -110,7 +124,10 @@ def probe_board():
     schematic = "\n".join("\n".join(spice.read_lines(ROOT / "circuits" / f"{leaf}.spice"))
                           for leaf in SCHEMATIC)
     netlist_file = os.environ.get("SIGNOFF_NETLIST")
-    simulated = probes.read_netlist(netlist_file) if netlist_file else schematic
+    if netlist_file:
+        simulated = probes.read_netlist(netlist_file)
+    else:
+        simulated = "\n".join(probes.read_netlist(leaf) for leaf in local_leaves)
     return probes.Board(simulated, schematic, {"xboard_core": ("lna_core", CORE_NETS.split()),
                                                "xboard_buffer": ("lna_buffer", BUFFER_NETS.split())})
 
@@ -163,6 +180,14 @@ def aux_sweep(text, folder, gain_code, aux_devices):
         fits[code] = trim.fit_pair(data[:, 0], data[:, 1], half_window=HALF_WINDOW, v0=v0)
         currents[code] = measure(result, f"maux_ua_code{code}")
     return fits, currents
+
+
+def band_s11_db(text, folder, gain_code, aux_code):
+    control = [f"alterparam {line}" for line in code_params(gain_code, aux_code).split()]
+    control += ["reset", f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
+                "let s11 = db(2*v(rf_in)-1)", "let s11_worst = maximum(s11)",
+                'echo "s11_worst = $&s11_worst"']
+    return measure(spice.run(deck(text, "\n".join(control)), folder, "s11_check"), "s11_worst")
 
 
 def measure(result, name):
@@ -245,7 +270,7 @@ def corner_temperature(corner):
     return float(spice.local_corner(corner)["temp"])
 
 
-def noise_listing(folder):
+def noise_listing(folder, rename=lambda device: device):
     # ngspice names a MOS total onoise.m.PATH.MODEL and a kit resistor's parts
     # onoise_r.PATH.rbody and .rhead; partial terms (.id, _thermal, ...) are skipped
     values = {}
@@ -267,6 +292,7 @@ def noise_listing(folder):
             device = name[len("onoise_"):]
         else:
             continue
+        device = rename(device)
         shares[device] = shares.get(device, 0.0) + value ** 2 / total ** 2
     if not shares:
         raise MeasurementError("no noise contributions in noise.txt")
@@ -283,12 +309,19 @@ def trim_and_text(folder, corner):
     folder = Path(folder)
 
     table = gain_sweep(text, folder, MID_AUX)
-    gain_code, s11_hold = trim.choose_gain_code(
+    ranked, s11_hold = trim.rank_gain_codes(
         {code: values[:2] for code, values in table.items()}, TARGET_DB, S11_LIMIT_DB)
 
+    # The gain sweep holds the auxiliary code at mid-scale, and the chosen auxiliary code
+    # can lower the input resistance further. Where S11 then fails, the next code is taken.
     board_probes = probe_board()
-    fits, currents = aux_sweep(text, folder, gain_code, board_probes.devices(*AUX_DEVICE))
-    aux_code, predicted = trim.choose_aux_code(fits)
+    for attempt, gain_code in enumerate(ranked):
+        fits, currents = aux_sweep(text, folder, gain_code, board_probes.devices(*AUX_DEVICE))
+        aux_code, predicted = trim.choose_aux_code(fits, c_in=C_IN)
+        if not s11_hold or band_s11_db(text, folder, gain_code, aux_code) <= S11_LIMIT_DB:
+            break
+        if attempt == len(ranked) - 1:
+            s11_hold = 0
 
     result, drains = final_runs(text, folder, gain_code, aux_code, board_probes)
     band = spice.read_table(folder / "band.txt", ncols=4)
@@ -308,6 +341,7 @@ def trim_and_text(folder, corner):
         "gain_untrimmed_db": table[MID_GAIN][0],
         "gain_trimmed_db": table[gain_code][0],
         "s11_hold": s11_hold,
+        "gain_codes_tried": attempt + 1,
         "sat_margin_mv": sat_margin_mv(result, drains, folder, aux_code, board_probes),
         "floor_margin_db": min(tone_on["floor_margin_db"], tone_off["floor_margin_db"]),
     }
@@ -367,9 +401,13 @@ def main():
                         help="record IIP3 at these dBm per tone at both auxiliary codes")
     parser.add_argument("--chain", action="store_true",
                         help="record IIP3 at src, out_cg and out at every auxiliary code")
+    parser.add_argument("--extracted", action="store_true",
+                        help="outside signoff, simulate the core from build/extracted/lna_core.spice")
     arguments = parser.parse_args()
     started = time.time()
     try:
+        if arguments.extracted:
+            use_extracted_core()
         if arguments.levels or arguments.chain:
             if arguments.levels:
                 lines = record_levels(arguments.folder, arguments.corner, arguments.levels)
@@ -378,7 +416,7 @@ def main():
             print("\n".join(lines))
             return 0
         figures = run_trim(Path(arguments.folder), arguments.corner)
-        listing = noise_listing(Path(arguments.folder)) if arguments.noise else []
+        listing = noise_listing(Path(arguments.folder), probe_board().source_name) if arguments.noise else []
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

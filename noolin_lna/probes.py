@@ -138,6 +138,58 @@ class Board:
         return found
 
 
+    # The schematic device that a finger of the flat core comes from, found by its model
+    # family and nets; parallel devices with the same nets are named together.
+    def source_name(self, path):
+        parts = path.split(".")
+        if len(parts) < 2 or parts[0] not in self.placements:
+            return path
+        top = self.placements[parts[0]][0]
+        if not self.flat(top):
+            return path
+        instance = self.simulated[top].instances.get(parts[1])
+        if instance is None:
+            return path
+        names = self._schematic_keys(top).get(device_key(*instance))
+        return f"{parts[0]}.{'+'.join(names)}" if names else path
+
+    def _schematic_keys(self, top):
+        keys = {}
+
+        def walk(circuit_name, trail):
+            for name, (nets, model) in self.schematic[circuit_name].instances.items():
+                if model in self.schematic:
+                    walk(model, trail + [name])
+                elif model.startswith("sky130_fd_pr__"):
+                    flat = [self._flat_net(top, trail, net) for net in nets]
+                    keys.setdefault(device_key(flat, model), []).append(".".join(trail + [name]))
+
+        walk(top, [])
+        return keys
+
+    def _flat_net(self, top, trail, net):
+        # a net of the block at the end of trail, named as the flat top names it
+        levels, circuit = [], self.schematic[top]
+        for instance in trail:
+            nets, child = circuit.instances[instance]
+            levels.append((instance, nets, self.schematic[child]))
+            circuit = self.schematic[child]
+        while levels and net in levels[-1][2].ports:
+            _, nets, child = levels.pop()
+            net = nets[child.ports.index(net)]
+        return "_".join([instance for instance, _, _ in levels] + [net])
+
+
+def device_key(nets, model):
+    family = model
+    for prefix in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"):
+        if model.startswith(prefix):
+            family = prefix
+    if model in KIT_MOS and len(nets) == 4:
+        return (family, nets[1], frozenset((nets[0], nets[2])))
+    return (family, frozenset(nets[:2]))
+
+
 def mos(path, model):
     # the kit's MOS is a subcircuit around one BSIM4 instance
     return f"@m.{path}.m{model}"

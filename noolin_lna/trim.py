@@ -22,6 +22,12 @@ def check_codes(table, what):
 
 
 def choose_gain_code(table, target_db=12.0, s11_limit_db=-8.0):
+    ranked, hold = rank_gain_codes(table, target_db, s11_limit_db)
+    return ranked[0], hold
+
+
+# codes that hold S11, nearest the target first; with none, the best S11 code alone
+def rank_gain_codes(table, target_db=12.0, s11_limit_db=-8.0):
     check_codes(table, "gain")
     for code, values in table.items():
         if not 0 <= code <= 15 or len(values) != 2:
@@ -30,9 +36,9 @@ def choose_gain_code(table, target_db=12.0, s11_limit_db=-8.0):
     holding = [code for code, (gain, s11) in table.items() if s11 <= s11_limit_db]
     if not holding:
         best = min(table, key=lambda code: (round(table[code][1], TIE_DIGITS), code))
-        return best, 0
-    best = min(holding, key=lambda code: (round(abs(table[code][0] - target_db), TIE_DIGITS), code))
-    return best, 1
+        return [best], 0
+    ranked = sorted(holding, key=lambda code: (round(abs(table[code][0] - target_db), TIE_DIGITS), code))
+    return ranked, 1
 
 
 def fit_pair(v, i, half_window=0.036, *, v0):

@@ -89,3 +89,14 @@ def test_includes_are_read(tmp_path):
     (tmp_path / "broken.spice").write_text(".include absent.spice\n")
     with pytest.raises(MeasurementError, match="cannot read"):
         read_netlist(tmp_path / "broken.spice")
+
+
+def test_flat_fingers_named_by_their_schematic_device():
+    board = Board(FLAT, SCHEMATIC, PLACEMENTS)
+    assert board.source_name("xboard.x0") == "xboard.xpair.xmain"
+    assert board.source_name("xboard.x1") == "xboard.xpair.xmain"
+    assert board.source_name("xboard.x2") == "xboard.xpair.xother"
+    assert board.source_name("xboard.x3.x0") == "xboard.x3.x0"     # no such schematic device
+    assert board.source_name("rsource") == "rsource"
+    schematic = Board(SCHEMATIC, SCHEMATIC, PLACEMENTS)
+    assert schematic.source_name("xboard.xpair.xmain") == "xboard.xpair.xmain"

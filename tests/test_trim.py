@@ -5,7 +5,7 @@ import pytest
 
 from noolin_lna import trim
 from noolin_lna.spice import MeasurementError
-from noolin_lna.trim import choose_aux_code, choose_gain_code, fit_pair, predict_iip3_dbm
+from noolin_lna.trim import choose_aux_code, choose_gain_code, fit_pair, predict_iip3_dbm, rank_gain_codes
 
 # Coupling capacitor and shunt inductor far out of the way, no capacitance at src.
 BARE = dict(c_in=1.0, l_in=1.0, q_in=1e9, c_src=0.0)
@@ -218,3 +218,15 @@ def test_command_line(tmp_path, capsys):
     table.write_text("6 11.4 -10.5\n7 11.9\n")
     assert trim.main(["gain", str(table)]) != 0
     assert capsys.readouterr().err.startswith("error: ")
+
+
+# RANKING
+@pytest.mark.parametrize("order", [1, -1])
+def test_rank_holds_s11_and_orders_by_distance(order):
+    rows = [(0, (11.2, -9.0)), (1, (11.9, -9.0)), (2, (12.3, -8.5)), (3, (12.05, -7.5)), (4, (12.6, -9.0))]
+    table = dict(rows[::order])
+    assert rank_gain_codes(table) == ([1, 2, 4, 0], 1)
+
+
+def test_rank_without_a_holding_code():
+    assert rank_gain_codes({5: (12.0, -7.0), 6: (12.5, -7.9)}) == ([6], 0)

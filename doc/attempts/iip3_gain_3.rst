@@ -41,3 +41,39 @@ current buys about 3.7 dB for each doubling, which would need 10 to 12 mA in the
 follower against the 15 mW power row. Within the present
 topology and power the row is out of reach. Its best figure is the one that
 signoff/pending prints.
+
+Read again on the clean bench
+-----------------------------
+
+The buffer-alone runs above were made above the well junction's floor. The plain
+follower and the feedback variant were read again with the kit's rs = 0 well card and the
+Hann-window extractor (``python3 -m noolin_lna.buffer_tone --corner C --netlist
+benches/attempts/lna_buffer_plain.spice``, and ``lna_buffer_feedback.spice``, schematic).
+The core is modelled as an EMF of 85.4 mV per tone through 215 ohm, which gives the
+86.6 mV per tone at out_cg that the trim at tt reads at -25 dBm per tone. The figures are
+IIP3 referred to the LNA input at -25 and -28 dBm per tone, with floor margins of 31 to
+42 dB. The feedback variant's netlist was rebuilt from the description above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - tt (dBm)
+     - ss_cold (dBm)
+     - ss_hot (dBm)
+     - ff_cold (dBm)
+   * - plain follower
+     - 7.72, 7.79
+     - 7.31, 7.41
+     - 5.80, 5.90
+     - 8.98, 9.04
+   * - feedback variant
+     - 5.05, 5.35
+     - -0.78, -0.20
+     - -3.41, -3.47
+     - 9.49, 9.67
+
+The analysis still holds for the plain follower, whose input-referred IIP3 near 8 dBm
+at tt matches the figure above. The feedback variant reads worse than recorded. Its sink
+leaves saturation at the two-tone trough at ss_hot (-49 mV), and at ss_cold its two
+levels disagree by 0.58 dB, so it is not a clean cubic there.
