@@ -73,3 +73,99 @@ in this repository that covers it. No limit was eased.
        exact value at 36 mV and off by more than 2% at 50 mV.
        ``tests/test_bench.py``: the trim's own sweep on a cubic pair with a linear shunt
        (the input inductor) returns the cubic's own g1.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was then read against the plan on its netlists and its benches, and the
+revised plan by a reviewer who had no part in it. Each finding changed the plan. Where
+the design still misses the figure, the covering run says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 24 32
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7
+     - blocker
+     - The two-tone spectra at out carried a floor near -95 dBV from the kit's pw2dn
+       subcircuit, whose series resistance is divided by the area in um2. The IM3
+       products stood 10 to 16 dB above it.
+     - The follower's well junction is a D element on the kit's rs = 0 card. The
+       extractor reads the floor and fails under 20 dB of margin. The attempts were
+       read again.
+     - ``tests/test_iip3.py``: a floor 10 dB under the product fails, 30 dB under it
+       returns the intercept within 0.1 dB, and a relaxing output does not set the
+       floor. ``trim.floor_margin_db`` held at 20 dB or more by the row
+       ``floor_margin`` at every corner and sample. ``make levels`` at tt (README).
+   * - R8
+     - blocker
+     - On the clean bench the pair's IIP3 rose by 4.3 dB with the auxiliary device but
+       the output by 0.7 dB, because the follower and the cascode set the chain.
+     - A super source follower at 4 mA and a chain budget for every stage.
+     - ``make chain`` at tt and ss_cold (README), the buffer-alone bench
+       ``buffer_tone``, and the rows ``iip3_gain_mismatch`` and ``iip3_gain_corners``.
+       The improvement is still missed (0.53 dB worst sample, signoff/pending).
+   * - R9
+     - major
+     - NF read 6.78 dB at ss_hot and 6.82 dB at ff, 85 C, 1.62 V.
+     - x of 1.2 to 1.4 or more at hot corners and a 5.5 dB budget at ss_hot.
+     - The ``nf`` row at every corner (5.79 dB at ss_hot with the core extracted), the
+       noise listing at ss_hot (README) and the crossings, where NF still misses at
+       85 C with high resistance (signoff/pending).
+   * - R10
+     - major
+     - The gain code moved the gain at ss_hot by only 1.2 dB, so the trim could not
+       reach 12 dB there.
+     - The trimmed gain lands within 0.5 dB of 12 dB at every corner.
+     - ``trim.gain_trimmed_db`` by the stretch row ``gain_trimmed`` at every corner
+       (11.95 to 12.23 dB with the core extracted), and the ``gain`` row.
+   * - R11
+     - major
+     - The stability check stopped short of its range and had no locked row, and the
+       buffer gained a local loop.
+     - Locked rows for two-port mu to 50 GHz and the loop's phase margin.
+     - The rows ``stability_mu`` and ``buffer_loop_margin`` at every corner, from the
+       command bench ``stability`` (Tian's probe on a copy of the buffer's text), and
+       ``tests/test_stability.py``.
+   * - R12
+     - blocker
+     - The chain budget assumed a pair swing of 9 dB. On the measured swing the rest
+       of the chain needed 17 dBm together.
+     - Cascode and buffer at 20 dBm each, and the pair's swing shown from the DC fit
+       at ss_cold before the buffer work.
+     - The DC-fit record at ss_cold and the chain record (README), and the attempts in
+       ``doc/attempts``. Both budgets are missed.
+   * - R13
+     - blocker
+     - The gain target fixes x, so the noise at ss_hot had no lever but k.
+     - The ss_hot sizing rule: 12 dB, D of 0.79 V or less, x near 1.45 and k near
+       7 S/A from a wider Mmain.
+     - k, x and D at ss_hot (README), the ``nf`` row and the noise listing.
+   * - R14
+     - major
+     - With the kit's pw2dn subcircuit the products stood 5 to 17 dB above the floor.
+     - lna_buffer includes and uses the kit's rs = 0 card.
+     - ``floor_margin`` at every corner and sample, and ``make levels`` at tt.
+   * - R15
+     - blocker
+     - At 3.85 mA into 246 plus 6.3 ohm, Mcas was in triode at the trough at ss_hot.
+     - One rule, D = I (RL + 6.3 ohm) of 0.79 V or less at ss_hot at the top code.
+     - ``sat_margin`` at every corner and sample (107 mV or more), and D at ss_hot
+       (README).
+   * - R16
+     - blocker
+     - More current at a fixed drop only raises x, and ff_cold read above the target
+       at code 0.
+     - The gain DAC extends downward until ff_cold reads 12.5 dB or less at code 0.
+     - ``trim.gain_code0_db`` at ff_cold (11.13 dB), ``gain_trimmed`` at every
+       corner, and ``gain_min_db`` at ss_hot (10.70 dB).
+   * - R17
+     - minor
+     - The power table's total was not the sum of its branches.
+     - Mmain 3.3 mA at most at mid code, 7.7 mA and 13.9 mW in all.
+     - The ``power`` row at tt (11.85 mW).

@@ -1,4 +1,4 @@
-# Usage: python doc/plots.py build/trim/tt, after make trim; needs matplotlib
+# Usage: python doc/plots.py build/trim/tt, after make layout and make trim; needs matplotlib
 import sys
 from pathlib import Path
 
@@ -22,7 +22,7 @@ def main(folder):
     axis.axhline(-8, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title(f"Trimmed gain and S11 at {corner}, schematic (make trim)", fontsize=9)
+    axis.set_title(f"Trimmed gain and S11 at {corner}, core extracted (make trim)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
