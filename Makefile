@@ -19,11 +19,11 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-# production trim on the schematic, outside signoff
+# production trim outside signoff, on the extracted core (make layout first)
 trim:
 	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/trim/$(CORNER) --extracted
 
-# noise contributions at 1.5 GHz at the trimmed codes, e.g. make noise CORNER=ss_hot
+# noise contributions at 1.5 GHz and Mmain's k, x and drop, e.g. make noise CORNER=ss_hot
 noise:
 	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/noise/$(CORNER) --noise --extracted
 

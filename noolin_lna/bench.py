@@ -299,11 +299,6 @@ def noise_listing(folder, rename=lambda device: device):
     return sorted(shares.items(), key=lambda item: -item[1])
 
 
-def run_trim(folder, corner):
-    figures, _ = trim_and_text(folder, corner)
-    return figures
-
-
 def trim_and_text(folder, corner):
     text = netlist(corner_temperature(corner), corner)
     folder = Path(folder)
@@ -354,6 +349,27 @@ def trim_and_text(folder, corner):
 
 
 # RECORDS OUTSIDE SIGNOFF
+# k = (gm + gmb)/Id and x = (gm + gmb) Rs of Mmain at the trimmed codes, and the drop from
+# vdd to out_cg (Lpk's resistance and RL) at the highest gain code
+def record_sizing(text, folder, gain_code, aux_code):
+    fingers = probe_board().devices("lna_cg", "gate_main", ("x", "src"))
+    sums = {quantity: " + ".join(f"abs({probes.mos(path, model)}[{quantity}])" for path, model in fingers)
+            for quantity in ("gm", "gmbs", "id")}
+    control = []
+    for label, code in (("trimmed", gain_code), ("top", GAIN_CODES[-1])):
+        control += [f"alterparam {line}" for line in code_params(code, aux_code).split()]
+        control += ["reset", "op",
+                    f"let gm_{label} = {sums['gm']} + {sums['gmbs']}", f"let id_{label} = {sums['id']}",
+                    f"let drop_{label} = v(vdd) - v(out_cg)",
+                    f'echo "gm_{label} = $&gm_{label}"', f'echo "id_{label} = $&id_{label}"',
+                    f'echo "drop_{label} = $&drop_{label}"']
+    result = spice.run(deck(text, "\n".join(control)), Path(folder), "sizing")
+    gm, current = measure(result, "gm_trimmed"), measure(result, "id_trimmed")
+    return [f"main_gm_ms = {gm * 1e3:.4g}", f"main_id_ma = {current * 1e3:.4g}",
+            f"k_per_v = {gm / current:.4g}", f"x = {gm * 50:.4g}",
+            f"drop_code{GAIN_CODES[-1]}_v = {measure(result, 'drop_top'):.4g}"]
+
+
 def record_levels(folder, corner, levels):
     folder = Path(folder)
     figures, text = trim_and_text(folder, corner)
@@ -396,7 +412,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
                         help="corner of signoff/lna.limits.toml, for runs outside signoff")
     parser.add_argument("--noise", action="store_true",
-                        help="also list the noise contributions at 1.5 GHz")
+                        help="also list the noise contributions at 1.5 GHz and Mmain's k, x and drop")
     parser.add_argument("--levels", type=float, nargs="+",
                         help="record IIP3 at these dBm per tone at both auxiliary codes")
     parser.add_argument("--chain", action="store_true",
@@ -415,8 +431,11 @@ def main():
                 lines = record_chain(arguments.folder, arguments.corner)
             print("\n".join(lines))
             return 0
-        figures = run_trim(Path(arguments.folder), arguments.corner)
-        listing = noise_listing(Path(arguments.folder), probe_board().source_name) if arguments.noise else []
+        figures, text = trim_and_text(Path(arguments.folder), arguments.corner)
+        listing, sizing = [], []
+        if arguments.noise:
+            listing = noise_listing(Path(arguments.folder), probe_board().source_name)
+            sizing = record_sizing(text, arguments.folder, figures["gain_code"], figures["aux_code"])
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -427,6 +446,8 @@ def main():
     print(f"trim_cpu_seconds = {spent.user + spent.system + spent.children_user + spent.children_system:.3g}")
     for name, share in listing:
         print(f"noise share {share * 100:6.2f} %  {name}")
+    if sizing:
+        print("\n".join(sizing))
     return 0
 
 
