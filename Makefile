@@ -13,11 +13,12 @@ unit:
 layout:
 	$(MAKE) -f layout/Makefile
 
+# every configuration runs, and a failure in any fails the target
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # production trim outside signoff, on the extracted core (make layout first)
 trim:

@@ -298,3 +298,13 @@ and capacitance (a crossing, run once) it chose gain code 11, and S11 at 0.7 GHz
 over the band at the chosen codes and, where it fails, takes the next gain code in its
 order and searches the auxiliary code again (``gain_codes_tried``). At that crossing it
 then chose gain code 10 and read -8.19 dB.
+
+Trim time-out in a mismatch sample
+----------------------------------
+
+The first CI run with the core extracted stopped the trim of ss_cold sample 16 at its
+5 minute limit. Its eight DC sweeps took 260 s with eight runs sharing the cores (59 to
+182 s in the other samples), and the final runs did not finish. Because the make target
+stopped at the first configuration that failed, lna_core's own configuration did not
+run either. We raised the trim bench's limit to 10 minutes and made `make signoff` run
+every configuration before it fails.
