@@ -95,15 +95,7 @@ class Board:
     # the block's net in the namespace of the subcircuit placed on the board, flat or not
     def top_net(self, block, net):
         _, top, trail = self.block_path(block)
-        levels, circuit = [], self.schematic[top]
-        for instance in trail:
-            nets, child = circuit.instances[instance]
-            levels.append((instance, nets, self.schematic[child]))
-            circuit = self.schematic[child]
-        while levels and net in levels[-1][2].ports:
-            _, nets, child = levels.pop()
-            net = nets[child.ports.index(net)]
-        inner = [instance for instance, _, _ in levels]
+        inner, net = self._climb(top, trail, net)
         if not inner:
             return net
         return "_".join(inner + [net]) if self.flat(top) else ".".join(inner + [net])
@@ -169,6 +161,12 @@ class Board:
 
     def _flat_net(self, top, trail, net):
         # a net of the block at the end of trail, named as the flat top names it
+        inner, net = self._climb(top, trail, net)
+        return "_".join(inner + [net])
+
+    # a port net is renamed up the trail for as long as it stays a port; the instances
+    # left below the highest level that knows the net are returned with its name there
+    def _climb(self, top, trail, net):
         levels, circuit = [], self.schematic[top]
         for instance in trail:
             nets, child = circuit.instances[instance]
@@ -177,7 +175,7 @@ class Board:
         while levels and net in levels[-1][2].ports:
             _, nets, child = levels.pop()
             net = nets[child.ports.index(net)]
-        return "_".join([instance for instance, _, _ in levels] + [net])
+        return [instance for instance, _, _ in levels], net
 
 
 def device_key(nets, model):
