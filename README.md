@@ -212,8 +212,10 @@ The trim runs as a tester would (`noolin_lna/bench.py`).
   stands less than 20 dB above the floor, the median of the spectrum's other bins.
 
 Every ngspice run of a trim loads the same netlist text, so a mismatch sample keeps its
-draw, and codes and relays change through parameters. In the CI run above, with eight runs sharing the eight cores, a trim took 188 to 231 s at the corners and 128 to 313 s in the mismatch samples, almost all of it ngspice. Alone on the idle machine, `signoff sim
-signoff/lna.toml trim --corner tt --samples 0` took 211 s at commit 0037690.
+draw, and codes and relays change through parameters. In the CI run above, with eight
+runs sharing the eight cores, a trim took 188 to 231 s at the corners and 128 to 313 s
+in the mismatch samples, almost all of it ngspice. Alone on the idle machine, `signoff
+sim signoff/lna.toml trim --corner tt --samples 0` took 211 s at commit 0037690.
 
 ## Use
 
