@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout signoff trim noise levels chain sim clean
+.PHONY: test unit layout signoff trim noise levels chain spacing sim clean
 
 test: unit layout signoff
 
@@ -36,6 +36,10 @@ levels:
 # IIP3 at src, out_cg and out for every auxiliary code at the trimmed gain code
 chain:
 	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/chain/$(CORNER) --chain --extracted
+
+# the model's IIP3 against tone spacing about 1.6 GHz, with the transistors at 100 and 400 MHz
+spacing:
+	$(PYTHON) -m noolin_lna.model --corner $(CORNER) --folder build/spacing/$(CORNER) --spacing --extracted
 
 # one bench at one corner while designing, e.g. make sim BENCH=function CORNER=tt
 sim:

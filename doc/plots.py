@@ -1,4 +1,5 @@
-# Usage: python doc/plots.py build/trim/tt, after make layout and make trim; needs matplotlib
+# Usage: PYTHONPATH=. python doc/plots.py, after make layout, make trim at the four corners,
+# make chain at tt and ss_cold and make spacing at tt; needs matplotlib
 import sys
 from pathlib import Path
 
@@ -8,28 +9,77 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from noolin_lna import bench, model
 
-def main(folder):
-    folder = Path(folder)
-    corner = folder.name
-    band = np.loadtxt(folder / "band.txt")
-    frequency, gain, s11 = band[:, 0] / 1e9, band[:, 1], band[:, 3]
+BUILD = Path("build")
+DOC = Path(__file__).parent
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot(frequency, gain, label="gain 2 Vout/Vs")
-    axis.plot(frequency, s11, label="S11")
-    axis.axhline(9, color="grey", linestyle=":", linewidth=1)
-    axis.axhline(-8, color="grey", linestyle=":", linewidth=1)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("dB")
-    axis.set_title(f"Trimmed gain and S11 at {corner}, core extracted (make trim)", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
+
+def save(figure, name):
     figure.tight_layout()
-    output = Path(__file__).parent / f"gain_s11_{corner}.png"
-    figure.savefig(output)
-    print(output)
+    figure.savefig(DOC / name)
+    plt.close(figure)
+    print(DOC / name)
+
+
+def gain_s11():
+    figure, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
+    for corner in CORNERS:
+        band = np.loadtxt(BUILD / "trim" / corner / "band.txt")
+        gain_axis.plot(band[:, 0] / 1e9, band[:, 1], label=corner)
+        s11_axis.plot(band[:, 0] / 1e9, band[:, 3], label=corner)
+    gain_axis.axhline(9, color="grey", linestyle=":", linewidth=1)
+    s11_axis.axhline(-8, color="grey", linestyle=":", linewidth=1)
+    gain_axis.set_ylabel("gain 2 Vout/Vs (dB)")
+    s11_axis.set_ylabel("S11 (dB)")
+    for axis in (gain_axis, s11_axis):
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3)
+    gain_axis.legend(fontsize=8)
+    figure.suptitle("Trimmed gain and S11, core extracted (make trim)", fontsize=9)
+    save(figure, "gain_s11.png")
+
+
+def chain():
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=False)
+    for axis, corner in zip(axes, ("tt", "ss_cold")):
+        folder = BUILD / "chain" / corner
+        for column, node in enumerate(("src", "out_cg", "out")):
+            values = [bench.two_tone(folder, f"chain{code}", bench.PIN_DBM, column)["iip3_dbm"]
+                      for code in bench.AUX_CODES]
+            axis.plot(list(bench.AUX_CODES), values, marker="o", label=node)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("auxiliary code")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("IIP3 (dBm)")
+    axes[0].legend(fontsize=8)
+    figure.suptitle("IIP3 at the trimmed gain code, core extracted (make chain)", fontsize=9)
+    save(figure, "iip3_aux.png")
+
+
+def spacing():
+    folder = BUILD / "spacing" / "tt"
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    spacings = model.SPACINGS_MHZ
+    values = []
+    for spacing_mhz in spacings:
+        tones, window = model.spacing_tones(spacing_mhz)
+        values.append(bench.two_tone(folder, f"model_spacing{spacing_mhz}", bench.PIN_DBM, 0, tones, window)["iip3_dbm"])
+    axis.semilogx(spacings, values, marker="o", label="model")
+    checked = []
+    for spacing_mhz in model.SPACINGS_CHECKED_MHZ:
+        tones, window = model.spacing_tones(spacing_mhz)
+        checked.append(bench.two_tone(folder, f"spacing{spacing_mhz}", bench.PIN_DBM, 0, tones, window)["iip3_dbm"])
+    axis.semilogx(model.SPACINGS_CHECKED_MHZ, checked, "s", label="transistors, core extracted")
+    axis.set_xlabel("tone spacing about 1.6 GHz (MHz)")
+    axis.set_ylabel("IIP3 (dBm)")
+    axis.set_title("IIP3 against tone spacing at tt, trimmed codes (make spacing)", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    save(figure, "iip3_spacing.png")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    for plot in sys.argv[1:] or ("gain_s11", "chain", "spacing"):
+        globals()[plot]()

@@ -71,13 +71,14 @@ def board(temp_c):
     return f"""
 * TEST BOARD
 .param tone=0 acmag=1 relay_lin=1m relay_force=1e12 vforce=0
+.param tone_f1={TONES[0]:.6g} tone_f2={TONES[1]:.6g} force_tone=0
 
 vsupply vdd 0 {{vdd}}
 .include {ROOT / "benches" / "pins.spice"}
 
 * 50 ohm source at 290 K, two tones
-vtone1 rf_emf tone_mid dc 0 ac {{acmag}} sin(0 {{tone}} {TONES[0]:.6g})
-vtone2 tone_mid 0 dc 0 sin(0 {{tone}} {TONES[1]:.6g})
+vtone1 rf_emf tone_mid dc 0 ac {{acmag}} sin(0 {{tone}} {{tone_f1}})
+vtone2 tone_mid 0 dc 0 sin(0 {{tone}} {{tone_f2}})
 rsource rf_emf rf_in 50 dtemp={rs_dtemp:.4f}
 
 xboard_core {CORE_NETS} lna_core
@@ -88,8 +89,9 @@ rrelay_lin lin_return 0 {{relay_lin}}
 lpk vdd pk_mid {{lpk_l}}
 rpk pk_mid pk {{2*3.14159265*ind_fq*lpk_l/ind_q}}
 
-* src force for the pair sweep
-vforce force 0 dc {{vforce}}
+* src force for the pair sweep, and for two tones on src alone
+vforce force force_mid dc {{vforce}} sin({{vforce}} {{force_tone}} {{tone_f1}})
+vforce_tone force_mid 0 dc 0 sin(0 {{force_tone}} {{tone_f2}})
 rrelay_force force src {{relay_force}}
 
 * mixer-like load, noiseless
@@ -227,12 +229,13 @@ def final_runs(text, folder, gain_code, aux_code, board_probes):
 # TWO-TONE RUNS
 # One transient for each (label, auxiliary code, dBm per tone), writing tone_LABEL.txt
 # with the nodes in the order given.
-def tone_control(gain_code, runs, nodes):
-    stop = SETTLE + WINDOW
+def tone_control(gain_code, runs, nodes, tones=TONES, window=WINDOW):
+    stop = SETTLE + window
     control = []
     for label, aux_code, pin_dbm in runs:
         control += [f"alterparam {line}" for line in code_params(gain_code, aux_code).split()]
-        control += [f"alterparam tone={tone_emf(pin_dbm):.6g}", "alterparam acmag=0", "reset",
+        control += [f"alterparam tone={tone_emf(pin_dbm):.6g}", "alterparam acmag=0",
+                    f"alterparam tone_f1={tones[0]:.6g}", f"alterparam tone_f2={tones[1]:.6g}", "reset",
                     f"save {' '.join(nodes)}",
                     f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
                     "linearize",
@@ -256,12 +259,12 @@ def sat_margin_mv(result, drains, folder, aux_code, board_probes):
     return 1e3 * min(margins)
 
 
-def two_tone(folder, label, pin_dbm=PIN_DBM, column=0):
+def two_tone(folder, label, pin_dbm=PIN_DBM, column=0, tones=TONES, window=WINDOW):
     data = spice.read_table(folder / f"tone_{label}.txt")
     if data.shape[1] < 2 * column + 2:
         raise MeasurementError(f"tone_{label}.txt has no column {column}")
-    return iip3.two_tone(data[:, 0], data[:, 2 * column + 1], TONES[0], TONES[1], pin_dbm,
-                         SETTLE, SETTLE + WINDOW)
+    return iip3.two_tone(data[:, 0], data[:, 2 * column + 1], tones[0], tones[1], pin_dbm,
+                         SETTLE, SETTLE + window)
 
 
 def corner_temperature(corner):

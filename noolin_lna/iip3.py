@@ -121,6 +121,38 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop, floor_margin_db=FLOOR_MARGIN_DB
     }
 
 
+# Complex amplitudes at whole-cycle frequencies of one window, with the floor margin of the
+# weakest of them. The Hann window keeps each line's phase on its own bin.
+def phasors(t, v, frequencies, start, stop, floor_margin_db=FLOOR_MARGIN_DB):
+    t, v = as_waveform(t, v)
+    inside = (t >= start - 1e-6 * (stop - start)) & (t < stop - 1e-6 * (stop - start))
+    window_t, window_v = t[inside], v[inside]
+    if len(window_t) < 4:
+        raise MeasurementError(f"only {len(window_t)} samples in {start:g} to {stop:g} s")
+    steps = np.diff(window_t)
+    if (steps.max() - steps.min()) / steps.mean() >= UNIFORM_TOLERANCE:
+        raise MeasurementError("samples in the window are not uniformly spaced (linearize the transient)")
+    length = len(window_t) * steps.mean()
+    bins = []
+    for frequency in frequencies:
+        cycles = frequency * length
+        if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
+            raise MeasurementError(f"window of {length:g} s holds {cycles:.6f} cycles of {frequency:g} Hz")
+        if 2 * round(cycles) >= len(window_t):
+            raise MeasurementError(f"{frequency:g} Hz is not below Nyquist")
+        bins.append(round(cycles))
+    window = hann(len(window_v))
+    lines = 2.0 * np.fft.rfft(window_v * window) / window.sum()
+    values = [complex(lines[index]) for index in bins]
+    floor = floor_amplitude(np.abs(lines), set(bins))
+    weakest = min(abs(value) for value in values)
+    margin = 20 * np.log10(weakest / floor) if floor > 0 else np.inf
+    if margin < floor_margin_db:
+        raise MeasurementError(f"weakest line only {margin:.1f} dB above the spectrum's floor, "
+                               f"need {floor_margin_db:g} dB")
+    return values, float(margin)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m noolin_lna.iip3",
                                      description="Two-tone IIP3 from an ngspice wrdata file.")

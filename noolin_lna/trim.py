@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from noolin_lna import fit
 from noolin_lna.spice import MeasurementError, read_table
 
 IIP3_CAP_DBM = 40.0
@@ -42,28 +43,10 @@ def rank_gain_codes(table, target_db=12.0, s11_limit_db=-8.0):
 
 
 def fit_pair(v, i, half_window=0.036, *, v0):
-    v = np.asarray(v, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if v.shape != i.shape or v.ndim != 1:
-        raise MeasurementError("sweep voltage and current differ in shape")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i)) and math.isfinite(v0)):
-        raise MeasurementError("non-finite value in the pair sweep")
-    if not half_window > 0:
-        raise MeasurementError(f"bad fit half window {half_window}")
-
-    u = v0 - v
-    inside = np.abs(u) <= half_window * (1 + 1e-9)
-    if inside.sum() < 15:
-        raise MeasurementError(f"only {inside.sum()} sweep points within +-{half_window} V of {v0} V, need 15")
-    if not (np.any(u[inside] > 0) and np.any(u[inside] < 0)):
-        raise MeasurementError(f"sweep does not reach both sides of {v0} V")
-
-    # Fit in u scaled to the window to keep the normal equations well conditioned.
-    x = u[inside] / half_window
-    design = np.vstack([np.ones_like(x), x, x ** 2, x ** 3]).T
-    coefficients = np.linalg.lstsq(design, i[inside], rcond=None)[0]
-    _, g1, g2, g3 = coefficients / half_window ** np.arange(4)
-    return float(g1), float(g2), float(g3)
+    if not math.isfinite(v0):
+        raise MeasurementError("non-finite operating point of the pair sweep")
+    _, g1, g2, g3 = fit.cubic(v0 - np.asarray(v, dtype=float), i, half_window)
+    return g1, g2, g3
 
 
 def predict_iip3_dbm(g1, g2, g3, f1=1.9e9, f2=2.1e9, rs=50.0, c_in=10e-12, l_in=15e-9,

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from noolin_lna import iip3
 from noolin_lna.iip3 import read_waveform, two_tone
 from noolin_lna.spice import MeasurementError, run
 
@@ -232,3 +233,22 @@ def test_ngspice_cubic(tmp_path):
     t, v = read_waveform(tmp_path / "cubic.txt")
     result = two_tone(t, v, F1, F2, dbm(amplitude), START, STOP)
     assert result["iip3_dbm"] == pytest.approx(dbm(0.5), abs=0.1)
+
+
+# PHASORS
+def test_phasors_return_amplitude_and_phase():
+    t = np.arange(4000) * 2.5e-12
+    v = 0.1 * np.cos(2 * np.pi * 1.9e9 * t + 0.4) + 1e-4 * np.cos(2 * np.pi * 1.7e9 * t - 1.1)
+    (first, product), margin = iip3.phasors(t, v, (1.9e9, 1.7e9), 0.0, 10e-9)
+    assert abs(first) == pytest.approx(0.1, rel=1e-6)
+    assert np.angle(first) == pytest.approx(0.4, abs=1e-6)
+    assert np.angle(product) == pytest.approx(-1.1, abs=1e-4)
+    assert margin > 20
+
+
+def test_phasors_fail_near_the_floor():
+    t = np.arange(4000) * 2.5e-12
+    noise = np.random.default_rng(7).normal(0, 1e-4, t.size)
+    v = 0.1 * np.cos(2 * np.pi * 1.9e9 * t) + 1e-5 * np.cos(2 * np.pi * 1.7e9 * t) + noise
+    with pytest.raises(MeasurementError, match="floor"):
+        iip3.phasors(t, v, (1.9e9, 1.7e9), 0.0, 10e-9)
