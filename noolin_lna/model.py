@@ -189,9 +189,10 @@ wrdata tone_{label}.txt v(out)
 def spacing_tones(spacing_mhz):
     spacing = spacing_mhz * 1e6
     tones = (SPACING_CENTRE - spacing / 2, SPACING_CENTRE + spacing / 2)
-    # every tone and product on a whole bin, and never a window under the usual 10 ns
+    # Every tone and product falls on the grid of the two tones' common divisor. Eight bins to
+    # each step of that grid leave most bins between products, where the floor's median is read.
     step = math.gcd(round(tones[0] / 1e6), round(tones[1] / 1e6)) * 1e6
-    return tones, max(bench.WINDOW, 1 / step)
+    return tones, max(bench.WINDOW, 8 / step)
 
 
 # BENCH
