@@ -308,3 +308,35 @@ The first CI run with the core extracted stopped the trim of ss_cold sample 16 a
 stopped at the first configuration that failed, lna_core's own configuration did not
 run either. We raised the trim bench's limit to 10 minutes and made `make signoff` run
 every configuration before it fails.
+
+Model inductors as branches with a current probe
+------------------------------------------------
+
+The first model wrote each inductor as a branch voltage of L times the derivative of its
+own current. OpenVAF compiled it and AC ran, but every transient stopped near 0.24 ns
+with a timestep too small at the inductor's inner node. Each inductor current is now an
+internal node of 1 V per A, which only needs the derivative of a node voltage.
+
+Model without the cascode and with a quasi-static buffer
+--------------------------------------------------------
+
+The first model held the pair's DC cubic, a linear load and a buffer cubic fitted at
+0.5 GHz. At tt (codes 5 and 7, core extracted) it read 4.30 dBm against 2.70 dBm, 1.6 dB
+high, as high as the trim's own prediction from the pair alone. The buffer's quasi-static
+b3 gave it an IIP3 far above the 11.3 dBm that the buffer alone reads at 2 GHz. With b2
+and b3 read from two tones at 1.9 and 2.1 GHz on the buffer alone, tt came within
+0.8 dB, ss_cold 0.7 dB and ff_cold 0.6 dB, but ss_hot read 6.17 dBm against 3.69 dBm.
+At ss_hot the pair is linear and the cascode and x node set the IM3. The model now
+carries the cascode's cubic k3, read from two tones forced on src alone, and the four
+corners came within 0.4 dB in the same trial runs.
+
+Two-tone floor at wide tone spacing
+-----------------------------------
+
+`make spacing` first read the transistors at 400 MHz spacing in a 10 ns window. Its
+100 MHz bins held a second- or third-order product, or a Hann neighbour of one, in most
+places between bin 2 and twice the top product, so the floor's median read -89 dBV and
+the IM3 stood only 11.5 dB above it. The spacing runs now take a window with eight bins
+to each step of the grid that all products fall on. The transistors' run at 100 MHz
+spacing is then 164 ns long, which passed the 300 s limit of one ngspice run while CI
+shared the cores, so those runs have a limit of one hour.

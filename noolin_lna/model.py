@@ -24,6 +24,7 @@ BUFFER_BIAS = 50e-6
 SPACING_CENTRE = 1.6e9
 SPACINGS_MHZ = (20, 50, 100, 200, 400, 800)
 SPACINGS_CHECKED_MHZ = (100, 400)
+SPACING_TIMEOUT = 3600              # the transistors' 100 MHz run is 164 ns long
 
 
 # BLOCK SIMULATIONS
@@ -233,7 +234,7 @@ def record_spacing(folder, corner):
         tones, window = spacing_tones(spacing)
         label = f"spacing{spacing}"
         control = bench.tone_control(gain_code, [(label, aux_code, bench.PIN_DBM)], ["out"], tones, window)
-        spice.run(bench.deck(text, "\n".join(control)), folder, f"transistor_{label}")
+        spice.run(bench.deck(text, "\n".join(control)), folder, f"transistor_{label}", timeout_s=SPACING_TIMEOUT)
         checked[spacing] = bench.two_tone(folder, label, bench.PIN_DBM, 0, tones, window)
     lines = [f"gain_code = {gain_code}", f"aux_code = {aux_code}",
              "spacing_mhz  model_iip3_dbm  transistor_iip3_dbm  (floor margins, dB)"]
