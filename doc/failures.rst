@@ -309,6 +309,14 @@ stopped at the first configuration that failed, lna_core's own configuration did
 run either. We raised the trim bench's limit to 10 minutes and made `make signoff` run
 every configuration before it fails.
 
+The next CI run, with the model bench beside the trim and a spacing record sharing the
+cores, stopped the auxiliary sweep of samples 11 and 16 at the 300 s limit of one
+ngspice run. Each DC point of the extracted core takes about 200 Newton iterations (8349
+for the operating point and 41 points of one code, 21 s alone on an idle core), as
+many as an operating point from the start, and the longer run limits, 900 s for that
+sweep and 20 minutes for the trim and model benches, stand until the sweep is made
+faster.
+
 Model inductors as branches with a current probe
 ------------------------------------------------
 

@@ -34,6 +34,7 @@ SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 m
 SWEEP_STEP = 0.002
 HALF_WINDOW = 0.036
 C_IN = 13.4e-12                     # lna_cg's input coupling, for the IIP3 prediction
+AUX_SWEEP_TIMEOUT = 900             # each DC point of the extracted core takes about 200 Newton iterations
 
 # devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, upper and lower channel net
 SATURATED = [
@@ -174,7 +175,7 @@ def aux_sweep(text, folder, gain_code, aux_devices):
                     "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
                     f"dc vforce $&sweep_low $&sweep_high {SWEEP_STEP}",
                     f"wrdata pair_{code}.txt i(vforce)"]
-    result = spice.run(deck(text, "\n".join(control)), folder, "aux_sweep")
+    result = spice.run(deck(text, "\n".join(control)), folder, "aux_sweep", timeout_s=AUX_SWEEP_TIMEOUT)
     fits, currents = {}, {}
     for code in AUX_CODES:
         data = spice.read_table(folder / f"pair_{code}.txt", ncols=2)
