@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -72,6 +73,8 @@ def spacing():
         tones, window = model.spacing_tones(spacing_mhz)
         checked.append(bench.two_tone(folder, f"spacing{spacing_mhz}", bench.PIN_DBM, 0, tones, window)["iip3_dbm"])
     axis.semilogx(model.SPACINGS_CHECKED_MHZ, checked, "s", label="transistors, core extracted")
+    axis.set_xticks(spacings, [str(value) for value in spacings])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("tone spacing about 1.6 GHz (MHz)")
     axis.set_ylabel("IIP3 (dBm)")
     axis.set_title("IIP3 against tone spacing at tt, trimmed codes (make spacing)", fontsize=9)

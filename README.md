@@ -25,7 +25,9 @@ bias, both chosen by a Python production trim.
 Lin (15 nH) and Lpk (5 nH) are lumped models with a series resistance that gives Q = 8
 at 1.6 GHz. They sit outside the core. The core (lna_cg and the three bias blocks) is
 drawn in Magic by `layout/lna_core.tcl` and simulated from its C-only extraction. The
-buffer is simulated from its schematic.
+buffer is simulated from its schematic. A Verilog-A model (`model/lna.va`), fitted at
+each corner from block simulations of the extracted core and the buffer, gives the
+macro's gain, input match and IIP3 to an SoC's top-level simulation.
 
 ## Ports
 
@@ -41,7 +43,7 @@ buffer is simulated from its schematic.
 ## Results
 
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
-HOME on 2026-12-23 at commit 9e28653, which took 775 s and whose `signoff run
+HOME on 2026-12-23 at commit e19176c, which took 1249 s and whose `signoff run
 signoff/lna.toml` ended SIGNOFF OPEN and `signoff run signoff/lna_core.toml` SIGNOFF
 PASS. The core (lna_cg and its three bias blocks) is simulated from its extracted
 layout (C only) and the buffer from its schematic, so every figure of the whole LNA is
@@ -67,17 +69,24 @@ marked "core extracted". The trim picks its codes in each run.
 | buffer loop gain at 2 GHz (core extracted) | | 4.66 | 4.41 | 4.42 | 5.03 |
 | buffer alone, IIP3 referred to the input (dBm, schematic) | | 11.30 | 9.15 | 8.17 | 14.49 |
 | buffer saturation margin, buffer alone (mV, schematic) | at least 0 | 266 | 93 | 126 | 322 |
+| model IIP3 at 1.9 and 2.1 GHz (dBm, model) | | 3.09 | -0.28 | 3.95 | 1.32 |
+| transistors' IIP3 in the same run (dBm, core extracted) | | 2.70 | -0.64 | 3.69 | 1.04 |
+| model error (dB) | at most 1.5 | 0.39 | 0.36 | 0.26 | 0.28 |
+| largest Maux current at the trimmed gain code (uA, core extracted) | at most 100 | 81.4 | 68.6 | 78.5 | 73.0 |
 | buffer gain at 0.7, 1.5, 2.5 GHz (dB, schematic) | | -0.79, -0.74, -0.62 | -0.62, -0.54, -0.39 | -0.70, -0.62, -0.45 | -0.96, -0.94, -0.89 |
 
 The 20 fixed-seed mismatch samples at ss_cold (core extracted) chose gain codes 0 to 3
 and auxiliary code 7 in every sample. They gave a trimmed gain at 1.5 GHz of 11.74 to
-12.26 dB, a least gain over the band of 10.83 to 11.33 dB (met), S11 of -13.71 to
--12.50 dB (met), IIP3 of -0.87 to -0.20 dBm, and an IIP3 improvement of 0.53 to 0.64 dB
+12.26 dB, a least gain over the band of 10.83 to 11.33 dB (met), S11 of -13.71 to -12.50
+dB (met), IIP3 of -0.87 to -0.20 dBm, and an IIP3 improvement of 0.53 to 0.64 dB
 (missed). The stretch rows read NF 5.32 dB against 4.5 dB (missed) and IIP3 2.70 dBm
 against 0 dBm (met) at tt. lna_core alone, with its layout, has no DRC error, matches
-its schematic in LVS, covers 136,570 um2 and meets its own row, S11 of the core at
-1.5 GHz at mid-scale codes. Both planted faults were caught. Misses are in bold and
-stand in `signoff/pending`.
+its schematic in LVS, covers 136,570 um2 and meets its own row, S11 of the core at 1.5
+GHz at mid-scale codes. The three planted faults were caught: the buffer's supply mirror
+ratio by the power row, an Maux finger on Mmain's gate by LVS, and the auxiliary diode
+at half its fingers by the auxiliary current row of the model bench (133 to 156 uA over
+the corners, and the model's IIP3 at tt moved from 3.09 to 2.60 dBm). Misses are in bold
+and stand in `signoff/pending`.
 
 The trim's DC fits at each auxiliary code, at the gain code chosen at each corner, give
 the pair's predicted IIP3 and Maux's current:
@@ -94,7 +103,8 @@ the pair's predicted IIP3 and Maux's current:
 | ff_cold | Maux (uA) | 0 | 13.0 | 22.6 | 32.4 | 42.2 | 52.3 | 62.6 | 73.1 |
 
 At code zero Maux carries under 20 pA. The predicted swing from code zero to code 7 at
-ss_cold is 0.6 dB, against the 4.3 dB that the plan budgets.
+ss_cold is 0.6 dB, against the 4.3 dB that "noolin-cg-lna architecture", section
+Budgets, asks for.
 
 ## Records outside CI
 
@@ -136,6 +146,18 @@ trimmed codes (5, 7) and at auxiliary code zero.
 
 Both spreads are inside 0.3 dB. The floor margin is 39.4 dB at -31 dBm.
 
+### Tone spacing
+
+`make spacing CORNER=tt` at commit 550ad1f reads the model's IIP3 with tones placed
+about 1.6 GHz at the trimmed codes (5, 7), and the transistors at 100 and 400 MHz.
+
+| Spacing (MHz) | 20 | 50 | 100 | 200 | 400 | 800 |
+|---|---|---|---|---|---|---|
+| model (dBm) | 3.55 | 3.52 | 3.41 | 3.12 | 2.68 | 1.87 |
+| transistors, core extracted (dBm) | | | 3.63 | | 2.29 | |
+
+The datasheet sets this beside the trend that the reference paper reports.
+
 ### Noise and sizing at ss_hot
 
 `make noise CORNER=ss_hot` trims to gain code 13 and auxiliary code 7 and reads
@@ -170,6 +192,17 @@ common-centroid array, and guard rings surround the pair and the DACs. Every por
 labelled on metal. `make layout` writes the GDS and the C-only extraction to `build/`,
 and neither is committed. `layout/render.py` draws the picture above from the GDS.
 
+## Model
+
+`model/lna.va` is a small-signal Verilog-A model of the LNA about its operating point at
+one pair of codes, with ports rf_in and out at 0 V DC. It compiles with `openvaf
+model/lna.va` and loads in ngspice with `pre_osdi lna.osdi`, placed as `nlna rf_in out
+lnamodel` under a `.model lnamodel noolin_lna` card. The model bench prints the card's
+parameters (`model_g1`, `model_k3` and the rest) at each corner for the codes the trim
+picks there, and `python3 -m noolin_lna.model --corner tt --extracted` prints them
+outside signoff after `make layout`. The datasheet gives the equations, the block
+simulation behind each parameter and the values at each corner.
+
 ## Open items
 
 One binding row is missed with the core extracted: the IIP3 improvement of the mismatch
@@ -180,14 +213,13 @@ IIP3 by under 1 dB at ss_cold. The buffer and the cascode and x node then add th
 own IM3 at about 11 dBm each referred to the input. Six attempts and the analysis are
 in `doc/attempts`.
 
-Several budgets of the plan are also missed, though no limit of the specification is:
-NF at ss_hot is 5.79 dB against the 5.5 dB budget, IIP3 at the trimmed code is
--0.64 dBm at ss_cold against 0 dBm, the auxiliary code is 7 at every corner and not
-between 2 and 5, the buffer reaches 11.3 dBm against 20 dBm and its loop gain at 2 GHz
-4.7 against about 15, and the pair's swing at ss_cold is 0.6 dB against 4.3 dB. The
-crossings at 85 C with high resistance miss the NF limit (`doc/crossings.rst`). The
-Verilog-A model and its agreement row are still to come. `signoff/pending` lists each
-open item with its reason.
+Several budgets of "noolin-cg-lna architecture" are also missed, though no limit of the
+specification is: NF at ss_hot is 5.79 dB against the 5.5 dB budget, IIP3 at the trimmed
+code is -0.64 dBm at ss_cold against 0 dBm, the auxiliary code is 7 at every corner and
+not between 2 and 5, the buffer reaches 11.3 dBm against 20 dBm and its loop gain at 2
+GHz 4.7 against about 15, and the pair's swing at ss_cold is 0.6 dB against 4.3 dB. The
+crossings at 85 C with high resistance miss the NF limit (`doc/crossings.rst`).
+`signoff/pending` lists each open item with its reason.
 
 ## Production trim
 
@@ -213,8 +245,9 @@ The trim runs as a tester would (`noolin_lna/bench.py`).
 
 Every ngspice run of a trim loads the same netlist text, so a mismatch sample keeps its
 draw, and codes and relays change through parameters. In the CI run above, with eight
-runs sharing the eight cores, a trim took 188 to 231 s at the corners and 128 to 313 s
-in the mismatch samples, almost all of it ngspice. Alone on the idle machine, `signoff
+runs sharing the eight cores, a trim took 185 to 247 s at the corners and 150 to 341 s
+in the mismatch samples, almost all of it ngspice, and the model bench 188 to 243 s
+with its own trim. Alone on the idle machine, `signoff
 sim signoff/lna.toml trim --corner tt --samples 0` took 211 s at commit 0037690.
 
 ## Use
@@ -227,23 +260,25 @@ sim signoff/lna.toml trim --corner tt --samples 0` took 211 s at commit 0037690.
 | `make noise CORNER=ss_hot` | the trim, the noise contributions at 1.5 GHz and Mmain's k, x and drop |
 | `make chain CORNER=tt` | the trim, then IIP3 at src, out_cg and out for every auxiliary code |
 | `make levels CORNER=tt` | the trim, then IIP3 at -31, -28 and -25 dBm at both auxiliary codes |
+| `make spacing CORNER=tt` | the trim and the model's fits, then the model's IIP3 against tone spacing, with the transistors at 100 and 400 MHz |
 | `make sim BENCH=function CORNER=tt` | one bench at one corner through signoff |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
 
-`make trim`, `noise`, `chain` and `levels` need `make layout` first. The crossings of
+`make trim`, `noise`, `chain`, `levels` and `spacing` need `make layout` first. The crossings of
 device and passive corners run with the commands in `doc/crossings.rst`.
 
-The project needs ngspice 45, Magic 8.3, Netgen 1.5 and KLayout 0.30, the sky130A kit
-under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt` (numpy,
-pytest), and `signoff`, the project's sign-off tool. `signoff run` judges the benches,
-the layout's DRC and LVS and the planted faults against the locked rows in
-`signoff/lna.limits.toml`, and its last line is its verdict. Only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-`doc/plots.py` needs matplotlib, which CI does not install.
+The project needs ngspice 45, OpenVAF, Magic 8.3, Netgen 1.5 and KLayout 0.30, the
+sky130A kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in
+`requirements.txt` (numpy, pytest), and `signoff`, the project's sign-off tool. `signoff
+run` judges the benches, the layout's DRC and LVS and the planted faults against the
+locked rows in `signoff/lna.limits.toml`, and its last line is its verdict. Only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`. `doc/plots.py` needs matplotlib, which CI does not install.
 
 ## Documents
 
-- `doc/datasheet.rst`: gain before and after trim, the chosen codes and the trim.
+- `doc/datasheet.rst`: the macro for its user, with the trim, the results, the model
+  and its tone-spacing record.
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/attempts/`: the six recorded attempts at the IIP3 improvement row.
