@@ -410,19 +410,25 @@ def record_chain(folder, corner):
     return lines
 
 
-def main():
-    parser = argparse.ArgumentParser(description="production trim of noolin-cg-lna")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
+# options of every command bench on the test board
+def command_line(description, folder):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", folder))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
                         help="corner of signoff/lna.limits.toml, for runs outside signoff")
+    parser.add_argument("--extracted", action="store_true",
+                        help="outside signoff, simulate the core from build/extracted/lna_core.spice")
+    return parser
+
+
+def main():
+    parser = command_line("production trim of noolin-cg-lna", "build/trim")
     parser.add_argument("--noise", action="store_true",
                         help="also list the noise contributions at 1.5 GHz and Mmain's k, x and drop")
     parser.add_argument("--levels", type=float, nargs="+",
                         help="record IIP3 at these dBm per tone at both auxiliary codes")
     parser.add_argument("--chain", action="store_true",
                         help="record IIP3 at src, out_cg and out at every auxiliary code")
-    parser.add_argument("--extracted", action="store_true",
-                        help="outside signoff, simulate the core from build/extracted/lna_core.spice")
     arguments = parser.parse_args()
     started = time.time()
     try:

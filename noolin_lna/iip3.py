@@ -51,32 +51,31 @@ def as_waveform(t, v):
     return t, v
 
 
-def two_tone(t, v, f1, f2, pin_dbm, start, stop, floor_margin_db=FLOOR_MARGIN_DB):
+# samples from start up to stop, which must be uniformly spaced
+def window_samples(t, v, start, stop):
     t, v = as_waveform(t, v)
-    if not all(np.isfinite([f1, f2, pin_dbm, start, stop])):
-        raise MeasurementError("non-finite tone, power or window argument")
+    if not all(np.isfinite([start, stop])):
+        raise MeasurementError("non-finite window argument")
     if not stop > start:
         raise MeasurementError(f"empty window {start:g} to {stop:g} s")
-
-    # window samples
     slack = 1e-6 * (stop - start)
     inside = (t >= start - slack) & (t < stop - slack)
     window_t = t[inside]
-    window_v = v[inside]
     if len(window_t) < 4:
         raise MeasurementError(f"only {len(window_t)} samples in {start:g} to {stop:g} s")
     steps = np.diff(window_t)
     step = steps.mean()
     if (steps.max() - steps.min()) / step >= UNIFORM_TOLERANCE:
         raise MeasurementError("samples in the window are not uniformly spaced (linearize the transient)")
-    count = len(window_t)
-    length = count * step
+    return v[inside], step
 
-    # DFT bins
-    tones = {"f1": f1, "f2": f2, "2f1-f2": 2 * f1 - f2, "2f2-f1": 2 * f2 - f1}
-    bins = set()
-    for label, frequency in tones.items():
-        if frequency <= 0:
+
+# the DFT bin of each labelled frequency, which must hold a whole number of its cycles
+def whole_bins(frequencies, count, step):
+    length = count * step
+    bins = {}
+    for label, frequency in frequencies.items():
+        if not frequency > 0:
             raise MeasurementError(f"{label} = {frequency:g} Hz is not a positive frequency")
         cycles = frequency * length
         whole = round(cycles)
@@ -86,13 +85,25 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop, floor_margin_db=FLOOR_MARGIN_DB
         if 2 * whole >= count:
             raise MeasurementError(f"{label} = {frequency:g} Hz is not below Nyquist "
                                    f"({0.5 / step:g} Hz)")
-        bins.add(whole)
+        bins[label] = whole
+    return bins
+
+
+def two_tone(t, v, f1, f2, pin_dbm, start, stop, floor_margin_db=FLOOR_MARGIN_DB):
+    if not all(np.isfinite([f1, f2, pin_dbm])):
+        raise MeasurementError("non-finite tone or power argument")
+    window_v, step = window_samples(t, v, start, stop)
+
+    # DFT bins
+    tones = {"f1": f1, "f2": f2, "2f1-f2": 2 * f1 - f2, "2f2-f1": 2 * f2 - f1}
+    labelled = whole_bins(tones, len(window_v), step)
+    bins = set(labelled.values())
     if len(bins) < 4:
         raise MeasurementError("tones and products share a DFT bin")
     if min(abs(a - b) for a in bins for b in bins if a != b) < 2:
         raise MeasurementError("tones and products lie in neighbouring DFT bins")
     lines = spectrum(window_v)
-    amplitudes = {label: float(lines[round(frequency * length)]) for label, frequency in tones.items()}
+    amplitudes = {label: float(lines[index]) for label, index in labelled.items()}
 
     # intercept from the weaker fundamental and the stronger product
     fundamental = min(amplitudes["f1"], amplitudes["f2"])
@@ -124,23 +135,8 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop, floor_margin_db=FLOOR_MARGIN_DB
 # Complex amplitudes at whole-cycle frequencies of one window, with the floor margin of the
 # weakest of them. The Hann window keeps each line's phase on its own bin.
 def phasors(t, v, frequencies, start, stop, floor_margin_db=FLOOR_MARGIN_DB):
-    t, v = as_waveform(t, v)
-    inside = (t >= start - 1e-6 * (stop - start)) & (t < stop - 1e-6 * (stop - start))
-    window_t, window_v = t[inside], v[inside]
-    if len(window_t) < 4:
-        raise MeasurementError(f"only {len(window_t)} samples in {start:g} to {stop:g} s")
-    steps = np.diff(window_t)
-    if (steps.max() - steps.min()) / steps.mean() >= UNIFORM_TOLERANCE:
-        raise MeasurementError("samples in the window are not uniformly spaced (linearize the transient)")
-    length = len(window_t) * steps.mean()
-    bins = []
-    for frequency in frequencies:
-        cycles = frequency * length
-        if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
-            raise MeasurementError(f"window of {length:g} s holds {cycles:.6f} cycles of {frequency:g} Hz")
-        if 2 * round(cycles) >= len(window_t):
-            raise MeasurementError(f"{frequency:g} Hz is not below Nyquist")
-        bins.append(round(cycles))
+    window_v, step = window_samples(t, v, start, stop)
+    bins = list(whole_bins(dict(enumerate(frequencies)), len(window_v), step).values())
     window = hann(len(window_v))
     lines = 2.0 * np.fft.rfft(window_v * window) / window.sum()
     values = [complex(lines[index]) for index in bins]

@@ -1,13 +1,9 @@
-import argparse
 import math
-import os
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
-
-import numpy as np
 
 from noolin_lna import bench, fit, iip3, spice
 from noolin_lna.spice import MeasurementError
@@ -252,14 +248,9 @@ def record_spacing(folder, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Verilog-A model of noolin-cg-lna against its transistors")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
-                        help="corner of signoff/lna.limits.toml, for runs outside signoff")
+    parser = bench.command_line("Verilog-A model of noolin-cg-lna against its transistors", "build/model")
     parser.add_argument("--spacing", action="store_true",
                         help="record the model's IIP3 against tone spacing about 1.6 GHz")
-    parser.add_argument("--extracted", action="store_true",
-                        help="outside signoff, simulate the core from build/extracted/lna_core.spice")
     arguments = parser.parse_args()
     started = time.time()
     try:
