@@ -46,11 +46,10 @@ def load_resistance(g1, h1):
 
 def load_capacitance(transfer, g1, rl, rpk, lpk, frequency):
     # out_cg over src in AC is g1 Z_L, Z_L the load branch (rl, rpk, lpk) beside cl
-    omega = 2 * math.pi * frequency
     if transfer == 0:
         raise MeasurementError("zero AC transfer from src to out_cg")
-    admittance = g1 / transfer - 1 / (rl + rpk + 1j * omega * lpk)
-    return max(admittance.imag / omega, 0.0)
+    admittance = g1 / transfer - 1 / load_impedance(rl, rpk, lpk, 0.0, frequency)
+    return max(admittance.imag / (2 * math.pi * frequency), 0.0)
 
 
 def model_card(name, parameters):

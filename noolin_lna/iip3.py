@@ -24,9 +24,14 @@ def hann(count):
     return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
 
 
-def spectrum(v):
+# complex amplitude of each bin
+def complex_spectrum(v):
     window = hann(len(v))
-    return 2.0 * np.abs(np.fft.rfft(v * window)) / window.sum()
+    return 2.0 * np.fft.rfft(v * window) / window.sum()
+
+
+def spectrum(v):
+    return np.abs(complex_spectrum(v))
 
 
 # The floor is the median of the bins from the second up to twice the highest product,
@@ -137,10 +142,9 @@ def two_tone(t, v, f1, f2, pin_dbm, start, stop, floor_margin_db=FLOOR_MARGIN_DB
 def phasors(t, v, frequencies, start, stop, floor_margin_db=FLOOR_MARGIN_DB):
     window_v, step = window_samples(t, v, start, stop)
     bins = list(whole_bins(dict(enumerate(frequencies)), len(window_v), step).values())
-    window = hann(len(window_v))
-    lines = 2.0 * np.fft.rfft(window_v * window) / window.sum()
-    values = [complex(lines[index]) for index in bins]
-    floor = floor_amplitude(np.abs(lines), set(bins))
+    amplitudes = complex_spectrum(window_v)
+    values = [complex(amplitudes[index]) for index in bins]
+    floor = floor_amplitude(np.abs(amplitudes), set(bins))
     weakest = min(abs(value) for value in values)
     margin = 20 * np.log10(weakest / floor) if floor > 0 else np.inf
     if margin < floor_margin_db:
