@@ -13,7 +13,7 @@ pair's cubic, the cascode's cubic, the load at out_cg and the buffer's cubic. It
 parameters are fitted at each corner, at the codes the trim picks there, from block
 simulations of the drawn core and the buffer.
 
-Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit 78ccf20
+Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit 6ba1914
 that the README's results table names, with the core (lna_cg and its three bias blocks)
 simulated from its extracted layout (C only) and the buffer from its schematic.
 
@@ -133,9 +133,9 @@ Trim procedure
 5. Check S11 over the band at the chosen pair of codes. If it fails, take the next
    ranked gain code and repeat from step 3.
 
-In simulation the trim took 149 to 212 s per corner and 142 to 324 s per mismatch
+In simulation the trim took 143 to 193 s per corner and 130 to 332 s per mismatch
 sample in the CI run, with eight runs sharing eight cores. The eight DC sweeps of step 3
-took 85 to 131 s of it at the corners and 71 to 250 s in the samples. In the one such
+took 76 to 124 s of it at the corners and 64 to 255 s in the samples. In the one such
 sweep timed alone, each DC point of the extracted core took about 200 Newton iterations.
 On a tester the same
 steps are an S-parameter sweep per gain code and a DC sweep per auxiliary code.
@@ -447,10 +447,10 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
      - 0.2606
      - 0.2795
    * - model bench time (s)
-     - 226
+     - 242
+     - 221
+     - 181
      - 214
-     - 170
-     - 206
 
 The model bench's time includes its own production trim.
 

@@ -43,7 +43,7 @@ macro's gain, input match and IIP3 to an SoC's top-level simulation.
 ## Results
 
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
-HOME on 2026-12-23 at commit 78ccf20, which took 1133 s and whose `signoff run
+HOME on 2026-12-23 at commit 6ba1914, which took 1119 s and whose `signoff run
 signoff/lna.toml` ended SIGNOFF OPEN and `signoff run signoff/lna_core.toml` SIGNOFF
 PASS. The core (lna_cg and its three bias blocks) is simulated from its extracted
 layout (C only) and the buffer from its schematic, so every figure of the whole LNA is
@@ -245,8 +245,8 @@ The trim runs as a tester would (`noolin_lna/bench.py`).
 
 Every ngspice run of a trim loads the same netlist text, so a mismatch sample keeps its
 draw, and codes and relays change through parameters. In the CI run above, with eight
-runs sharing the eight cores, a trim took 149 to 212 s at the corners and 142 to 324 s
-in the mismatch samples, almost all of it ngspice, and the model bench 170 to 226 s
+runs sharing the eight cores, a trim took 143 to 193 s at the corners and 130 to 332 s
+in the mismatch samples, almost all of it ngspice, and the model bench 181 to 242 s
 with its own trim. Alone on the idle machine, `signoff
 sim signoff/lna.toml trim --corner tt --samples 0` took 211 s at commit 0037690.
 
