@@ -32,9 +32,9 @@ WINDOW = 10e-9
 STEP = 2.5e-12
 SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 mV
 SWEEP_STEP = 0.002
+SWEEP_SECONDS = 1.0                 # the ramp is slow enough that no capacitor carries a picoamp
 HALF_WINDOW = 0.036
 C_IN = 13.4e-12                     # lna_cg's input coupling, for the IIP3 prediction
-AUX_SWEEP_TIMEOUT = 900             # each DC point of the extracted core takes about 200 Newton iterations
 
 # devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, upper and lower channel net
 SATURATED = [
@@ -71,7 +71,7 @@ def board(temp_c):
     rs_dtemp = 16.85 - temp_c
     return f"""
 * TEST BOARD
-.param tone=0 acmag=1 relay_lin=1m relay_force=1e12 vforce=0
+.param tone=0 acmag=1 relay_lin=1m relay_force=1e12 vforce=0 ramp_span=0
 .param tone_f1={TONES[0]:.6g} tone_f2={TONES[1]:.6g} force_tone=0
 
 vsupply vdd 0 {{vdd}}
@@ -92,7 +92,8 @@ rpk pk_mid pk {{2*3.14159265*ind_fq*lpk_l/ind_q}}
 
 * src force for the pair sweep, and for two tones on src alone
 vforce force force_mid dc {{vforce}} sin({{vforce}} {{force_tone}} {{tone_f1}})
-vforce_tone force_mid 0 dc 0 sin(0 {{force_tone}} {{tone_f2}})
+vforce_tone force_mid force_ramp dc 0 sin(0 {{force_tone}} {{tone_f2}})
+vforce_ramp force_ramp 0 dc 0 pwl(0 {{-ramp_span}} {SWEEP_SECONDS:g} {{ramp_span}})
 rrelay_force force src {{relay_force}}
 
 * mixer-like load, noiseless
@@ -161,6 +162,23 @@ def gain_sweep(text, folder, aux_code):
     return table
 
 
+# PAIR SWEEP
+# The pair is swept by a slow ramp in transient rather than by a DC sweep, because ngspice
+# solves every point of a DC sweep from a cold start, and a cold start of this board needs
+# about 200 Newton iterations. In transient each point starts from the one before. The ramp
+# is read back on the DC sweep's grid (SWEEP_STEP) with force as its scale.
+def pair_sweep_control(file_name, vectors=()):
+    step = SWEEP_SECONDS * SWEEP_STEP / (2 * SWEEP_SPAN)
+    saved = " ".join(("v(force)", "i(vforce)") + tuple(vectors))
+    return ['set src_value = "$&src_op"', "alterparam vforce=$src_value",
+            f"alterparam ramp_span={SWEEP_SPAN}",
+            "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
+            f"tran {step:.6g} {SWEEP_SECONDS:g} 0 {step / 10:.6g}",
+            f"linearize {saved}", "setscale v(force)",
+            f"wrdata {file_name} {' '.join(('i(vforce)',) + tuple(vectors))}",
+            "alterparam ramp_span=0", "destroy all"]
+
+
 # AUXILIARY CODE SEARCH
 def aux_sweep(text, folder, gain_code, aux_devices):
     # fingers drawn with drain and source exchanged report a negative drain current
@@ -170,12 +188,9 @@ def aux_sweep(text, folder, gain_code, aux_devices):
         control += [f"alterparam {line}" for line in code_params(gain_code, code).split()]
         control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "reset", "op",
                     f"let src_op = v(src)", f"let aux_ua = ({aux_current})*1e6",
-                    f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"',
-                    f"let sweep_low = src_op - {SWEEP_SPAN}", f"let sweep_high = src_op + {SWEEP_SPAN}",
-                    "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
-                    f"dc vforce $&sweep_low $&sweep_high {SWEEP_STEP}",
-                    f"wrdata pair_{code}.txt i(vforce)"]
-    result = spice.run(deck(text, "\n".join(control)), folder, "aux_sweep", timeout_s=AUX_SWEEP_TIMEOUT)
+                    f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"']
+        control += pair_sweep_control(f"pair_{code}.txt")
+    result = spice.run(deck(text, "\n".join(control)), folder, "aux_sweep")
     fits, currents = {}, {}
     for code in AUX_CODES:
         data = spice.read_table(folder / f"pair_{code}.txt", ncols=2)

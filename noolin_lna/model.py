@@ -26,19 +26,14 @@ SPACING_TIMEOUT = 3600              # the transistors' 100 MHz run is 164 ns lon
 # BLOCK SIMULATIONS
 # The pair and its load are read on the trim's test board with Lin's return opened and src
 # forced, as the trim reads the pair; the buffer is read alone, driven at out_cg.
-# A vector belongs to the plot of its analysis, so the operating point of src is kept in a
-# variable for the AC run after the DC sweep.
+# The sweep leaves vforce at the operating point of src, with the relays as the AC run needs.
 def core_control(gain_code, aux_code):
     control = [f"alterparam {line}" for line in bench.code_params(gain_code, aux_code).split()]
     control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "alterparam acmag=0",
                 "reset", "op", "let src_op = v(src)", "let cg_op = v(out_cg)",
-                'echo "src_op = $&src_op"', 'echo "cg_op = $&cg_op"', 'set src_value = "$&src_op"',
-                f"let sweep_low = src_op - {bench.SWEEP_SPAN}",
-                f"let sweep_high = src_op + {bench.SWEEP_SPAN}",
-                "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
-                f"dc vforce $&sweep_low $&sweep_high {bench.SWEEP_STEP}",
-                "wrdata model_pair.txt i(vforce) v(out_cg)",
-                "alterparam vforce=$src_value", "reset", "alter @vforce[acmag] = 1",
+                'echo "src_op = $&src_op"', 'echo "cg_op = $&cg_op"']
+    control += bench.pair_sweep_control("model_pair.txt", ["v(out_cg)"])
+    control += ["reset", "alter @vforce[acmag] = 1",
                 f"ac lin 1 {AC_HZ:.6g} {AC_HZ:.6g}"]
     for name, vector in (("src", "v(src)"), ("rf", "v(rf_in)"), ("cg", "v(out_cg)"),
                          ("out", "v(out)"), ("force", "i(vforce)")):

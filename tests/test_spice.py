@@ -180,12 +180,12 @@ def test_local_fallback(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
 
-    lines = header_and_netlist([leaf], corner="ss_hot")
+    lines = header_and_netlist([leaf], corner="ff_cold")
     models = library.parent
-    assert f".include {models}/continuous/parameters_fet_ss.spice" in lines
+    assert f".include {models}/continuous/parameters_fet_ff.spice" in lines
     assert f".include {models}/continuous/parameters_res_low.spice" in lines
     assert f".include {models}/rescap/res_low__cap_low__lin.spice" in lines
-    assert lines[-3:] == [".temp 85", ".param vdd=1.62", f".include {leaf}"]
+    assert lines[-3:] == [".temp -40", ".param vdd=1.98", f".include {leaf}"]
     tt = header_and_netlist([leaf])
     assert f".include {models}/rescap/res_typical__cap_typical.spice" in tt
     assert ".temp 27" in tt and ".param vdd=1.8" in tt
