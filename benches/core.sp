@@ -5,7 +5,7 @@ noolin-cg-lna drawn core alone, input match at mid-scale codes
 .include ../circuits/lna_cas_bias.spice
 .include ../circuits/lna_core.spice
 
-.param lin_l=15n lpk_l=5n ind_q=8 ind_fq=1.6e9
+.param lin_l=24n lpk_l=5n ind_q=8 ind_fq=1.6e9
 
 vsupply vdd 0 {vdd}
 

@@ -1,6 +1,6 @@
 * Lumped inductors: ideal L with the series resistance that gives Q = 8 at 1.6 GHz.
 * The same resistance sets the DC drop at src that the replica in lna_main_bias copies.
-.param lin_l=15n lpk_l=5n ind_q=8 ind_fq=1.6e9
+.param lin_l=24n lpk_l=5n ind_q=8 ind_fq=1.6e9
 
 .subckt lna rf_in out iref g3 g2 g1 g0 a2 a1 a0 vdd vss
 

@@ -1,7 +1,7 @@
 .subckt lna_aux_bias vdd vss ibias_aux vrep a2 a1 a0 vga
 
 * REFERENCE MIRROR
-xmp_ref ibias_aux ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=4 nf=22 ad=3.19 as=3.48 pd=28.38 ps=30.96 $ 6.25 uA sunk by lna_main_bias, 22 units of 0.28 uA, L 4 for matching at low current
+xmp_ref ibias_aux ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=4 nf=22 ad=3.19 as=3.48 pd=28.38 ps=30.96 $ 5.6 uA sunk by lna_main_bias, 22 units of 0.26 uA, L 4 for matching at low current
 
 * CODE INVERTERS
 xmn_a0_bar a0_bar a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -20,18 +20,19 @@ xmp_a2_buf a2_buf a2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 * AUXILIARY DAC
 * The diode runs at about 0.65 V Vds against 0.45 V for the auxiliary device,
 * and with DIBL the auxiliary device carries about 6.7 times the diode current
-* instead of 8. A base of 0.57 uA plus 1.7 uA per LSB puts the auxiliary device
-* at 12 to 18 uA at code 1 and 69 to 92 uA at code 7 over the four corners and
-* at ff, 85 C, 1.62 V, under the 0.1 mA budget.
-xmp_base dac_base ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 units, 0.57 uA
+* instead of 8. From the 5.6 uA reference, a base of 0.51 uA plus 1.5 uA per LSB
+* puts the auxiliary device at 10 to 17 uA at code 1 and 55 to 91 uA at code 7
+* over the five corners, under the 0.1 mA budget. The replica's resistor runs high
+* at ss_hot, which lifts vrep over src and gives that corner the most current.
+xmp_base dac_base ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 units, 0.51 uA
 xms_base vga vss dac_base vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held on, same drop as the steered bits
-xmp_bit0 dac_bit0 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ 6 units, 1.7 uA
+xmp_bit0 dac_bit0 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ 6 units, 1.5 uA
 xms_on0 vga a0_bar dac_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low current
 xms_off0 vss a0_buf dac_bit0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as its pair
-xmp_bit1 dac_bit1 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ 12 units, 3.4 uA
+xmp_bit1 dac_bit1 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ 12 units, 3.1 uA
 xms_on1 vga a1_bar dac_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low current
 xms_off1 vss a1_buf dac_bit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as its pair
-xmp_bit2 dac_bit2 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54 $ 24 units, 6.8 uA
+xmp_bit2 dac_bit2 ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54 $ 24 units, 6.1 uA
 xms_on2 vga a2_bar dac_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low current
 xms_off2 vss a2_buf dac_bit2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as its pair
 

@@ -12,10 +12,10 @@ set cas_fingers 32
 
 set mirror_finger_w 2
 set mirror_l 1
-set gain_dac_unit_fingers 10
-set gain_dac_columns 5
+set gain_dac_unit_fingers 2
+set gain_dac_columns 11
 # drain net and number of units, one unit of gain_dac_unit_fingers fingers each
-set gain_dac {main_base 4 main_bit0 1 main_bit1 2 main_bit2 4 main_bit3 8}
+set gain_dac {main_base 60 main_bit0 1 main_bit1 2 main_bit2 4 main_bit3 8}
 
 set aux_finger_w 1
 set aux_l 4
@@ -27,15 +27,15 @@ set aux_dac {ibias_aux 22 dac_base 2 dac_bit0 6 dac_bit1 12 dac_bit2 24}
 set mirrors {
     xmp_ref iref 80
     xmp_buf ibias_buf 80
-    xmp_rep_base rep_base 16
-    xmp_cas_base cas_base 16
-    xmp_aux aux_diode 10
-    xmp_rep3 rep_bit3 8
-    xmp_cas3 cas_bit3 8
-    xmp_rep2 rep_bit2 4
-    xmp_cas2 cas_bit2 4
-    xmp_rep1 rep_bit1 2
-    xmp_cas1 cas_bit1 2
+    xmp_rep_base rep_base 26
+    xmp_cas_base cas_base 26
+    xmp_aux aux_diode 9
+    xmp_rep3 rep_bit3 3
+    xmp_cas3 cas_bit3 3
+    xmp_rep2 rep_bit2 2
+    xmp_cas2 cas_bit2 2
+    xmp_rep1 rep_bit1 1
+    xmp_cas1 cas_bit1 1
     xmp_rep0 rep_bit0 1
     xmp_cas0 cas_bit0 1
 }
@@ -43,15 +43,15 @@ set mirror_chunk 16
 
 # small devices: name, type, finger width, length, fingers, drain, gate, source
 set switches {
-    xms_main_base pfet 1 0.15 4 vgm vss main_base
-    xms_main_on0 pfet 1 0.15 1 vgm g0_bar main_bit0
-    xms_main_off0 pfet 1 0.15 1 vss g0_buf main_bit0
-    xms_main_on1 pfet 1 0.15 2 vgm g1_bar main_bit1
-    xms_main_off1 pfet 1 0.15 2 vss g1_buf main_bit1
-    xms_main_on2 pfet 1 0.15 4 vgm g2_bar main_bit2
-    xms_main_off2 pfet 1 0.15 4 vss g2_buf main_bit2
-    xms_main_on3 pfet 1 0.15 8 vgm g3_bar main_bit3
-    xms_main_off3 pfet 1 0.15 8 vss g3_buf main_bit3
+    xms_main_base pfet 1 0.15 12 vgm vss main_base
+    xms_main_on0 pfet 0.42 0.15 1 vgm g0_bar main_bit0
+    xms_main_off0 pfet 0.42 0.15 1 vss g0_buf main_bit0
+    xms_main_on1 pfet 0.42 0.15 1 vgm g1_bar main_bit1
+    xms_main_off1 pfet 0.42 0.15 1 vss g1_buf main_bit1
+    xms_main_on2 pfet 1 0.15 1 vgm g2_bar main_bit2
+    xms_main_off2 pfet 1 0.15 1 vss g2_buf main_bit2
+    xms_main_on3 pfet 1 0.15 2 vgm g3_bar main_bit3
+    xms_main_off3 pfet 1 0.15 2 vss g3_buf main_bit3
 }
 set bias_switches {
     xms_rep_base pfet 1 0.15 4 rep_cas vss rep_base
@@ -141,13 +141,13 @@ set resistors {
     xrfeed_cas 0.69 20 vcas gate_cas
     xr_gate_line 1.41 3 ibias_cas vcas
     xr_stack 0.69 10 stack_source vss
-    xr_rep 2.85 4.04 vrep vss
+    xr_rep 2.85 7.22 vrep vss
     xr_rep_stack 0.69 10 rep_stack_source vss
 }
 
 # MIM capacitors: name, width, length, top plate, bottom plate
 set input_caps {}
-foreach index {1 2 3 4 5 6 7 8} { lappend input_caps xcin$index 30 28 rf_in src }
+foreach index {1 2 3 4 5 6 7 8 9 10 11 12} { lappend input_caps xcin$index 30 28 rf_in src }
 set gate_caps {}
 foreach gate {main aux} {
     foreach index {1 2 3} { lappend gate_caps xcbyp_${gate}$index 30 28 gate_$gate vss }

@@ -9,9 +9,9 @@ module noolin_lna(rf_in, out);
     electrical lin_current, lpk_current;    // inductor currents, 1 V per A
 
     // input network
-    parameter real cin = 13.4e-12;          // input coupling
-    parameter real lin = 15e-9;             // input inductor, off the core
-    parameter real rlin = 18.85;           // its series resistance
+    parameter real cin = 20.4e-12;          // input coupling
+    parameter real lin = 24e-9;             // input inductor, off the core
+    parameter real rlin = 30.16;           // its series resistance
     parameter real csrc = 1e-12 from [0:inf);  // pair and wiring at src
 
     // input pair, current against u = -v(src)

@@ -34,7 +34,7 @@ SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 m
 SWEEP_STEP = 0.002
 SWEEP_SECONDS = 1.0                 # the ramp is slow enough that no capacitor carries a picoamp
 HALF_WINDOW = 0.036
-C_IN = 13.4e-12                     # lna_cg's input coupling, for the IIP3 prediction
+C_IN = 20.4e-12                     # lna_cg's input coupling, for the IIP3 prediction
 
 # devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, upper and lower channel net
 SATURATED = [
@@ -208,6 +208,16 @@ def band_s11_db(text, folder, gain_code, aux_code):
     return measure(spice.run(deck(text, "\n".join(control)), folder, "s11_check"), "s11_worst")
 
 
+def lumped_value(name):
+    # the lumped inductors' values, as the top cell lna defines them
+    for line in spice.read_lines(ROOT / "circuits" / "lna.spice"):
+        words = line.replace("=", " = ").split()
+        if words and words[0].lower() == ".param" and name in words:
+            value = words[words.index(name) + 2]
+            return float(value.lower().replace("n", "e-9"))
+    raise MeasurementError(f"no .param {name} in circuits/lna.spice")
+
+
 def measure(result, name):
     if name not in result.measures:
         raise MeasurementError(f"{name} was not printed")
@@ -331,7 +341,7 @@ def trim_and_text(folder, corner):
     board_probes = probe_board()
     for attempt, gain_code in enumerate(ranked):
         fits, currents = aux_sweep(text, folder, gain_code, board_probes.devices(*AUX_DEVICE))
-        aux_code, predicted = trim.choose_aux_code(fits, c_in=C_IN)
+        aux_code, predicted = trim.choose_aux_code(fits, c_in=C_IN, l_in=lumped_value("lin_l"))
         if not s11_hold or band_s11_db(text, folder, gain_code, aux_code) <= S11_LIMIT_DB:
             break
         if attempt == len(ranked) - 1:

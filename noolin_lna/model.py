@@ -57,10 +57,10 @@ def core_parameters(text, folder, gain_code, aux_code):
     _, g1, g2, g3 = fit.cubic(u, data[:, 1], bench.HALF_WINDOW)
     _, h1, _, _ = fit.cubic(u, data[:, 3], bench.HALF_WINDOW)
 
-    lin = bench_value("lin_l")
-    lpk = bench_value("lpk_l")
-    rlin = 2 * math.pi * bench_value("ind_fq") * lin / bench_value("ind_q")
-    rpk = 2 * math.pi * bench_value("ind_fq") * lpk / bench_value("ind_q")
+    lin = bench.lumped_value("lin_l")
+    lpk = bench.lumped_value("lpk_l")
+    rlin = 2 * math.pi * bench.lumped_value("ind_fq") * lin / bench.lumped_value("ind_q")
+    rpk = 2 * math.pi * bench.lumped_value("ind_fq") * lpk / bench.lumped_value("ind_q")
     rl = fit.load_resistance(g1, h1) - rpk
     if rl <= 0:
         raise MeasurementError(f"load resistance {rl:g} ohm from the DC fits is not positive")
@@ -84,16 +84,6 @@ def core_parameters(text, folder, gain_code, aux_code):
                            fit.load_impedance(rl, rpk, lpk, cl, 2 * f1 - f2))
     return {"cin": cin, "lin": lin, "rlin": rlin, "csrc": csrc, "g1": g1, "g2": g2, "g3": g3, "k3": k3,
             "rl": rl, "lpk": lpk, "rpk": rpk, "cl": cl}, abs(out / cg), bench.measure(result, "cg_op")
-
-
-def bench_value(name):
-    # the lumped inductors' values, as the top cell lna defines them
-    for line in spice.read_lines(ROOT / "circuits" / "lna.spice"):
-        words = line.replace("=", " = ").split()
-        if words and words[0].lower() == ".param" and name in words:
-            value = words[words.index(name) + 2]
-            return float(value.lower().replace("n", "e-9"))
-    raise MeasurementError(f"no .param {name} in circuits/lna.spice")
 
 
 def buffer_parameters(corner, folder, cg_op, gain_2ghz):

@@ -8,10 +8,12 @@ G1 = 0.022
 G2 = 0.06
 G3 = -0.11
 V0 = 0.04
+# Lin's resistance at DC, from the top cell's lumped values
+R_LIN = 2 * np.pi * bench.lumped_value("ind_fq") * bench.lumped_value("lin_l") / bench.lumped_value("ind_q")
 # the pair's own current at V0 flows through Lin and the closed relay, so V0 is the operating point
-I0 = V0 / (2 * np.pi * 1.6e9 * 15e-9 / 8 + 1e-3)
+I0 = V0 / (R_LIN + 1e-3)
 
-# A cubic pair on the trim's own test board. Its Lin (18.85 ohm at DC) would add 53 mS to
+# A cubic pair on the trim's own test board. Its Lin (30 ohm at DC) would add 33 mS to
 # g1 if the sweep left the inductor's return closed.
 TOY = f"""
 .subckt toy_cg src vss
@@ -50,11 +52,11 @@ def test_sweep_returns_the_pair_and_not_the_inductor(tmp_path):
 
 
 def test_sweep_with_inductor_attached_is_wrong(tmp_path):
-    # the same sweep with Lin's return left closed sees about 1/18.85 ohm more
+    # the same sweep with Lin's return left closed sees about 1/R_LIN more
     text = toy_text().replace("rrelay_lin lin_return 0 {relay_lin}", "rrelay_lin lin_return 0 1m")
     fits, _ = bench.aux_sweep(text, tmp_path, 8, TOY_AUX)
     g1 = fits[0][0]
-    assert g1 == pytest.approx(G1 + 1 / 18.85, rel=0.02)
+    assert g1 == pytest.approx(G1 + 1 / R_LIN, rel=0.02)
 
 
 def test_code_parameters():
