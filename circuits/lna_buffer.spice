@@ -16,32 +16,40 @@ xcc2 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc4 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 gate out_cg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 1 % load on the 215 ohm stage
+xrgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, half the noise current of 21 kohm into the 215 ohm stage
 
 * FOLLOWER
 * Its drain current is held by the loop, so the load current flows in the sink and not
 * through the follower's Vgs. 6 um fingers stay inside one model bin.
 xfollower drain gate source source sky130_fd_pr__nfet_01v8 l=0.16 w=168 nf=28
-+ ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 3.5 mA, gm 37 mS; 0.16 um cuts gds by a quarter for gain at fast and hot, more width loads the loop node
++ ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 3.7 mA, gm 38 mS; 0.15 um cost 0.35 dB of gain at ff, wider or longer adds noise through the 215 ohm gate drive
 * isolated p-well to deep n-well, 13 x 9 um well with its tap ring
 dwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=116.6 pj=43.9
 
 * DRAIN CURRENT SOURCE
-xsupply_pfet drain vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=228 nf=38
-+ ad=33.06 as=34.8 pd=239.02 ps=251.6 $ 38:1 with the supply diode for 3.6 mA; 0.26 V of Vdsat trades its noise against headroom
+xsupply_pfet drain vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=190 nf=38
++ ad=27.55 as=29 pd=201.02 ps=211.6 $ 38:1 with the supply diode; 5 um fingers raise Vdsat to 0.32 V at ss_hot, which cuts its noise
 
 * LEVEL SHIFT AND DRIVEN SINK
-* The sink's gate sits 0.4 V under the follower's drain, which gives the follower and the
-* sink each more than 0.5 V of Vds at tt. 5.4 pF, 22 times the sink's 0.25 pF, passes the
-* drain signal.
+* The shift current comes from vdd through xrref, so the drain node falls 35 to 50 mV from
+* its 1.24 V at tt when vdd drops to 1.62 V; a fixed current would raise it 50 to 65 mV
+* there through the resistor corner. The current source then keeps 100 mV at ss_hot,
+* and the follower keeps the 0.7 V that holds the IIP3 at tt. Only the ratio of xrshift
+* to xrref sets the shift.
+* 5.4 pF, 22 times the sink's 0.25 pF, passes the drain signal.
 xcshift1 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcshift2 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcshift3 drain shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrshift drain shifted vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 7.9 kohm, 0.4 V at 50 uA
-xmirror_shift shifted ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=4
-+ ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 1:1 with the reference, 50 uA through the shift resistor
+xrshift drain shifted vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 15.9 kohm, 0.39 V at 25 uA
+xmirror_shift shifted shift_ref vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1:1 with its diode; at 25 uA its noise into the drain node stays under 0.2 % of the source's
 xsink source shifted vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24
-+ ad=20.88 as=22.62 pd=150.96 ps=163.54 $ gm 34 mS into about 0.5 pF on the loop node sets the loop gain
++ ad=20.88 as=22.62 pd=150.96 ps=163.54 $ gm 35 mS into about 0.5 pF on the loop node sets the loop gain
+
+* SHIFT REFERENCE
+xrref vdd shift_ref vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, 25 uA at 1.8 V
+xshift_ref shift_ref shift_ref vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two 2 um fingers, the unit of the reference mirror
 
 * REFERENCE MIRROR
 xreference ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=4
@@ -52,26 +60,27 @@ xmirror_replica vrep_ref ibias_buf vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=8 nf=
 + ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 1:1, 50 uA into the replica diode
 
 * SUPPLY GATE
-* The resistor in the diode lowers its Vsd to that of the current source at tt, which
-* sits only 0.3 to 0.6 V under vdd. The RC keeps the diode's noise out of the 38:1 copy.
-xdiode_supply vbp_drain vbp_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit of the current source
-xrmatch vbp_drain vbp_ref vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 3.9 kohm, 0.4 V at 100 uA
+* The resistor in the diode lowers its Vsd to that of the current source at tt (0.56 V).
+* At 1.62 V the source sits 0.07 to 0.3 V lower and the copy runs 4 to 17 % under ratio.
+* The RC keeps the diode's noise out of the 38:1 copy.
+xdiode_supply vbp_drain vbp_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of the current source
+xrmatch vbp_drain vbp_ref vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.9 kohm, 0.48 V at 100 uA
 xrfilter vbp_ref vbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, with 1.8 pF a corner near 4 MHz
 xcfilter vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one plate, to the source of the current source
 
 * FOLLOWER GATE BIAS
 * One follower finger in its own isolated well on top of a resistor, so the output sits
 * near 0.54 V at tt and follows the follower's threshold.
-xdiode_replica vrep_ref vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.17 w=24 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74 $ low overdrive, its copy has only 0.25 V at ss_cold
-xsource_replica vbias vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.17 w=24 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as its diode
+xdiode_replica vrep_ref vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=144 nf=24
++ ad=20.88 as=22.62 pd=150.96 ps=163.54 $ 0.35 um holds its copy at 37 to 43 uA, the width keeps Vdsat under 0.1 V
+xsource_replica vbias vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=144 nf=24
++ ad=20.88 as=22.62 pd=150.96 ps=163.54 $ same as its diode; it has only 0.2 V at ss_hot
 xreplica vbias vbias rep_source rep_source sky130_fd_pr__nfet_01v8 l=0.16 w=6 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one follower finger
 * isolated p-well to deep n-well, 3 x 9 um
 dwell_replica rep_source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27 pj=24
-xrlevel rep_source vss vss sky130_fd_pr__res_high_po w=0.35 l=18 $ 19 kohm sets the output level
+xrlevel rep_source vss vss sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 14.4 kohm sets the output level
 
 * OUTPUT COUPLING
 * 5 x 1.8 pF, keeps the series loss into 250 fF near 0.25 dB; bottom plate on the follower side
