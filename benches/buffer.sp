@@ -1,6 +1,6 @@
 lna_buffer ac gain into the mixer load
 .include ../circuits/lna_buffer.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
