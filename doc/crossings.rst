@@ -1,6 +1,12 @@
 Corner crossings
 ================
 
+These runs were made on the design before the resistor window, with its four locked
+corners. Two of the crossings below, ss_hot_rc_high and ff_cold_rc_low, are now locked
+corners (ss_hot and ff_cold), and ff, -40 C, 1.98 V with high R and C was added as
+ff_cold_rhigh. The crossings have not yet been run on the present design, and
+``signoff/pending`` holds them open.
+
 The locked corners pair slow devices with low resistance only when hot and fast devices
 with high resistance only when cold, and they hold the supply at its low end for both
 slow corners. We ran the crossings that the specification's ranges allow once, outside

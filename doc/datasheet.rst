@@ -13,7 +13,7 @@ pair's cubic, the cascode's cubic, the load at out_cg and the buffer's cubic. It
 parameters are fitted at each corner, at the codes the trim picks there, from block
 simulations of the drawn core and the buffer.
 
-Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit 6ba1914
+Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit 1814b94
 that the README's results table names, with the core (lna_cg and its three bias blocks)
 simulated from its extracted layout (C only) and the buffer from its schematic.
 
@@ -28,7 +28,7 @@ Ports and operating range
      - Use
    * - rf_in
      - input
-     - RF from a 50 ohm source, through the on-core 13.4 pF coupling capacitor
+     - RF from a 50 ohm source, through the on-core 20.4 pF coupling capacitor
    * - out
      - output
      - AC-coupled output into 1 kohm in parallel with 250 fF
@@ -57,9 +57,9 @@ Ports and operating range
    * - band
      - 0.7 to 2.5 GHz
    * - power at tt, 1.8 V, 27 C, mid-scale codes
-     - 11.85 mW (limit 15 mW)
+     - 12.67 mW (limit 15 mW)
 
-The input inductor (15 nH) and the peaking inductor (5 nH) are placed off the core,
+The input inductor (24 nH) and the peaking inductor (5 nH) are placed off the core,
 each with Q near 8 at 1.6 GHz. At power-up the codes must be applied on their pins, and
 the bias settles within about 1.5 us of the supply reaching its final value (function
 bench, supply ramp of 200 ns).
@@ -82,41 +82,52 @@ Gain is 2 Vout/Vs from a 50 ohm source at 1.5 GHz. The trim picks the code neare
      - From 12 dB
      - Auxiliary code
    * - tt
-     - 9.87
-     - 12.66
-     - 13.31
-     - 5
-     - 12.11
-     - +0.11
+     - 12.73
+     - 12.94
+     - 13.10
+     - 0
+     - 12.73
+     - +0.73
      - 7
    * - ss_cold
-     - 11.28
-     - 13.87
-     - 14.41
-     - 1
-     - 11.95
-     - -0.05
+     - 13.92
+     - 14.10
+     - 14.23
+     - 0
+     - 13.92
+     - +1.92
      - 7
    * - ss_hot
-     - 8.41
-     - 11.46
-     - 12.14
-     - 13
-     - 12.01
-     - +0.01
+     - 13.64
+     - 13.82
+     - 13.91
+     - 0
+     - 13.64
+     - +1.64
      - 7
    * - ff_cold
-     - 11.13
-     - 13.56
-     - 14.08
-     - 2
-     - 12.23
-     - +0.23
+     - 11.52
+     - 11.73
+     - 11.88
+     - 15
+     - 11.88
+     - -0.12
+     - 7
+   * - ff_cold_rhigh
+     - 13.64
+     - 13.81
+     - 13.93
+     - 0
+     - 13.64
+     - +1.64
      - 7
 
-Over the 20 mismatch samples at ss_cold the trim chose gain codes 0 to 3 and auxiliary
-code 7 every time, and the trimmed gain at 1.5 GHz lay between 11.74 and 12.26 dB,
-within 0.26 dB of 12 dB.
+The gain DAC's lowest code is a floor set by the noise figure at ss_hot, where RL sits
+at its high corner. At the corners where RL is high or typical, every code gives more
+than 12 dB and the trim keeps code 0, as its rule allows. At ff_cold, where RL is at
+its low corner, it climbs to code 15. Over the 20 mismatch samples at ss_cold the trim
+chose gain code 0 and auxiliary code 7 every time, and the trimmed gain at 1.5 GHz lay
+between 13.59 and 14.08 dB.
 
 Trim procedure
 --------------
@@ -126,25 +137,24 @@ Trim procedure
 2. Rank the gain codes whose S11 stays at or below -8 dB by their distance from 12 dB
    at 1.5 GHz. If none holds S11, rank them by S11 and flag ``s11_hold = 0``.
 3. With the first ranked code set, open the return of the input inductor and force src
-   over its operating point plus and minus 40 mV in 2 mV steps for each auxiliary code.
-   Fit the current that src sinks to a cubic over plus and minus 36 mV.
+   over its operating point plus and minus 40 mV for each auxiliary code. Fit the
+   current that src sinks, read on a 2 mV grid, to a cubic over plus and minus 36 mV.
 4. Predict the IIP3 for each auxiliary code from the fitted g1, g2 and g3 and the input
    network, and keep the code with the highest prediction.
 5. Check S11 over the band at the chosen pair of codes. If it fails, take the next
    ranked gain code and repeat from step 3.
 
-In simulation the trim took 143 to 193 s per corner and 130 to 332 s per mismatch
-sample in the CI run, with eight runs sharing eight cores. The eight DC sweeps of step 3
-took 76 to 124 s of it at the corners and 64 to 255 s in the samples. In the one such
-sweep timed alone, each DC point of the extracted core took about 200 Newton iterations.
-On a tester the same
-steps are an S-parameter sweep per gain code and a DC sweep per auxiliary code.
+In simulation the trim took 112 to 133 s per corner and 99 to 121 s per mismatch sample
+in the CI run, with signoff's runs sharing eight cores. Step 3 is a one-second ramp in
+transient, because this ngspice solves each point of a DC sweep from a cold start, which
+cost about 200 Newton iterations a point on this board. On a tester the same steps are
+an S-parameter sweep per gain code and a DC sweep per auxiliary code.
 ``make trim CORNER=tt`` runs the procedure outside CI.
 
 Results
 -------
 
-Each row of the specification at the four corners, from the CI run named above. The
+Each row of the specification at the five corners, from the CI run named above. The
 mismatch rows are judged over 20 fixed-seed samples at ss_cold. Figures marked
 "extracted" come from the whole LNA with the core extracted, "schematic" from the
 buffer alone on its schematic, and "model" from the Verilog-A model.
@@ -159,149 +169,169 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_cold_rhigh
    * - Gain, least over 0.7 to 2.5 GHz (dB)
      - at least 9
      - extracted
-     - 11.05
-     - 11.04
-     - 10.70
-     - 11.42
+     - 11.98
+     - 13.29
+     - 13.08
+     - 10.94
+     - 13.12
    * - S11, greatest over the band (dB)
      - at most -8
      - extracted
-     - -10.88
-     - -13.23
-     - -9.12
-     - -11.77
+     - -11.38
+     - -10.34
+     - -12.28
+     - -9.36
+     - -9.94
    * - NF at 1.5 GHz (dB)
      - at most 6
      - extracted
-     - 5.32
-     - 5.08
-     - 5.79
-     - 4.40
+     - 4.85
+     - 3.82
+     - 5.52
+     - 3.84
+     - 3.55
    * - IIP3, 1.9 and 2.1 GHz, -25 dBm (dBm)
      - at least -5
      - extracted
-     - 2.70
-     - -0.64
-     - 3.69
-     - 1.04
+     - 3.90
+     - 3.27
+     - 1.53
+     - 5.19
+     - 4.57
    * - IIP3 improvement, 20 samples (dB)
      - at least 3
      - extracted
      - 
-     - 0.53 to 0.64
+     - 0.27 to 0.62
+     - 
      - 
      - 
    * - Gain, 20 samples (dB)
      - at least 9
      - extracted
      - 
-     - 10.83 to 11.33
+     - 12.95 to 13.46
+     - 
      - 
      - 
    * - S11, 20 samples (dB)
      - at most -8
      - extracted
      - 
-     - -13.71 to -12.50
+     - -10.82 to -9.89
+     - 
      - 
      - 
    * - Power, mid-scale codes (mW)
      - at most 15
      - extracted
-     - 11.85
+     - 12.67
+     - 
      - 
      - 
      - 
    * - Gain from a supply ramp, tt (dB)
      - at least 9
      - extracted
-     - 12.66
+     - 12.94
+     - 
      - 
      - 
      - 
    * - Gain from a supply ramp, untrimmed (dB)
      - at least 6
      - extracted
-     - 12.66
-     - 13.86
-     - 11.46
-     - 13.56
+     - 12.94
+     - 14.10
+     - 13.82
+     - 11.72
+     - 13.81
    * - Least mu, 0.1 to 50 GHz
      - at least 1
      - extracted
-     - 1.0108
-     - 1.0124
-     - 1.0085
-     - 1.0120
+     - 1.0100
+     - 1.0106
+     - 1.0126
+     - 1.0076
+     - 1.0110
    * - Buffer loop phase margin (degrees)
      - at least 45
      - extracted
-     - 58.5
-     - 53.9
-     - 51.8
-     - 66.1
+     - 58.2
+     - 54.4
+     - 54.7
+     - 66.0
+     - 64.7
    * - Model IIP3 error at 2.0 GHz (dB)
      - at most 1.5
      - model
-     - 0.39
-     - 0.36
+     - 0.22
+     - 0.09
+     - 0.20
+     - 0.01
      - 0.26
-     - 0.28
    * - NF at tt, stretch (dB)
      - at most 4.5
      - extracted
-     - 5.32
+     - 4.85
+     - 
      - 
      - 
      - 
    * - IIP3 at tt, stretch (dBm)
      - at least 0
      - extracted
-     - 2.70
+     - 3.90
+     - 
      - 
      - 
      - 
    * - Saturation margin at the two-tone trough (mV)
      - at least 0
      - extracted
-     - 256
-     - 107
-     - 129
-     - 287
+     - 241
+     - 156
+     - 82
+     - 239
+     - 265
    * - IM3 over the spectrum's floor (dB)
      - at least 20
      - extracted
-     - 45.2
-     - 40.7
-     - 41.3
-     - 45.0
+     - 44.9
+     - 43.2
+     - 40.1
+     - 46.0
+     - 44.8
    * - Largest Maux current (uA)
      - at most 100
      - extracted
-     - 81.4
-     - 68.6
-     - 78.5
-     - 73.0
+     - 75.0
+     - 65.5
+     - 91.5
+     - 54.5
+     - 69.8
    * - Buffer saturation margin, buffer alone (mV)
      - at least 0
      - schematic
-     - 266
-     - 93
-     - 126
-     - 322
+     - 256
+     - 156
+     - 85
+     - 243
+     - 315
 
-The IIP3 improvement row is missed in every sample (0.53 to 0.64 dB against 3 dB) and
-stands open. The stretch rows read NF 5.32 dB against 4.5 dB (missed) and IIP3
-2.70 dBm against 0 dBm (met) at tt.
+The IIP3 improvement row is missed in every sample (0.27 to 0.62 dB against 3 dB) and
+stands open. The stretch rows read NF 4.85 dB against 4.5 dB (missed) and IIP3
+3.90 dBm against 0 dBm (met) at tt.
 
 .. image:: gain_s11.png
 
-Gain and S11 at the trimmed codes at the four corners, core extracted, from ``make
-trim`` at each corner (tt at commit 0e5595e, the others at commit e7691d5, with the
-same circuits as the CI run).
+Gain and S11 at the trimmed codes at the five corners, core extracted, from the trim
+with ``--noise`` (``make noise``) at each corner at commit 3d1e63e, with the circuits of
+the CI run.
 
 Linearity against the auxiliary code
 ------------------------------------
@@ -309,10 +339,11 @@ Linearity against the auxiliary code
 .. image:: iip3_aux.png
 
 IIP3 at src, out_cg and out for every auxiliary code at the trimmed gain code, core
-extracted, from ``make chain`` at tt and ss_cold at commit 0e5595e (the README lists the
-values). The auxiliary device raises the output IIP3 by only 0.6 dB from code zero to
-code 7. The pair sits close to its own linear point at the current density that 12 dB
-of gain needs, and the cascode, the x node and the buffer add their own IM3.
+extracted, from ``make chain`` at tt and ss_cold at commit 1814b94 (the README lists the
+values). The auxiliary device raises the output IIP3 by only 0.6 dB at tt and 0.5 dB at
+ss_cold from code zero to code 7. At the current density that the gain DAC's floor sets,
+the pair sits close to its own linear point, and the cascode, the x node and the buffer
+add their own IM3.
 
 Model
 -----
@@ -371,96 +402,113 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_cold_rhigh
    * - codes (gain, auxiliary)
-     - 5, 7
-     - 1, 7
-     - 13, 7
-     - 2, 7
+     - 0, 7
+     - 0, 7
+     - 0, 7
+     - 15, 7
+     - 0, 7
    * - g1 (mS)
-     - 26.99
-     - 21.3
-     - 32.06
-     - 24.81
+     - 31.01
+     - 33.89
+     - 29.21
+     - 36.57
+     - 35.16
    * - g2 (mA/V2)
-     - 117.4
-     - 141.8
-     - 77.05
-     - 142.1
+     - 107
+     - 121.1
+     - 83.79
+     - 121.1
+     - 118.2
    * - g3 (mA/V3)
-     - 9.131
-     - 216.5
-     - -121.2
-     - 123.8
+     - -71.34
+     - -128.5
+     - -143.4
+     - -138.3
+     - -163.3
    * - k3 (1/A2)
-     - -1169
-     - -2255
-     - -3554
-     - -1512
+     - -1444
+     - -2547
+     - -7159
+     - -847.9
+     - -923.1
    * - rl (ohm)
      - 182.7
      - 202.4
-     - 160
+     - 211.2
+     - 154.5
      - 203.9
    * - cl (fF)
-     - 269.1
-     - 279.4
-     - 274.8
-     - 260.5
+     - 264.4
+     - 260.9
+     - 269.5
+     - 258.8
+     - 252.9
    * - csrc (fF)
-     - 382
-     - 390.8
-     - 390.1
-     - 376.6
+     - 465.8
+     - 482
+     - 479
+     - 455.2
+     - 484.5
    * - cin (pF)
-     - 14.19
-     - 15.85
-     - 12.62
-     - 15.85
+     - 21.28
+     - 23.77
+     - 23.77
+     - 18.92
+     - 23.77
    * - b1
      - 0.9239
-     - 0.9474
-     - 0.9395
-     - 0.8999
+     - 0.9436
+     - 0.9427
+     - 0.8946
+     - 0.8993
    * - b2 (1/V)
-     - 0.001562
-     - 0.01468
-     - 0.007551
-     - -0.001991
+     - 0.000869
+     - 0.005639
+     - -0.005134
+     - 0.001125
+     - -0.004592
    * - b3 (1/V2)
-     - -0.02335
-     - -0.0313
-     - -0.04238
-     - -0.01208
+     - -0.02255
+     - -0.02417
+     - -0.04793
+     - -0.01199
+     - -0.01318
    * - IIP3, model (dBm)
-     - 3.094
-     - -0.2779
-     - 3.954
-     - 1.32
+     - 4.122
+     - 3.352
+     - 1.732
+     - 5.199
+     - 4.831
    * - IIP3, transistors (dBm)
-     - 2.7
-     - -0.6403
-     - 3.694
-     - 1.041
+     - 3.897
+     - 3.266
+     - 1.528
+     - 5.189
+     - 4.567
    * - error (dB)
-     - 0.3938
-     - 0.3624
-     - 0.2606
-     - 0.2795
+     - 0.2243
+     - 0.08577
+     - 0.204
+     - 0.01021
+     - 0.2639
    * - model bench time (s)
-     - 242
-     - 221
-     - 181
-     - 214
+     - 127
+     - 130
+     - 135
+     - 128
+     - 134
 
 The model bench's time includes its own production trim.
 
 Tone spacing
 ------------
 
-``make spacing CORNER=tt`` at commit 550ad1f trims the LNA (codes 5 and 7), fits the
+``make spacing CORNER=tt`` at commit 1814b94 trims the LNA (codes 0 and 7), fits the
 model and reads its IIP3 with two tones of -25 dBm placed symmetrically about 1.6 GHz.
 The transistors, core extracted, are read at 100 and 400 MHz as a check. Every IM3
-product stood at least 81 dB above its spectrum's floor.
+product stood at least 76 dB above its spectrum's floor.
 
 .. list-table::
    :header-rows: 1
@@ -469,43 +517,43 @@ product stood at least 81 dB above its spectrum's floor.
      - Model IIP3 (dBm)
      - Transistors (dBm)
    * - 20
-     - 3.55
+     - 4.26
      -
    * - 50
-     - 3.52
+     - 4.25
      -
    * - 100
-     - 3.41
-     - 3.63
+     - 4.23
+     - 4.67
    * - 200
-     - 3.12
+     - 4.13
      -
    * - 400
-     - 2.68
-     - 2.29
+     - 3.91
+     - 3.78
    * - 800
-     - 1.87
+     - 3.64
      -
 
 .. image:: iip3_spacing.png
 
-The model stays within 0.4 dB of the transistors at both checked spacings. The IIP3 falls
-by 0.4 dB from 20 to 200 MHz and by another 1.3 dB to 800 MHz, where the tones sit at
-1.2 and 2.0 GHz and the products at 0.8 and 2.4 GHz, near the band edges. The reference
-paper (Zhang, Fan and Sanchez-Sinencio, Section VI.C) measured its cascode LNA losing
-4 dB from 10 to 200 MHz and then holding within 1 dB up to 2 GHz, and traced the early
-loss to the input tank, whose large susceptance at a small spacing shorts the
-second-order product at the difference frequency. Here the input inductor's 18.85 ohm
+The model stays within 0.45 dB of the transistors at both checked spacings. The IIP3
+falls by 0.1 dB from 20 to 200 MHz and by another 0.5 dB to 800 MHz, where the tones
+sit at 1.2 and 2.0 GHz and the products at 0.8 and 2.4 GHz, near the band edges. The
+reference paper (Zhang, Fan and Sanchez-Sinencio, Section VI.C) measured its cascode
+LNA losing 4 dB from 10 to 200 MHz and then holding within 1 dB up to 2 GHz, and traced
+the early loss to the input tank, whose large susceptance at a small spacing shorts the
+second-order product at the difference frequency. Here the input inductor's 30.2 ohm
 series resistance (Q of 8 at 1.6 GHz) stays in the path at the difference frequency, so
 src is not shorted there, which we take to be why the loss at small spacings is small.
-The larger fall at wide spacings has not been split into its causes. Its products
-approach the band edges, a range that the paper's measurement about 5 GHz did not reach.
+The fall at wide spacings has not been split into its causes. Its products approach the
+band edges, a range that the paper's measurement about 5 GHz did not reach.
 
 Layout
 ------
 
 .. image:: lna_core.png
 
-The drawn core, 136,570 um2, rendered by ``layout/render.py`` from the GDS that ``make
+The drawn core, 199,630 um2, rendered by ``layout/render.py`` from the GDS that ``make
 layout`` writes. The plots in this note are generated by ``doc/plots.py`` from the
 folders of the runs named beside each.

@@ -109,21 +109,23 @@ the design still misses the figure, the covering run says so.
      - A super source follower at 4 mA and a chain budget for every stage.
      - ``make chain`` at tt and ss_cold (README), the buffer-alone bench
        ``buffer_tone``, and the rows ``iip3_gain_mismatch`` and ``iip3_gain_corners``.
-       The improvement is still missed (0.53 dB worst sample, signoff/pending).
+       The improvement is still missed (0.27 dB worst sample in the CI run,
+       signoff/pending).
    * - R9
      - major
      - NF read 6.78 dB at ss_hot and 6.82 dB at ff, 85 C, 1.62 V.
      - x of 1.2 to 1.4 or more at hot corners and a 5.5 dB budget at ss_hot.
-     - The ``nf`` row at every corner (5.79 dB at ss_hot with the core extracted), the
-       noise listing at ss_hot (README) and the crossings, where NF still misses at
-       85 C with high resistance (signoff/pending).
+     - The ``nf`` row at every corner (5.52 dB at ss_hot with the core extracted), the
+       noise listings at ss_hot, ff_cold and ff_cold_rhigh (README), and the
+       crossings, which are yet to be run on this design (signoff/pending).
    * - R10
      - major
      - The gain code moved the gain at ss_hot by only 1.2 dB, so the trim could not
        reach 12 dB there.
-     - The trimmed gain lands within 0.5 dB of 12 dB at every corner.
+     - The trimmed gain lands within 0.5 dB of 12 dB where the gain DAC's floor does
+       not bind, and above 12 dB where it does (R24).
      - ``trim.gain_trimmed_db`` by the stretch row ``gain_trimmed`` at every corner
-       (11.95 to 12.23 dB with the core extracted), and the ``gain`` row.
+       (11.88 to 13.92 dB with the core extracted), and the ``gain`` row.
    * - R11
      - major
      - The stability check stopped short of its range and had no locked row, and the
@@ -144,8 +146,9 @@ the design still misses the figure, the covering run says so.
      - blocker
      - The gain target fixes x, so the noise at ss_hot had no lever but k.
      - The ss_hot sizing rule: 12 dB, D of 0.79 V or less, x near 1.45 and k near
-       7 S/A from a wider Mmain.
-     - k, x and D at ss_hot (README), the ``nf`` row and the noise listing.
+       7 S/A from a wider Mmain. With ss_hot at high R the gain DAC's floor took its
+       place (R19).
+     - k, x and D at the five corners (README), the ``nf`` row and the noise listings.
    * - R14
      - major
      - With the kit's pw2dn subcircuit the products stood 5 to 17 dB above the floor.
@@ -155,17 +158,125 @@ the design still misses the figure, the covering run says so.
      - blocker
      - At 3.85 mA into 246 plus 6.3 ohm, Mcas was in triode at the trough at ss_hot.
      - One rule, D = I (RL + 6.3 ohm) of 0.79 V or less at ss_hot at the top code.
-     - ``sat_margin`` at every corner and sample (107 mV or more), and D at ss_hot
-       (README).
+     - ``sat_margin`` at every corner and sample (82 mV or more), and D at code 15 at
+       each corner (README).
    * - R16
      - blocker
      - More current at a fixed drop only raises x, and ff_cold read above the target
        at code 0.
-     - The gain DAC extends downward until ff_cold reads 12.5 dB or less at code 0.
-     - ``trim.gain_code0_db`` at ff_cold (11.13 dB), ``gain_trimmed`` at every
-       corner, and ``gain_min_db`` at ss_hot (10.70 dB).
+     - The gain DAC first extended downward until ff_cold read 12.5 dB or less at code
+       0. With ss_hot at high R its lowest code became a floor set by NF (R19), and
+       ff_cold now trims upward.
+     - ``trim.gain_code0_db`` and ``gain_trimmed`` at every corner (README), and
+       ``gain_min_db`` at ff_cold (10.94 dB).
    * - R17
      - minor
      - The power table's total was not the sum of its branches.
      - Mmain 3.3 mA at most at mid code, 7.7 mA and 13.9 mW in all.
-     - The ``power`` row at tt (11.85 mW).
+     - The ``power`` row at tt (12.67 mW).
+
+Review of the drawn design
+--------------------------
+
+The drawn design (core extracted, super source follower, Verilog-A model) was reviewed
+on its netlists, its CI run and schematic runs at the crossings. The findings moved the
+locked corners to follow the rows and added a resistor window to the plan. No limit was
+eased. Findings R18, R20, R26 and R27 bear on the improvement row and the auxiliary
+code and are not yet covered; each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 24 32
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18
+     - blocker
+     - The improvement row reads 0.53 to 0.64 dB over the samples at ss_cold. The wide
+       pair at 9 uA/um cannot be cancelled at src.
+     - The row is judged again at the pair density that the gain DAC's floor sets at
+       ss_cold.
+     - Not yet covered (``signoff/pending``). The floor now runs the pair at 2.5 mA at
+       ss_cold (22 uA/um), where the CI run reads an IIP3 improvement of 0.48 dB at
+       the corner and 0.27 to 0.62 dB over the samples.
+   * - R19
+     - blocker
+     - The locked corners paired the resistor corner for the gain, and the crossings
+       found NF 6.79 dB at ss, 85 C, 1.62 V with high R and S11 -8.19 dB at ff, -40 C
+       with low R.
+     - Five locked corners follow the rows: ss_hot with high R and C, ff_cold with low
+       R and C, and ff_cold_rhigh. The gain DAC's floor, the match and the buffer's
+       headroom were reworked (see Design failures).
+     - The ``nf``, ``s11`` and ``gain`` rows at the five corners on the extracted core:
+       NF at most 5.52 dB, S11 at most -9.36 dB and gain over the band at least
+       10.94 dB in ``make noise`` at each corner (README).
+   * - R20
+     - major
+     - The trim picks auxiliary code 7 at every corner and sample.
+     - The auxiliary DAC's range is to be sized so that the predicted and the measured
+       output IIP3 peak inside it.
+     - Not yet covered (``signoff/pending``). The trim still picks code 7 at every
+       corner.
+   * - R21
+     - major
+     - At ss_hot with high R the drop at code 15 was 0.905 V and the gain fell above
+       code 13.
+     - Code 15 now adds 30 fingers to a floor of 120, so the drop at code 15 at ss_hot is
+       0.73 V, and the cascode DAC follows the main current so that node x stays at 0.44
+       to 0.60 V at every code and corner (schematic).
+     - ``sat_margin`` at the five corners (82 mV or more at the trimmed codes), the
+       drop at code 15 in ``make noise`` at each corner and the gain at every code at
+       ss_hot (``trim.gain_code0_db`` to ``trim.gain_code15_db``, README).
+   * - R22
+     - minor
+     - A DC point of the extracted core took about 200 Newton iterations.
+     - This ngspice solves every point of a DC sweep from a cold start, and a cold
+       start of the board needs gmin stepping. The pair is swept by a slow ramp in
+       transient instead, each point starting from the one before.
+     - ``rusage`` counts of one sweep (8711 iterations for the DC sweep, 813 for the
+       ramp) and the trim's CPU time at tt, 262 s before and 128 s after, a ratio of
+       2.05 measured side by side in one run (Design failures).
+   * - R23
+     - none
+     - The least mu sits at 0.1 GHz, the sweep's lower edge.
+     - No change.
+     - ``stability_mu`` at the five corners.
+   * - R24
+     - blocker
+     - Sizing RL for 12 dB at ss_hot with high R leaves ff_cold under 9 dB over the band.
+     - RL stays at 183 ohm, sized at ff_cold, where the trim stops at the top code. The
+       floor sets x at the high-R corners, where the gain lands above 12 dB.
+     - The ``gain`` row at ff_cold (10.94 dB over the band) and ``gain_trimmed`` and
+       ``gain_code`` at every corner.
+   * - R25
+     - blocker
+     - With a floor, ff, -40 C, 1.98 V and high R gives the highest x at the lowest code
+       and S11 near -7.8 dB.
+     - ff_cold_rhigh is a locked corner. Lin is 24 nH and Cin 20.4 pF, which hold S11 at
+       -8.5 dB up to x near 2.0 with the auxiliary device on.
+     - The ``s11`` row at ff_cold_rhigh (-9.94 dB at the lowest code, x = 1.76).
+   * - R26
+     - blocker
+     - The out-of-reach argument for the improvement row used an in-phase sum of the
+       stages' IIP3.
+     - The row is to be judged at the output at the new ss_cold point before any
+       out-of-reach entry.
+     - Not yet covered (``signoff/pending``).
+   * - R27
+     - major
+     - The trim picks the code with the highest prediction for the pair alone.
+     - The trim is to predict the output's IIP3 per code from the model.
+     - Not yet covered (``signoff/pending``).
+   * - R28
+     - major
+     - The replica's res_high_po stands for Lin's fixed resistance and is 0.84 to 1.17
+       of its value over the corners, which moves the main and Maux currents at one code.
+     - The gain DAC is sized in actual currents at the five corners with that offset
+       (2.51 to 2.72 mA at code 0 with the core extracted), and the auxiliary reference
+       was lowered so that Maux stays under 100 uA where the offset is largest (ss_hot).
+     - Mmain's current in ``make noise`` at each corner, ``trim.maux_ua_code0`` to
+       ``trim.maux_ua_code7`` at the five corners (README), and the ``aux_current`` row
+       (91.5 uA at ss_hot).

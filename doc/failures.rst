@@ -348,3 +348,94 @@ the IM3 stood only 11.5 dB above it. The spacing runs now take a window with eig
 to each step of the grid that all products fall on. The transistors' run at 100 MHz
 spacing is then 164 ns long, which passed the 300 s limit of one ngspice run while CI
 shared the cores, so those runs have a limit of one hour.
+
+DC sweep points solved from a cold start
+----------------------------------------
+
+The trim's eight auxiliary sweeps took most of its 211 s at tt on the extracted core.
+With ``rusage`` after one sweep (tt, gain code 5, auxiliary code 4) the operating point
+took 188 Newton iterations and the 41 points of ``dc vforce`` 8711, about 212 a point.
+The relays were not the cause (any value of the opened relay gave the same count), nor
+were the tolerances, the solver or device bypass. An eight-diode chain showed it: with
+``option noopiter`` set after the operating point, every point of its DC sweep started
+dynamic gmin stepping. This ngspice solves every point of a DC sweep from a cold start,
+and a cold start of our board fails its 100 plain Newton iterations and needs gmin
+stepping for about 100 more. The pair is now swept by a one-second ramp in transient,
+where each point starts from the one before. The same sweep took 813 iterations in all,
+and the trim at tt took 128 s of CPU against 262 s for the DC sweep, both run side by
+side on the same machine.
+
+The fits of the two sweeps differed by up to 0.0045 A/V3 in g3 at five of the eight
+codes. The DC sweep centred its grid on the operating point at full precision while the
+fit centred its window on the printed value, so at those codes the grid point at
++36 mV fell just outside the window. The ramp's grid is centred on the printed value, so
+the window now holds both edge points at every code. Both sweeps agree within 0.1 % in
+g3 when read on the same grid.
+
+NF at ss_hot with RL at its high corner
+---------------------------------------
+
+With ss_hot moved to high R and C, the drawn design trimmed to gain code 2 there, where
+x = 0.93, and read NF 6.79 dB with the core extracted (``make noise CORNER=ss_hot`` at
+commit a7574a2: Mmain 35 %, RL 24 %, source 21 %, follower 10 %). NF against code at
+ss_hot on the schematic fell from 6.71 dB at x = 0.95 to 5.61 dB at x = 1.43. A wider
+RL lowered NF by only 0.1 to 0.2 dB at the same x and took the drop at code 15 past
+0.79 V. The gain DAC's lowest code is now 120 mirror fingers, about 2.6 mA at ss_hot,
+where x is 1.42 and NF 5.52 dB, and code 15 adds 30 fingers.
+
+S11 at ff_cold with RL at its low corner
+----------------------------------------
+
+At ff_cold with low R the trim climbed to the S11-limited code, x = 1.79, and S11 read
+-8.19 dB at 0.7 GHz (same run). With the floor above, ff_cold_rhigh also sits near
+x = 1.75 at the lowest code. With Lin at 15 nH and 13.4 pF of Cin the input held -8.5 dB
+only up to x near 1.7 with the auxiliary device on. Lin at 20 nH with 20 pF moved that
+to about 1.93 and 25 nH with 20 pF to about 2.0 (schematic, auxiliary code 7). Lin is
+now 24 nH and Cin twelve units (20.4 pF). The replica's source resistor went to 966 ohm,
+32 times Lin's new 30.2 ohm.
+
+Cascode bias left behind by the floor
+-------------------------------------
+
+With the floor in place and the cascode DAC unchanged (16 units plus the code), node x
+fell to 0.30 V at code 0 at ss_cold and ff_cold, because the cascode current sat at its
+lowest while the main current no longer did. Mmain then had 0.22 V of Vds. The cascode
+DAC and its replica copy now have a base of 26 units and bits of 1, 1, 2 and 3 units,
+which rise by 27 % from code 0 to 15 as the main current does. Node x stays at 0.44 to
+0.60 V at every code and corner (schematic).
+
+Maux past its row at ss_hot
+---------------------------
+
+With the larger replica resistor, vrep sits further above src at ss_hot, where
+res_high_po is at its high corner, and Maux drew 102 uA at auxiliary code 7 against the
+100 uA of the ``aux_current`` row (extracted, ``make noise CORNER=ss_hot``). The
+auxiliary reference went from 10 to 9 mirror fingers (5.6 uA), which gives 91.5 uA at
+ss_hot in the model bench.
+
+Gain DAC array with an odd unit count
+-------------------------------------
+
+The new gain DAC has 75 units of 2 fingers, with one odd group (bit 0). The common-
+centroid placer needs an odd number of slots for that, and with 10 columns it found no
+grid. It now uses 11 columns (7 rows, 2 dummies).
+
+Replica resistor off the drawing grid
+-------------------------------------
+
+A replica resistor of l = 7.215 um put its terminal contacts a quarter grid step off,
+and LVS found vrep split into three nets. The length is now 7.22 um (966 ohm).
+
+Buffer current source short of headroom at ss_hot
+-------------------------------------------------
+
+At ss_hot the buffer's drain current source had 25.7 mV of Vsd - Vdsat at the two-tone
+trough. The level shift's 50 uA came from a fixed mirror, so the drain node rose with
+the resistor corner. The shift current now comes from vdd through a resistor, so the
+shift follows the supply and the resistor corner drops out. The margin at ss_hot is
+82 mV with the core extracted. Three trials on the way failed. A current source at
+L = 0.5 um had a threshold of 1.1 V at ss_cold and put the supply mirror in triode. A
+lower drain node from a smaller fixed shift cut the buffer's IIP3 at tt from 11.3 to
+8.3 dBm, because the follower's Vds fell. A follower at L = 0.15 um lost 0.33 to 0.37 dB
+of gain at the fast corners through its output conductance. The buffer's own noise fell
+by only 9 %: the follower carries 78 % of it, and the 4 mA budget bounds its current.

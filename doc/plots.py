@@ -1,4 +1,4 @@
-# Usage: PYTHONPATH=. python doc/plots.py, after make layout, make trim at the four corners,
+# Usage: PYTHONPATH=. python doc/plots.py, after make layout, make noise at the five corners,
 # make chain at tt and ss_cold and make spacing at tt; needs matplotlib
 import sys
 from pathlib import Path
@@ -14,7 +14,7 @@ from noolin_lna import bench, model
 
 BUILD = Path("build")
 DOC = Path(__file__).parent
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_cold_rhigh")
 
 
 def save(figure, name):
@@ -27,7 +27,7 @@ def save(figure, name):
 def gain_s11():
     figure, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
     for corner in CORNERS:
-        band = np.loadtxt(BUILD / "trim" / corner / "band.txt")
+        band = np.loadtxt(BUILD / "noise" / corner / "band.txt")
         gain_axis.plot(band[:, 0] / 1e9, band[:, 1], label=corner)
         s11_axis.plot(band[:, 0] / 1e9, band[:, 3], label=corner)
     gain_axis.axhline(9, color="grey", linestyle=":", linewidth=1)
@@ -38,7 +38,7 @@ def gain_s11():
         axis.set_xlabel("frequency (GHz)")
         axis.grid(alpha=0.3)
     gain_axis.legend(fontsize=8)
-    figure.suptitle("Trimmed gain and S11, core extracted (make trim)", fontsize=9)
+    figure.suptitle("Trimmed gain and S11, core extracted (make noise)", fontsize=9)
     save(figure, "gain_s11.png")
 
 
