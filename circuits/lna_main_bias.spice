@@ -29,7 +29,7 @@ xmp_g3_buf g3_buf g3_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 * Units are steered to vgm or dumped, so the supply current is the same at
 * every code. The base group passes a switch that is held on to see the same drop.
 * A mirror finger is 0.625 uA, 20 uA of main current. The base of 120 fingers is
-* the floor that holds NF at ss_hot with RL at its high corner, about 2.7 mA there,
+* the floor that holds NF at ss_hot with RL at its high corner, about 2.65 mA there,
 * and code 15 adds 30 fingers, which keeps the drop across RL at ss_hot under 0.79 V.
 xmp_main_base main_base iref vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38 $ 60 units of 2 fingers
 xms_main_base vgm vss main_base vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ 1 um of switch per 0.2 mA
@@ -77,7 +77,7 @@ xr_rep_stack rep_stack_source vss vss sky130_fd_pr__res_high_po w=0.69 l=10 $ sa
 
 * CASCODE BIAS DAC
 * Sourced into the lna_cas_bias stack, 19 uA at code 8. It rises 27 % from code 0
-* to 15, as the main current does, so node x stays near 0.4 to 0.5 V at every code.
+* to 15, as the main current does, so node x stays at 0.44 to 0.60 V at every code.
 * The bits weigh 1, 1, 2 and 3 units.
 xmp_cas_base cas_base iref vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12 $ 26 units of one finger, 0.625 uA each
 xms_cas_base ibias_cas vss cas_base vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ wide, the DAC has little headroom under vcas
