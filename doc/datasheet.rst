@@ -13,7 +13,7 @@ pair's cubic, the cascode's cubic, the load at out_cg and the buffer's cubic. It
 parameters are fitted at each corner, at the codes the trim picks there, from block
 simulations of the drawn core and the buffer.
 
-Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit 1814b94
+Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit b4ee5af
 that the README's results table names, with the core (lna_cg and its three bias blocks)
 simulated from its extracted layout (C only) and the buffer from its schematic.
 

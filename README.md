@@ -43,9 +43,11 @@ macro's gain, input match and IIP3 to an SoC's top-level simulation.
 ## Results
 
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
-HOME on 2026-12-23 at commit 1814b94, which took 894 s and whose `signoff run
+HOME on 2026-12-23 at commit b4ee5af, which took 983 s and whose `signoff run
 signoff/lna.toml` ended SIGNOFF OPEN and `signoff run signoff/lna_core.toml` SIGNOFF
-PASS. The core (lna_cg and its three bias blocks) is simulated from its extracted
+PASS. An earlier run at commit 1814b94, whose circuits differ only in two comments,
+took 894 s and gave the same figures. The core (lna_cg and its three bias blocks) is
+simulated from its extracted
 layout (C only) and the buffer from its schematic, so every figure of the whole LNA is
 marked "core extracted". The trim picks its codes in each run.
 
@@ -171,8 +173,8 @@ The gain at 1.5 GHz at ss_hot against the gain code (CI run, `trim.gain_code0_db
 
 ## Records outside CI
 
-These runs were made on the extracted core at commit 1814b94, the commit of the CI run
-above. Each `make` target runs the production trim first.
+These runs were made on the extracted core at commit 1814b94, whose circuits differ from
+those of the CI run above only in two comments. Each `make` target runs the production trim first.
 
 ### Linearity chain
 
