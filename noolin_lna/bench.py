@@ -34,7 +34,6 @@ SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 m
 SWEEP_STEP = 0.002
 SWEEP_SECONDS = 1.0                 # the ramp is slow enough that no capacitor carries a picoamp
 HALF_WINDOW = 0.036
-C_IN = 20.4e-12                     # lna_cg's input coupling, for the IIP3 prediction
 
 # devices whose Vds - Vdsat makes sat_margin_mv: name, block, gate, upper and lower channel net
 SATURATED = [
@@ -187,7 +186,7 @@ def aux_sweep(text, folder, gain_code, aux_devices):
     for code in AUX_CODES:
         control += [f"alterparam {line}" for line in code_params(gain_code, code).split()]
         control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "reset", "op",
-                    f"let src_op = v(src)", f"let aux_ua = ({aux_current})*1e6",
+                    "let src_op = v(src)", f"let aux_ua = ({aux_current})*1e6",
                     f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"']
         control += pair_sweep_control(f"pair_{code}.txt")
     result = spice.run(deck(text, "\n".join(control)), folder, "aux_sweep")
@@ -338,10 +337,14 @@ def trim_and_text(folder, corner):
 
     # The gain sweep holds the auxiliary code at mid-scale, and the chosen auxiliary code
     # can lower the input resistance further. Where S11 then fails, the next code is taken.
+    # The model's network, cascode and buffer terms are fitted at mid-scale for each gain code.
+    from noolin_lna import stages
+
     board_probes = probe_board()
     for attempt, gain_code in enumerate(ranked):
         fits, currents = aux_sweep(text, folder, gain_code, board_probes.devices(*AUX_DEVICE))
-        aux_code, predicted = trim.choose_aux_code(fits, c_in=C_IN, l_in=lumped_value("lin_l"))
+        terms = stages.fit_terms(text, folder, corner, gain_code, MID_AUX)
+        aux_code, predicted = trim.choose_aux_code(fits, terms)
         if not s11_hold or band_s11_db(text, folder, gain_code, aux_code) <= S11_LIMIT_DB:
             break
         if attempt == len(ranked) - 1:
@@ -374,7 +377,7 @@ def trim_and_text(folder, corner):
         figures[f"iip3_predicted_code{code}_dbm"] = predicted[code]
     for code in GAIN_CODES:
         figures[f"gain_code{code}_db"] = table[code][0]
-    return figures, text
+    return figures, text, (fits, terms)
 
 
 # RECORDS OUTSIDE SIGNOFF
@@ -401,7 +404,7 @@ def record_sizing(text, folder, gain_code, aux_code):
 
 def record_levels(folder, corner, levels):
     folder = Path(folder)
-    figures, text = trim_and_text(folder, corner)
+    figures, text, _ = trim_and_text(folder, corner)
     gain_code, aux_code = figures["gain_code"], figures["aux_code"]
     runs = [(f"level{index}_{label}", code, level)
             for index, level in enumerate(levels)
@@ -421,16 +424,20 @@ def record_levels(folder, corner, levels):
 
 def record_chain(folder, corner):
     folder = Path(folder)
-    figures, text = trim_and_text(folder, corner)
+    figures, text, (fits, terms) = trim_and_text(folder, corner)
     gain_code = figures["gain_code"]
     nodes = ["src", "out_cg", "out"]
     runs = [(f"chain{code}", code, PIN_DBM) for code in AUX_CODES]
     spice.run(deck(text, "\n".join(tone_control(gain_code, runs, nodes))), folder, "chain")
     lines = [f"gain_code = {gain_code}", f"aux_code = {figures['aux_code']}",
-             "aux_code  " + "  ".join(f"{node:>8}" for node in nodes) + "  (IIP3 in dBm)  floor margin (dB)"]
+             "IIP3 in dBm, two-tone (predicted from the pair's fit and the model's terms)",
+             "aux_code  maux_ua  " + "  ".join(f"{node:>16}" for node in nodes) + "  floor margin (dB)"]
     for code in AUX_CODES:
         results = [two_tone(folder, f"chain{code}", PIN_DBM, column) for column in range(len(nodes))]
-        lines.append(f"{code:8d}  " + "  ".join(f"{result['iip3_dbm']:8.2f}" for result in results)
+        predicted = [trim.predict_iip3_dbm(*fits[code], terms, node) for node in nodes]
+        lines.append(f"{code:8d}  {figures[f'maux_ua_code{code}']:7.1f}  "
+                     + "  ".join(f"{result['iip3_dbm']:7.2f} ({guess:6.2f})"
+                                 for result, guess in zip(results, predicted))
                      + "  " + " ".join(f"{result['floor_margin_db']:5.1f}" for result in results))
     return lines
 
@@ -466,7 +473,7 @@ def main():
                 lines = record_chain(arguments.folder, arguments.corner)
             print("\n".join(lines))
             return 0
-        figures, text = trim_and_text(Path(arguments.folder), arguments.corner)
+        figures, text, _ = trim_and_text(Path(arguments.folder), arguments.corner)
         listing, sizing = [], []
         if arguments.noise:
             listing = noise_listing(Path(arguments.folder), probe_board().source_name)

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from noolin_lna import fit
-from noolin_lna.spice import MeasurementError, read_table
+from noolin_lna.spice import MeasurementError, read_lines, read_table
 
 IIP3_CAP_DBM = 40.0
 TIE_DIGITS = 9  # values equal to 1e-9 count as a tie, which goes to the lower code
@@ -49,56 +49,105 @@ def fit_pair(v, i, half_window=0.036, *, v0):
     return g1, g2, g3
 
 
-def predict_iip3_dbm(g1, g2, g3, f1=1.9e9, f2=2.1e9, rs=50.0, c_in=10e-12, l_in=15e-9,
-                     q_in=8.0, f_q=1.6e9, c_src=1.0e-12):
-    arguments = (g1, g2, g3, f1, f2, rs, c_in, l_in, q_in, f_q, c_src)
-    if not all(math.isfinite(value) for value in arguments):
-        raise MeasurementError(f"non-finite argument in {arguments}")
-    if g1 <= 0 or rs <= 0 or f1 <= 0 or f2 <= 0 or f1 == f2:
-        raise MeasurementError(f"bad pair or tone values g1={g1} rs={rs} f1={f1} f2={f2}")
-    r_l = 2 * math.pi * f_q * l_in / q_in
+# IIP3 PREDICTION
+# The model's equations carried to third order in phasors: the pair's cubic on src through
+# the input network, the cascode's cubic on the pair current, the load and the buffer's
+# cubic on out_cg. Second-order terms at 2 w1 and w1 - w2 mix back in the pair and in
+# the buffer. Amplitudes are per volt of source EMF.
+STAGE_TERMS = ("cin", "lin", "rlin", "csrc", "k3", "rl", "lpk", "rpk", "cl", "b1", "b2", "b3")
 
+
+def chain_phasors(g1, g2, g3, terms, wa, wb, rs=50.0):
     def source_branch(w):
-        return rs + 1 / (1j * w * c_in)
+        return rs + 1 / (1j * w * terms["cin"])
 
     def y_ext(w):
-        return 1 / source_branch(w) + 1 / (r_l + 1j * w * l_in) + 1j * w * c_src
+        return 1 / source_branch(w) + 1 / (terms["rlin"] + 1j * w * terms["lin"]) + 1j * w * terms["csrc"]
 
     def y(w):
         return y_ext(w) + g1
 
-    def intercept(w1, w2):
-        w3 = 2 * w1 - w2
-        g3_eff = g3 - (2 * g2 ** 2 / 3) * (1 / y(2 * w1) + 2 / y(w1 - w2))
-        if abs(g3_eff) < 1e-15:
-            return IIP3_CAP_DBM
+    def out_cg(current, w):
+        admittance = 1 / (terms["rl"] + terms["rpk"] + 1j * w * terms["lpk"]) + 1j * w * terms["cl"]
+        return -current / admittance
 
-        # responses per volt of source EMF
-        v1_w1 = 1 / (source_branch(w1) * y(w1))
-        v1_w2 = 1 / (source_branch(w2) * y(w2))
-        v3 = -0.75 * g3_eff * v1_w1 ** 2 * np.conj(v1_w2) / y(w3)
-        fundamental = abs(g1 * v1_w1)
-        product = abs(y_ext(w3) * v3)
+    # first order, u = -v(src)
+    ua = -1 / (source_branch(wa) * y(wa))
+    ub = -1 / (source_branch(wb) * y(wb))
 
-        # |g1 v1| vs = |Y_ext v3| vs^3 at the intercept
-        vs_squared = fundamental / product
-        power = vs_squared / (8 * rs)
-        return min(10 * math.log10(power / 1e-3), IIP3_CAP_DBM)
+    # second order at 2 wa and wa - wb
+    u_sum = -g2 * 0.5 * ua ** 2 / y(2 * wa)
+    u_beat = -g2 * ua * ub.conjugate() / y(wa - wb)
 
-    w1 = 2 * math.pi * f1
-    w2 = 2 * math.pi * f2
-    return float(min(intercept(w1, w2), intercept(w2, w1)))
+    # third order at 2 wa - wb
+    w3 = 2 * wa - wb
+    u3 = -(g2 * (u_sum * ub.conjugate() + u_beat * ua) + 0.75 * g3 * ua ** 2 * ub.conjugate()) / y(w3)
+    pair_a, pair_b = g1 * ua, g1 * ub
+    cascode3 = -y_ext(w3) * u3 + 0.75 * terms["k3"] * pair_a ** 2 * pair_b.conjugate()
+
+    va, vb = out_cg(pair_a, wa), out_cg(pair_b, wb)
+    v_sum = out_cg(-y_ext(2 * wa) * u_sum, 2 * wa)
+    v_beat = out_cg(-y_ext(wa - wb) * u_beat, wa - wb)
+    v3 = out_cg(cascode3, w3)
+    out = (terms["b1"] * v3 + terms["b2"] * (v_sum * vb.conjugate() + v_beat * va)
+           + 0.75 * terms["b3"] * va ** 2 * vb.conjugate())
+
+    # fundamental at wa and product at 2 wa - wb on each node
+    return {"src": (-ua, -u3), "out_cg": (va, v3), "out": (terms["b1"] * va, out)}
 
 
-def choose_aux_code(fits, **network):
+def predict_iip3_dbm(g1, g2, g3, terms, node="out", f1=1.9e9, f2=2.1e9, rs=50.0):
+    missing = [name for name in STAGE_TERMS if name not in terms]
+    if missing:
+        raise MeasurementError(f"stage terms missing {missing}")
+    arguments = (g1, g2, g3, f1, f2, rs) + tuple(terms[name] for name in STAGE_TERMS)
+    if not all(math.isfinite(value) for value in arguments):
+        raise MeasurementError(f"non-finite argument in {arguments}")
+    if g1 <= 0 or rs <= 0 or f1 <= 0 or f2 <= 0 or f1 == f2 or terms["cin"] <= 0 or terms["rl"] <= 0:
+        raise MeasurementError(f"bad pair, network or tone values g1={g1} rs={rs} f1={f1} f2={f2}")
+
+    # weaker fundamental against stronger product, as the two-tone bench reads them
+    w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
+    lower = chain_phasors(g1, g2, g3, terms, w1, w2, rs)[node]
+    upper = chain_phasors(g1, g2, g3, terms, w2, w1, rs)[node]
+    fundamental = min(abs(lower[0]), abs(upper[0]))
+    product = max(abs(lower[1]), abs(upper[1]))
+    if product < 1e-30:
+        return IIP3_CAP_DBM
+    power = fundamental / product / (8 * rs)
+    return float(min(10 * math.log10(power / 1e-3), IIP3_CAP_DBM))
+
+
+# AUXILIARY CODE
+# The code where the predicted output IIP3 peaks, which can leave the pair overcompensated
+# against the cascode and the buffer.
+def choose_aux_code(fits, terms):
     check_codes(fits, "auxiliary")
     predicted = {}
     for code, values in fits.items():
         if len(values) != 3:
             raise MeasurementError(f"auxiliary code {code}: expected (g1, g2, g3)")
-        predicted[code] = predict_iip3_dbm(*values, **network)
+        predicted[code] = predict_iip3_dbm(*values, terms)
     best = min(predicted, key=lambda code: (-round(predicted[code], TIE_DIGITS), code))
     return best, predicted
+
+
+def read_terms(path):
+    terms = {}
+    for line in read_lines(path):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise MeasurementError(f"{path}: expected name = value, got {line!r}")
+        try:
+            terms[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: {name.strip()} is not a number") from None
+    unknown = sorted(set(terms) - set(STAGE_TERMS))
+    if unknown:
+        raise MeasurementError(f"{path}: unknown stage terms {unknown}")
+    return terms
 
 
 def read_rows(path, width):
@@ -123,6 +172,7 @@ def main(argv=None):
     fit.add_argument("--half-window", type=float, default=0.036)
     aux = commands.add_parser("aux", help="rows of: code g1 g2 g3")
     aux.add_argument("file")
+    aux.add_argument("--terms", required=True, help="lines of: name = value, the model's stage terms")
     args = parser.parse_args(argv)
 
     try:
@@ -137,7 +187,7 @@ def main(argv=None):
             g1, g2, g3 = fit_pair(table[:, 0], table[:, 1], args.half_window, v0=args.v0)
             print(f"g1 = {g1:.6e}\ng2 = {g2:.6e}\ng3 = {g3:.6e}")
         else:
-            code, predicted = choose_aux_code(read_rows(args.file, 4))
+            code, predicted = choose_aux_code(read_rows(args.file, 4), read_terms(args.terms))
             for each in sorted(predicted):
                 print(f"iip3_dbm_{each} = {predicted[each]:.4f}")
             print(f"aux_code = {code}")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from noolin_lna import fit, model, spice
+from noolin_lna import fit, spice, stages
 from noolin_lna.spice import MeasurementError, RunResult
 from noolin_lna.trim import fit_pair
 
@@ -104,7 +104,7 @@ def test_garbled_output_fails(tmp_path):
 def test_missing_ac_reading_fails():
     result = RunResult(log="", measures={"src_re": 1.0})
     with pytest.raises(MeasurementError, match="src_im was not printed"):
-        model.phasor(result, "src")
+        stages.phasor(result, "src")
 
 
 def test_too_few_points_fail():
