@@ -1,21 +1,19 @@
 Corner crossings
 ================
 
-These runs were made on the design before the resistor window, with its four locked
-corners. Two of the crossings below, ss_hot_rc_high and ff_cold_rc_low, are now locked
-corners (ss_hot and ff_cold), and ff, -40 C, 1.98 V with high R and C was added as
-ff_cold_rhigh. The crossings have not yet been run on the present design, and
-``signoff/pending`` holds them open.
-
-The locked corners pair slow devices with low resistance only when hot and fast devices
-with high resistance only when cold, and they hold the supply at its low end for both
-slow corners. We ran the crossings that the specification's ranges allow once, outside
-CI, with the core extracted from its layout (C only). The corners are defined in
-``benches/crossings.toml`` and ``benches/crossings_core.toml``, and the commands were::
+The locked corners pair slow devices with high resistance and fast devices with low
+resistance only where a row binds (ss_hot for NF, ff_cold and ff_cold_rhigh for S11),
+and they hold the supply at its low end for both slow corners. We ran the crossings that
+the specification's ranges allow and the lock does not hold once, outside CI, on the
+design at commit e5d75ec with the core extracted from its layout (C only). The corners
+are defined in ``benches/crossings.toml`` and ``benches/crossings_core.toml``, and the
+commands were::
 
     signoff sim benches/crossings.toml trim function buffer buffer_tone stability \
-        --corner CORNERS --samples 0 -j 4
-    signoff sim benches/crossings_core.toml core --corner CORNERS --samples 0 -j 4
+        --corner ss_cold_1v98,ff_hot_1v62,ff_hot_1v62_rc_low,ss_cold_rc_low,ss_hot_rc_low,tt_rc_low,tt_rc_high \
+        --samples 0 -j 4 --out build/runs/cross10
+    signoff sim benches/crossings_core.toml core --corner (the same seven) --samples 0 -j 4 \
+        --out build/runs/cross10_core
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +43,10 @@ CI, with the core extracted from its layout (C only). The corners are defined in
      - 1.62
      - -40
      - low
-   * - ss_hot_rc_high
+   * - ss_hot_rc_low
      - ss
      - 1.62
      - 85
-     - high
-   * - ff_cold_rc_low
-     - ff
-     - 1.98
-     - -40
      - low
    * - tt_rc_low
      - tt
@@ -69,8 +62,9 @@ CI, with the core extracted from its layout (C only). The corners are defined in
 Results
 -------
 
-Each figure comes from the run above, at the codes that the trim picked there. Misses
-are in bold.
+Each figure comes from the runs above, at the codes that the trim picked there. Every
+row of the specification and every own row is met at every crossing. The mismatch rows
+were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -79,99 +73,97 @@ are in bold.
      - Gain min (dB)
      - S11 max (dB)
      - NF (dB)
-     - IIP3 (dBm)
+     - IIP3 trimmed, code 0 (dBm)
      - Codes
      - Sat. margin (mV)
      - Core S11 (dB)
      - Least mu, loop margin
+     - Power (mW)
    * - ss_cold_1v98
-     - 11.24
-     - -12.80
-     - 4.87
-     - -0.10
-     - 1, 7
-     - 293
-     - -11.26
-     - 1.009, 55.8 deg
+     - 13.42
+     - -9.91
+     - 3.70
+     - 4.47, 3.72
+     - 0, 7
+     - 278
+     - -10.70
+     - 1.009, 55.3 deg
+     - 14.13
    * - ff_hot_1v62
-     - 11.05
-     - -13.16
-     - **6.29**
-     - 2.06
-     - 3, 6
-     - 49
-     - -14.42
-     - 1.021, 66.4 deg
+     - 12.65
+     - -12.48
+     - 5.30
+     - 2.45, 2.51
+     - 0, 5
+     - 112
+     - -13.40
+     - 1.018, 66.0 deg
+     - 12.53
    * - ff_hot_1v62_rc_low
-     - 10.60
-     - -8.53
-     - 5.38
-     - 3.87
+     - 10.61
+     - -11.37
+     - 5.57
+     - 4.04, 3.84
      - 15, 7
-     - 150
-     - -15.37
-     - 1.013, 64.2 deg
+     - 137
+     - -14.55
+     - 1.012, 64.5 deg
+     - 11.25
    * - ss_cold_rc_low
-     - 10.62
-     - -8.54
-     - 4.28
-     - 3.31
+     - 10.97
+     - -10.18
+     - 4.21
+     - 3.27, 2.81
      - 10, 7
-     - 103
-     - -12.55
-     - 1.008, 52.2 deg
-   * - ss_hot_rc_high
-     - 11.11
-     - -13.68
-     - **6.79**
-     - 0.96
-     - 2, 7
-     - 26
-     - -14.54
-     - 1.015, 55.2 deg
-   * - ff_cold_rc_low
-     - 10.45
-     - -8.19
-     - 3.95
-     - 5.04
-     - 10, 7
-     - 226
-     - -11.84
-     - 1.008, 67.7 deg
+     - 117
+     - -12.12
+     - 1.007, 52.9 deg
+     - 9.09
+   * - ss_hot_rc_low
+     - 10.88
+     - -11.68
+     - 5.88
+     - 3.26, 3.09
+     - 15, 7
+     - 104
+     - -14.86
+     - 1.008, 52.4 deg
+     - 10.42
    * - tt_rc_low
-     - 10.76
-     - -8.31
-     - 4.84
-     - 5.58
-     - 13, 7
-     - 199
-     - -13.60
-     - 1.009, 58.3 deg
+     - 10.96
+     - -10.42
+     - 4.91
+     - 4.64, 4.17
+     - 15, 7
+     - 181
+     - -13.07
+     - 1.008, 57.7 deg
+     - 12.07
    * - tt_rc_high
-     - 11.27
-     - -12.85
-     - 5.69
-     - 1.17
-     - 2, 7
-     - 230
-     - -12.76
-     - 1.013, 58.7 deg
+     - 13.14
+     - -11.02
+     - 4.58
+     - 3.90, 3.42
+     - 0, 7
+     - 241
+     - -12.03
+     - 1.012, 58.5 deg
+     - 13.26
 
-The function bench read 11.07 to 13.92 dB and 8.5 to 14.2 mW over the crossings, and the
-buffer alone 7.4 to 12.6 dBm of IIP3 referred to the input with every buffer device in
-saturation at the two-tone trough (24 mV or more).
+The function bench read 11.36 to 14.20 dB of gain at mid-scale codes. Power is
+specified at tt only, and 14.13 mW at ss, -40 C and 1.98 V is the highest. The buffer
+alone read 7.5 to 12.9 dBm of IIP3 referred to the input, with every buffer device in
+saturation at the two-tone trough (32.7 mV or more, least at ff_hot_1v62 in the
+buffer's supply diode).
 
-Mended and open
----------------
+Notes
+-----
 
-At ff_cold_rc_low the trim first chose gain code 11, whose S11 held -8.13 dB in the
-sweep at the middle auxiliary code but read -7.96 dB at 0.7 GHz at auxiliary code 7. The
-trim now checks S11 at the codes it chose and takes the next gain code where it fails
-(Design failures, "Trim checks S11 at the middle auxiliary code"). The figures above for
-that crossing are from the mended trim (``signoff sim benches/crossings.toml trim
---corner ff_cold_rc_low,tt_rc_low --samples 0 -j 2``).
-
-NF misses 6 dB at 85 C with resistance at its high corner. There RL is about 25 %
-above its ss_hot value, so the trim reaches 12 dB at gain code 2 or 3, with low main
-current and low x. A lower RL would move the low-resistance crossings, which already sit
-within 0.6 dB of the S11 row at 0.7 GHz. Both cases stand in ``signoff/pending``.
+- NF is 5.88 dB at ss, 85 C with low R and C, 0.12 dB under the row. There RL is low,
+  so the trim climbs to gain code 15, and the device noise is at its hot value. The
+  locked ss_hot corner with high R reads 5.52 dB, because the floor then holds x.
+- The trim picked auxiliary code 5 at ff_hot_1v62, where the predicted output IIP3
+  peaks inside the range. The two-tone there reads 0.07 dB under code zero.
+- The previous run of the crossings, on the design before the resistor window, found NF
+  6.79 dB and 6.29 dB at 85 C with high R. Those points are now the locked ss_hot corner
+  and ff_hot_1v62, and read 5.52 dB (CI run) and 5.30 dB.

@@ -139,16 +139,20 @@ Trim procedure
 3. With the first ranked code set, open the return of the input inductor and force src
    over its operating point plus and minus 40 mV for each auxiliary code. Fit the
    current that src sinks, read on a 2 mV grid, to a cubic over plus and minus 36 mV.
-4. Predict the IIP3 for each auxiliary code from the fitted g1, g2 and g3 and the input
-   network, and keep the code with the highest prediction.
-5. Check S11 over the band at the chosen pair of codes. If it fails, take the next
+4. At the middle auxiliary code, fit the model's terms: the input network from AC, the
+   load from the forced sweep and AC, the cascode's cubic from two tones forced on src,
+   and the buffer's terms from two tones on the buffer alone.
+5. Predict the output's IIP3 for each auxiliary code from the fitted g1, g2 and g3 and
+   those terms, and keep the code with the highest prediction.
+6. Check S11 over the band at the chosen pair of codes. If it fails, take the next
    ranked gain code and repeat from step 3.
 
 In simulation the trim took 112 to 133 s per corner and 99 to 121 s per mismatch sample
 in the CI run, with signoff's runs sharing eight cores. Step 3 is a one-second ramp in
 transient, because this ngspice solves each point of a DC sweep from a cold start, which
 cost about 200 Newton iterations a point on this board. On a tester the same steps are
-an S-parameter sweep per gain code and a DC sweep per auxiliary code.
+an S-parameter sweep per gain code, a DC sweep per auxiliary code and two two-tone
+measurements for the model's terms.
 ``make trim CORNER=tt`` runs the procedure outside CI.
 
 Results
@@ -339,11 +343,14 @@ Linearity against the auxiliary code
 .. image:: iip3_aux.png
 
 IIP3 at src, out_cg and out for every auxiliary code at the trimmed gain code, core
-extracted, from ``make chain`` at tt and ss_cold at commit 1814b94 (the README lists the
-values). The auxiliary device raises the output IIP3 by only 0.6 dB at tt and 0.5 dB at
-ss_cold from code zero to code 7. At the current density that the gain DAC's floor sets,
-the pair sits close to its own linear point, and the cascode, the x node and the buffer
-add their own IM3.
+extracted, from ``make chain`` at tt and ss_cold at commit e5d75ec (the README lists the
+values). The dashed lines are the trim's prediction from the pair's fit at each code and
+the model's terms, within 0.08 dB at src and 0.35 dB at out. The auxiliary device
+raises the output IIP3 by only 0.6 dB at tt and 0.5 dB at ss_cold from code zero to
+code 7, and both the prediction and the two-tone still rise at code 7. The range ends
+there because the auxiliary current row (100 uA) is reached first at ss_hot. The
+auxiliary device's own g2 acting through the input network takes back most of its g3,
+and the cascode and the buffer add their own IM3.
 
 Model
 -----

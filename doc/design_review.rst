@@ -182,7 +182,8 @@ The drawn design (core extracted, super source follower, Verilog-A model) was re
 on its netlists, its CI run and schematic runs at the crossings. The findings moved the
 locked corners to follow the rows and added a resistor window to the plan. No limit was
 eased. Findings R18, R20, R26 and R27 bear on the improvement row and the auxiliary
-code and are not yet covered; each stands in ``signoff/pending``.
+code. The trim now predicts the output's IIP3, and the row was judged again at the new
+ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -199,9 +200,12 @@ code and are not yet covered; each stands in ``signoff/pending``.
        pair at 9 uA/um cannot be cancelled at src.
      - The row is judged again at the pair density that the gain DAC's floor sets at
        ss_cold.
-     - Not yet covered (``signoff/pending``). The floor now runs the pair at 2.5 mA at
-       ss_cold (22 uA/um), where the CI run reads an IIP3 improvement of 0.48 dB at
-       the corner and 0.27 to 0.62 dB over the samples.
+     - A sweep of the floor at ss_cold from 0.99 to 2.42 mA (schematic) with the chain
+       record at each point, the auxiliary DAC scaled to 8 times past the output's
+       peak, and the plan's variants (dense pair, twice the auxiliary current, a linear
+       buffer), in ``doc/attempts/iip3_gain_bounds.rst``. The best within the rows is
+       0.71 dB. The ``iip3_gain_mismatch`` row of the CI run stays in
+       ``signoff/pending`` with its best figure.
    * - R19
      - blocker
      - The locked corners paired the resistor corner for the gain, and the crossings
@@ -216,10 +220,15 @@ code and are not yet covered; each stands in ``signoff/pending``.
    * - R20
      - major
      - The trim picks auxiliary code 7 at every corner and sample.
-     - The auxiliary DAC's range is to be sized so that the predicted and the measured
-       output IIP3 peak inside it.
-     - Not yet covered (``signoff/pending``). The trim still picks code 7 at every
-       corner.
+     - The range is bounded by the ``aux_current`` row (100 uA at every corner), which
+       ss_hot reaches first at 91.5 uA at code 7. At ss_cold the output peaks at 125 to
+       140 uA, 0.03 dB above its value at 100 uA, and at tt at 350 to 400 uA
+       (schematic). The DAC is left as drawn, and the trim now picks a code inside the
+       range where the prediction peaks there (code 4 at ss_hot on the schematic, code
+       5 at ff_hot_1v62).
+     - ``make chain`` at tt and ss_cold (README), the ``aux_code`` column at every
+       corner of the CI run and of the crossings, and the range runs in
+       ``doc/attempts/iip3_gain_bounds.rst``.
    * - R21
      - major
      - At ss_hot with high R the drop at code 15 was 0.905 V and the gain fell above
@@ -262,14 +271,23 @@ code and are not yet covered; each stands in ``signoff/pending``.
      - blocker
      - The out-of-reach argument for the improvement row used an in-phase sum of the
        stages' IIP3.
-     - The row is to be judged at the output at the new ss_cold point before any
-       out-of-reach entry.
-     - Not yet covered (``signoff/pending``).
+     - The row is judged at the output at the new ss_cold point, with the code picked
+       for the output, before the out-of-reach entry.
+     - ``doc/attempts/iip3_gain_bounds.rst``: the model's decomposition of the output
+       IM3 at ss_cold (pair, cascode, buffer), the density sweep, the auxiliary range
+       past the output's peak and the plan's variants, each judged by the output's
+       two-tone.
    * - R27
      - major
      - The trim picks the code with the highest prediction for the pair alone.
-     - The trim is to predict the output's IIP3 per code from the model.
-     - Not yet covered (``signoff/pending``).
+     - The trim fits the model's network, cascode and buffer terms at mid-scale in the
+       same run and predicts the IIP3 at src, out_cg and out per code from them and the
+       pair's cubic (``noolin_lna/trim.py``). It keeps the code where the output's
+       prediction peaks.
+     - ``make chain`` at tt and ss_cold on the extracted core, with the prediction beside
+       each reading: within 0.08 dB at src and 0.35 dB at out at every code (README),
+       and the unit tests of the prediction (hand values, the cascode against the
+       buffer's cubic, and a pair overcompensated against the cascode).
    * - R28
      - major
      - The replica's res_high_po stands for Lin's fixed resistance and is 0.84 to 1.17

@@ -439,3 +439,31 @@ lower drain node from a smaller fixed shift cut the buffer's IIP3 at tt from 11.
 8.3 dBm, because the follower's Vds fell. A follower at L = 0.15 um lost 0.33 to 0.37 dB
 of gain at the fast corners through its output conductance. The buffer's own noise fell
 by only 9 %: the follower carries 78 % of it, and the 4 mA budget bounds its current.
+
+Auxiliary code picked for the pair alone
+----------------------------------------
+
+The trim predicted the IIP3 of the pair's current from its DC cubic and the input
+network, and kept the code where that peaked. The prediction rose at every code at every
+corner, so the trim took code 7 everywhere. At ss_hot that code read 0.32 dB under code
+zero at the output (CI run at commit b4ee5af, core extracted), because the stages after
+the pair had moved the peak. The trim now fits the model's network, cascode and buffer
+terms in the same run and predicts the output's IIP3 per code. On the extracted core it
+agrees with the chain record within 0.08 dB at src and 0.35 dB at out at tt and ss_cold.
+
+Output prediction off by more than the code's step at the hot corners
+-----------------------------------------------------------------------
+
+At ss_hot and ff_hot_1v62 the output's predicted IIP3 moves by under 0.1 dB over the
+auxiliary codes and peaks inside the range (codes 4 and 5). The two-tone reads 0.07 to
+0.20 dB under code zero at those codes, so the prediction's error there is larger than
+what the code changes. This is left open. Both corners hold the IIP3 row by more than
+6 dB.
+
+Dense pair in the range study
+-----------------------------
+
+The first dense-pair variant of the range study (Mmain at 14 fingers) kept the replica
+resistor at 966 ohm and ran 3.65 mA instead of 2.4 mA, because the replica copies Lin's
+drop at 32 times the pair's current. Those runs were discarded. The replica resistor was
+set to about 420 ohm for the valid runs.

@@ -42,20 +42,34 @@ def gain_s11():
     save(figure, "gain_s11.png")
 
 
+def chain_predictions(folder):
+    # the bracketed figures of chain_record.txt, one row per auxiliary code
+    rows = {}
+    for line in (folder / "chain_record.txt").read_text().splitlines():
+        words = line.replace("(", " ").replace(")", " ").split()
+        if len(words) == 11 and words[0].isdigit():
+            rows[int(words[0])] = [float(words[index]) for index in (3, 5, 7)]
+    return [rows[code] for code in bench.AUX_CODES]
+
+
 def chain():
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=False)
     for axis, corner in zip(axes, ("tt", "ss_cold")):
         folder = BUILD / "chain" / corner
+        predicted = chain_predictions(folder)
         for column, node in enumerate(("src", "out_cg", "out")):
             values = [bench.two_tone(folder, f"chain{code}", bench.PIN_DBM, column)["iip3_dbm"]
                       for code in bench.AUX_CODES]
-            axis.plot(list(bench.AUX_CODES), values, marker="o", label=node)
+            line, = axis.plot(list(bench.AUX_CODES), values, marker="o", label=node)
+            axis.plot(list(bench.AUX_CODES), [row[column] for row in predicted], linestyle="--",
+                      color=line.get_color(), linewidth=1)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("auxiliary code")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("IIP3 (dBm)")
     axes[0].legend(fontsize=8)
-    figure.suptitle("IIP3 at the trimmed gain code, core extracted (make chain)", fontsize=9)
+    figure.suptitle("IIP3 at the trimmed gain code, core extracted, dashed as predicted (make chain)",
+                    fontsize=9)
     save(figure, "iip3_aux.png")
 
 

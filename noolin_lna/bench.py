@@ -468,10 +468,11 @@ def main():
             use_extracted_core()
         if arguments.levels or arguments.chain:
             if arguments.levels:
-                lines = record_levels(arguments.folder, arguments.corner, arguments.levels)
+                lines, record = record_levels(arguments.folder, arguments.corner, arguments.levels), "levels"
             else:
-                lines = record_chain(arguments.folder, arguments.corner)
+                lines, record = record_chain(arguments.folder, arguments.corner), "chain"
             print("\n".join(lines))
+            (Path(arguments.folder) / f"{record}_record.txt").write_text("\n".join(lines) + "\n")
             return 0
         figures, text, _ = trim_and_text(Path(arguments.folder), arguments.corner)
         listing, sizing = [], []

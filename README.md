@@ -173,31 +173,46 @@ The gain at 1.5 GHz at ss_hot against the gain code (CI run, `trim.gain_code0_db
 
 ## Records outside CI
 
-These runs were made on the extracted core at commit 1814b94, whose circuits differ from
-those of the CI run above only in two comments. Each `make` target runs the production trim first.
+The chain record was made on the extracted core at commit e5d75ec, whose circuits are
+those of the CI run above. The level and spacing records were made at commit 1814b94,
+whose circuits differ only in two comments and whose trim picked the same codes (0, 7)
+at tt. Each `make` target runs the production trim first.
 
 ### Linearity chain
 
 `make chain CORNER=tt` and `make chain CORNER=ss_cold` give the IIP3 at src, out_cg and
 out for every auxiliary code at the trimmed gain code (0 at both corners), with tones
-at 1.9 and 2.1 GHz and -25 dBm each. The weaker of the two IM3 products stands 43 to
-55 dB above the spectrum's floor in every reading.
+at 1.9 and 2.1 GHz and -25 dBm each, and beside each reading the trim's prediction from
+the pair's fit at that code and the model's terms. The weaker of the two IM3 products
+stands 43 to 55 dB above the spectrum's floor in every reading.
 
-| Auxiliary code | tt src | tt out_cg | tt out | ss_cold src | ss_cold out_cg | ss_cold out (dBm) |
-|---|---|---|---|---|---|---|
-| 0 | 3.37 | 3.72 | 3.31 | 2.81 | 3.36 | 2.79 |
-| 1 | 3.54 | 3.91 | 3.48 | 3.02 | 3.55 | 2.94 |
-| 2 | 3.62 | 4.02 | 3.57 | 3.10 | 3.64 | 3.02 |
-| 3 | 3.68 | 4.11 | 3.65 | 3.18 | 3.73 | 3.08 |
-| 4 | 3.73 | 4.19 | 3.72 | 3.24 | 3.80 | 3.14 |
-| 5 | 3.78 | 4.27 | 3.78 | 3.30 | 3.87 | 3.19 |
-| 6 | 3.82 | 4.35 | 3.84 | 3.36 | 3.93 | 3.23 |
-| 7 | 3.86 | 4.42 | 3.90 | 3.40 | 3.98 | 3.27 |
+| Corner | Auxiliary code | Maux (uA) | src (dBm) | predicted | out_cg (dBm) | predicted | out (dBm) | predicted |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 3.37 | 3.39 | 3.72 | 4.08 | 3.31 | 3.66 |
+| tt | 1 | 13.6 | 3.54 | 3.55 | 3.91 | 4.26 | 3.48 | 3.83 |
+| tt | 2 | 23.6 | 3.62 | 3.62 | 4.02 | 4.36 | 3.57 | 3.91 |
+| tt | 3 | 33.6 | 3.68 | 3.68 | 4.11 | 4.44 | 3.65 | 3.98 |
+| tt | 4 | 43.7 | 3.73 | 3.73 | 4.19 | 4.52 | 3.72 | 4.04 |
+| tt | 5 | 54.0 | 3.78 | 3.78 | 4.27 | 4.58 | 3.78 | 4.10 |
+| tt | 6 | 64.4 | 3.82 | 3.82 | 4.35 | 4.65 | 3.84 | 4.15 |
+| tt | 7 | 75.0 | 3.86 | 3.85 | 4.42 | 4.71 | 3.90 | 4.20 |
+| ss_cold | 0 | 0 | 2.81 | 2.89 | 3.36 | 3.48 | 2.79 | 2.98 |
+| ss_cold | 1 | 11.5 | 3.02 | 3.08 | 3.55 | 3.66 | 2.94 | 3.14 |
+| ss_cold | 2 | 20.1 | 3.10 | 3.16 | 3.64 | 3.75 | 3.02 | 3.21 |
+| ss_cold | 3 | 28.8 | 3.18 | 3.23 | 3.73 | 3.82 | 3.08 | 3.27 |
+| ss_cold | 4 | 37.7 | 3.24 | 3.29 | 3.80 | 3.89 | 3.14 | 3.33 |
+| ss_cold | 5 | 46.8 | 3.30 | 3.34 | 3.87 | 3.95 | 3.19 | 3.38 |
+| ss_cold | 6 | 56.1 | 3.36 | 3.39 | 3.93 | 4.00 | 3.23 | 3.42 |
+| ss_cold | 7 | 65.5 | 3.40 | 3.43 | 3.98 | 4.05 | 3.27 | 3.46 |
 
-From code zero to code 7 the IIP3 rises by 0.5 dB at src, 0.7 dB at out_cg and 0.6 dB
-at out at tt, and by 0.6, 0.6 and 0.5 dB at ss_cold. The pair's predicted swing from
-the trim's DC fits is 0.8 dB at tt and 0.9 dB at ss_cold. The buffer alone, driven
-through the core's Thevenin model (buffer_tone bench of the CI run), has an IIP3
+The prediction is within 0.08 dB of the two-tone at src and within 0.35 dB at out at
+every code, and its swing at out from code 0 to 7 is 0.54 dB at tt and 0.48 dB at
+ss_cold against 0.59 and 0.48 dB measured. Both the prediction and the two-tone still
+rise at code 7 at both corners. The range is bounded there by the auxiliary current
+row, which ss_hot reaches first (91.5 uA at code 7). Scaled copies of the DAC put the
+output's peak at 125 to 140 uA at ss_cold, 0.03 dB above its value at 100 uA, and at
+350 to 400 uA at tt (schematic, `doc/attempts/iip3_gain_bounds.rst`). The buffer alone,
+driven through the core's Thevenin model (buffer_tone bench of the CI run), has an IIP3
 referred to the LNA input of 11.47 dBm at tt and 10.51 dBm at ss_cold.
 
 ### Input level
@@ -249,20 +264,24 @@ simulation behind each parameter and the values at each corner.
 ## Open items
 
 One binding row is missed with the core extracted: the IIP3 improvement of the mismatch
-run, worst 0.27 dB against 3 dB. The gain DAC's floor now runs the pair near 2.5 mA at
-ss_cold (22 uA/um), and at that density the auxiliary device moves the output IIP3 by
-0.27 to 0.62 dB. The row is yet to be judged at this point with the auxiliary code
-picked for the output's IIP3, and its range sized past the pair's null, before it can
-be called out of reach. The six earlier attempts and their analysis are in
-`doc/attempts`.
+run, worst 0.27 dB against 3 dB. It was judged again at the ss_cold point that the gain
+DAC's floor sets (2.5 mA, 22 uA/um), with the auxiliary code picked for the output, and
+is out of reach within this architecture and its rows. The auxiliary device's own g2,
+acting through the input network, takes back most of its g3, and the drawn Maux sits in
+moderate inversion at the row's currents. A pair dense enough to be cancelled fails NF
+at ss_hot and still stops under 3 dB. The runs are in
+`doc/attempts/iip3_gain_bounds.rst`, and the six earlier attempts in `doc/attempts`.
+
+At ss_hot and at the crossing ff_hot_1v62 the output's prediction peaks inside the
+auxiliary range, and the trim's code reads up to 0.2 dB under code zero, because the
+prediction's error there is larger than what the code changes.
 
 Several budgets of "noolin-cg-lna architecture" are also missed, though no limit of the
-specification is: the auxiliary code is 7 at every corner and in every sample, the
-buffer reaches 11.5 dBm against 20 dBm and its loop gain at 2 GHz 5.0 against about 15,
-and a trim takes about 2 minutes against the 45 s planned. The trimmed gain is 1.6 to
-1.9 dB above 12 dB at three corners, as the gain DAC's floor allows. The crossings in
-`doc/crossings.rst` were run on the design before the resistor window and are not yet
-run on this one. `signoff/pending` lists each open item with its reason.
+specification is: the auxiliary code is 7 at tt and ss_cold, bounded by the auxiliary
+current row, the buffer reaches 11.5 dBm against 20 dBm and its loop gain at 2 GHz 5.0
+against about 15, and a trim takes about 2 minutes against the 45 s planned. The
+trimmed gain is 1.6 to 1.9 dB above 12 dB at three corners, as the gain DAC's floor
+allows. `signoff/pending` lists the open row with its reason.
 
 ## Production trim
 
@@ -275,9 +294,16 @@ The trim runs as a tester would (`noolin_lna/bench.py`).
 - With the first code of the ranking fixed, the input inductor's return is opened and
   src is forced over its operating point plus and minus 40 mV for each auxiliary code,
   by a one-second ramp in transient read back on a 2 mV grid. The pair current is
-  fitted to a cubic over plus and minus 36 mV, and the IIP3 is predicted from g1, g2,
-  g3 and the input network (`noolin_lna/trim.py`). The code with the highest predicted
-  IIP3 is kept.
+  fitted to a cubic over plus and minus 36 mV.
+- At the same gain code and the middle auxiliary code, the model's terms are fitted as
+  the model bench fits them: the input network and src capacitance from AC, the load
+  from the DC ramp and AC, the cascode's cubic from two tones forced on src, and the
+  buffer's gain and second and third-order terms from two tones on the buffer alone
+  (`noolin_lna/stages.py`).
+- The output's IIP3 is predicted for each auxiliary code from the pair's cubic at that
+  code and those terms, carried to third order in phasors through the model's
+  equations (`noolin_lna/trim.py`). The code where it peaks is kept, which may leave
+  the pair overcompensated against the cascode and the buffer.
 - S11 is checked again over the band at the chosen pair of codes, because the
   auxiliary device lowers the input resistance. Where it fails, the next gain code of
   the ranking is taken and the auxiliary search repeats (`gain_codes_tried`).
@@ -328,8 +354,8 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
   and its tone-spacing record.
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `doc/attempts/`: the six recorded attempts at the IIP3 improvement row, made before
-  the resistor window.
+- `doc/attempts/`: the six recorded attempts at the IIP3 improvement row made before
+  the resistor window, and its bounds at the resistor window's ss_cold point.
 - `doc/crossings.rst`: the once-only runs at the crossings of device, supply,
   temperature and passive corners.
 
