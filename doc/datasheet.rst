@@ -13,7 +13,7 @@ pair's cubic, the cascode's cubic, the load at out_cg and the buffer's cubic. It
 parameters are fitted at each corner, at the codes the trim picks there, from block
 simulations of the drawn core and the buffer.
 
-Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit b4ee5af
+Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit b31c283
 that the README's results table names, with the core (lna_cg and its three bias blocks)
 simulated from its extracted layout (C only) and the buffer from its schematic.
 
@@ -104,7 +104,7 @@ Gain is 2 Vout/Vs from a 50 ohm source at 1.5 GHz. The trim picks the code neare
      - 0
      - 13.64
      - +1.64
-     - 7
+     - 5
    * - ff_cold
      - 11.52
      - 11.73
@@ -147,7 +147,7 @@ Trim procedure
 6. Check S11 over the band at the chosen pair of codes. If it fails, take the next
    ranked gain code and repeat from step 3.
 
-In simulation the trim took 112 to 133 s per corner and 99 to 121 s per mismatch sample
+In simulation the trim took 141 to 159 s per corner and 115 to 164 s per mismatch sample
 in the CI run, with signoff's runs sharing eight cores. Step 3 is a one-second ramp in
 transient, because this ngspice solves each point of a DC sweep from a cold start, which
 cost about 200 Newton iterations a point on this board. On a tester the same steps are
@@ -179,7 +179,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - extracted
      - 11.98
      - 13.29
-     - 13.08
+     - 13.00
      - 10.94
      - 13.12
    * - S11, greatest over the band (dB)
@@ -187,7 +187,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - extracted
      - -11.38
      - -10.34
-     - -12.28
+     - -12.60
      - -9.36
      - -9.94
    * - NF at 1.5 GHz (dB)
@@ -195,7 +195,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - extracted
      - 4.85
      - 3.82
-     - 5.52
+     - 5.59
      - 3.84
      - 3.55
    * - IIP3, 1.9 and 2.1 GHz, -25 dBm (dBm)
@@ -203,7 +203,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - extracted
      - 3.90
      - 3.27
-     - 1.53
+     - 1.68
      - 5.19
      - 4.57
    * - IIP3 improvement, 20 samples (dB)
@@ -275,7 +275,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - model
      - 0.22
      - 0.09
-     - 0.20
+     - 0.22
      - 0.01
      - 0.26
    * - NF at tt, stretch (dB)
@@ -307,7 +307,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - extracted
      - 44.9
      - 43.2
-     - 40.1
+     - 40.5
      - 46.0
      - 44.8
    * - Largest Maux current (uA)
@@ -328,7 +328,10 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - 315
 
 The IIP3 improvement row is missed in every sample (0.27 to 0.62 dB against 3 dB) and
-stands open. The stretch rows read NF 4.85 dB against 4.5 dB (missed) and IIP3
+stands open. The linearizer's measured benefit at each corner, IIP3 at the trimmed
+auxiliary code over code zero in the same run, is 0.59 dB at tt, 0.48 dB at ss_cold,
+-0.17 dB at ss_hot (code 5), 0.60 dB at ff_cold and 0.66 dB at ff_cold_rhigh. Its
+bounds are given in the README's open items. The stretch rows read NF 4.85 dB against 4.5 dB (missed) and IIP3
 3.90 dBm against 0 dBm (met) at tt.
 
 .. image:: gain_s11.png
@@ -413,31 +416,31 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
    * - codes (gain, auxiliary)
      - 0, 7
      - 0, 7
-     - 0, 7
+     - 0, 5
      - 15, 7
      - 0, 7
    * - g1 (mS)
      - 31.01
      - 33.89
-     - 29.21
+     - 28.60
      - 36.57
      - 35.16
    * - g2 (mA/V2)
      - 107
      - 121.1
-     - 83.79
+     - 82.03
      - 121.1
      - 118.2
    * - g3 (mA/V3)
      - -71.34
      - -128.5
-     - -143.4
+     - -134.7
      - -138.3
      - -163.3
    * - k3 (1/A2)
      - -1444
      - -2547
-     - -7159
+     - -6600
      - -847.9
      - -923.1
    * - rl (ohm)
@@ -449,13 +452,13 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
    * - cl (fF)
      - 264.4
      - 260.9
-     - 269.5
+     - 269.6
      - 258.8
      - 252.9
    * - csrc (fF)
      - 465.8
      - 482
-     - 479
+     - 477.2
      - 455.2
      - 484.5
    * - cin (pF)
@@ -485,27 +488,27 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
    * - IIP3, model (dBm)
      - 4.122
      - 3.352
-     - 1.732
+     - 1.902
      - 5.199
      - 4.831
    * - IIP3, transistors (dBm)
      - 3.897
      - 3.266
-     - 1.528
+     - 1.680
      - 5.189
      - 4.567
    * - error (dB)
      - 0.2243
      - 0.08577
-     - 0.204
+     - 0.2216
      - 0.01021
      - 0.2639
    * - model bench time (s)
-     - 127
-     - 130
-     - 135
-     - 128
-     - 134
+     - 161
+     - 164
+     - 165
+     - 158
+     - 163
 
 The model bench's time includes its own production trim.
 

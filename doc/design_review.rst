@@ -224,8 +224,8 @@ ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
        ss_hot reaches first at 91.5 uA at code 7. At ss_cold the output peaks at 125 to
        140 uA, 0.03 dB above its value at 100 uA, and at tt at 350 to 400 uA
        (schematic). The DAC is left as drawn, and the trim now picks a code inside the
-       range where the prediction peaks there (code 4 at ss_hot on the schematic, code
-       5 at ff_hot_1v62).
+       range where the prediction peaks there (code 5 at ss_hot in the CI run and at
+       ff_hot_1v62).
      - ``make chain`` at tt and ss_cold (README), the ``aux_code`` column at every
        corner of the CI run and of the crossings, and the range runs in
        ``doc/attempts/iip3_gain_bounds.rst``.
@@ -252,7 +252,8 @@ ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
      - none
      - The least mu sits at 0.1 GHz, the sweep's lower edge.
      - No change.
-     - ``stability_mu`` at the five corners.
+     - ``stability_mu`` at the five corners (least 1.0076 at ff_cold in the CI run) and
+       at the seven crossings (least 1.0071).
    * - R24
      - blocker
      - Sizing RL for 12 dB at ss_hot with high R leaves ff_cold under 9 dB over the band.

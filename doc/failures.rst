@@ -454,11 +454,11 @@ agrees with the chain record within 0.08 dB at src and 0.35 dB at out at tt and 
 Output prediction off by more than the code's step at the hot corners
 -----------------------------------------------------------------------
 
-At ss_hot and ff_hot_1v62 the output's predicted IIP3 moves by under 0.1 dB over the
-auxiliary codes and peaks inside the range (codes 4 and 5). The two-tone reads 0.07 to
-0.20 dB under code zero at those codes, so the prediction's error there is larger than
-what the code changes. This is left open. Both corners hold the IIP3 row by more than
-6 dB.
+At ss_hot and ff_hot_1v62 the output's predicted IIP3 moves by under 0.15 dB over the
+auxiliary codes and peaks inside the range, at code 5 at both (CI run at commit b31c283
+and the crossings, core extracted). The two-tone reads 0.17 and 0.07 dB under code zero
+at that code, so the prediction's error there is larger than what the code changes.
+This is left open. Both corners hold the IIP3 row by more than 6 dB.
 
 Dense pair in the range study
 -----------------------------

@@ -43,26 +43,24 @@ macro's gain, input match and IIP3 to an SoC's top-level simulation.
 ## Results
 
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
-HOME on 2026-12-23 at commit b4ee5af, which took 983 s and whose `signoff run
+HOME on 2026-12-23 at commit b31c283, which took 1064 s and whose `signoff run
 signoff/lna.toml` ended SIGNOFF OPEN and `signoff run signoff/lna_core.toml` SIGNOFF
-PASS. An earlier run at commit 1814b94, whose circuits differ only in two comments,
-took 894 s and gave the same figures. The core (lna_cg and its three bias blocks) is
-simulated from its extracted
+PASS. The core (lna_cg and its three bias blocks) is simulated from its extracted
 layout (C only) and the buffer from its schematic, so every figure of the whole LNA is
 marked "core extracted". The trim picks its codes in each run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|---|
-| gain, least over the band (dB, core extracted) | at least 9 | 11.98 | 13.29 | 13.08 | 10.94 | 13.12 |
-| S11, greatest over the band (dB, core extracted) | at most -8 | -11.38 | -10.34 | -12.28 | -9.36 | -9.94 |
-| NF at 1.5 GHz (dB, core extracted) | at most 6 | 4.85 | 3.82 | 5.52 | 3.84 | 3.55 |
-| IIP3 at the trimmed auxiliary code (dBm, core extracted) | at least -5 | 3.90 | 3.27 | 1.53 | 5.19 | 4.57 |
+| gain, least over the band (dB, core extracted) | at least 9 | 11.98 | 13.29 | 13.00 | 10.94 | 13.12 |
+| S11, greatest over the band (dB, core extracted) | at most -8 | -11.38 | -10.34 | -12.60 | -9.36 | -9.94 |
+| NF at 1.5 GHz (dB, core extracted) | at most 6 | 4.85 | 3.82 | 5.59 | 3.84 | 3.55 |
+| IIP3 at the trimmed auxiliary code (dBm, core extracted) | at least -5 | 3.90 | 3.27 | 1.68 | 5.19 | 4.57 |
 | IIP3 at auxiliary code zero (dBm, core extracted) | | 3.31 | 2.79 | 1.85 | 4.59 | 3.90 |
-| IIP3 improvement (dB, core extracted) | at least 3 (mismatch row) | **0.59** | **0.48** | **-0.32** | **0.60** | **0.66** |
-| IM3 over the spectrum's floor (dB, core extracted) | at least 20 | 44.9 | 43.2 | 40.1 | 46.0 | 44.8 |
+| IIP3 improvement, the linearizer's benefit (dB, core extracted) | at least 3 (mismatch row) | **0.59** | **0.48** | **-0.17** | **0.60** | **0.66** |
+| IM3 over the spectrum's floor (dB, core extracted) | at least 20 | 44.9 | 43.2 | 40.5 | 46.0 | 44.8 |
 | gain at 1.5 GHz at code 8, before trim (dB, core extracted) | | 12.94 | 14.10 | 13.82 | 11.73 | 13.81 |
 | gain at 1.5 GHz at the trimmed code (dB, core extracted) | | 12.73 | 13.92 | 13.64 | 11.88 | 13.64 |
-| gain code, auxiliary code | | 0, 7 | 0, 7 | 0, 7 | 15, 7 | 0, 7 |
+| gain code, auxiliary code | | 0, 7 | 0, 7 | 0, 5 | 15, 7 | 0, 7 |
 | saturation margin at the two-tone trough (mV, core extracted) | at least 0 | 241 | 156 | 82 | 239 | 265 |
 | function gain from a supply ramp, mid-scale codes (dB, core extracted) | at least 6 (9 at tt) | 12.94 | 14.10 | 13.82 | 11.72 | 13.81 |
 | power, mid-scale codes (mW, core extracted) | at most 15 | 12.67 | | | | |
@@ -71,9 +69,9 @@ marked "core extracted". The trim picks its codes in each run.
 | buffer loop gain at 2 GHz (core extracted) | | 4.95 | 5.02 | 4.62 | 5.29 | 5.50 |
 | buffer alone, IIP3 referred to the input (dBm, schematic) | | 11.47 | 10.51 | 8.46 | 14.18 | 14.34 |
 | buffer saturation margin, buffer alone (mV, schematic) | at least 0 | 256 | 156 | 85 | 243 | 315 |
-| model IIP3 at 1.9 and 2.1 GHz (dBm, model) | | 4.12 | 3.35 | 1.73 | 5.20 | 4.83 |
-| transistors' IIP3 in the same run (dBm, core extracted) | | 3.90 | 3.27 | 1.53 | 5.19 | 4.57 |
-| model error (dB) | at most 1.5 | 0.22 | 0.09 | 0.20 | 0.01 | 0.26 |
+| model IIP3 at 1.9 and 2.1 GHz (dBm, model) | | 4.12 | 3.35 | 1.90 | 5.20 | 4.83 |
+| transistors' IIP3 in the same run (dBm, core extracted) | | 3.90 | 3.27 | 1.68 | 5.19 | 4.57 |
+| model error (dB) | at most 1.5 | 0.22 | 0.09 | 0.22 | 0.01 | 0.26 |
 | largest Maux current at the trimmed gain code (uA, core extracted) | at most 100 | 75.0 | 65.5 | 91.5 | 54.5 | 69.8 |
 | buffer gain at 0.7, 1.5, 2.5 GHz (dB, schematic) | | -0.79, -0.73, -0.63 | -0.63, -0.57, -0.44 | -0.65, -0.58, -0.43 | -1.02, -0.99, -0.93 | -0.96, -0.94, -0.89 |
 
@@ -87,9 +85,17 @@ its schematic in LVS, covers 199,630 um2 and meets its own row, S11 of the core 
 GHz at mid-scale codes. The three planted faults were caught: the buffer's supply mirror
 ratio by the power row (32.3 mW), an Maux finger on Mmain's gate by LVS, and the
 auxiliary diode at half its fingers by the auxiliary current row of the model bench (106
-to 173 uA over the corners). With that fault the model's IIP3 moved by under 0.1 dB,
-because the auxiliary device now moves the output IIP3 by under 0.7 dB at any corner.
-Misses are in bold and stand in `signoff/pending`.
+to 173 uA over the corners). With that fault the model's IIP3 moved by at most 0.13 dB
+(at ss_hot, where the trim then picked auxiliary code 2), because the auxiliary device
+moves the output IIP3 by under 0.7 dB at any corner. Misses are in bold and stand in
+`signoff/pending`.
+
+The linearizer's benefit is the improvement row above: 0.48 to 0.66 dB at tt, ss_cold,
+ff_cold and ff_cold_rhigh, where the trim keeps auxiliary code 7, and -0.17 dB at
+ss_hot, where the output's prediction peaks at code 5 and the two-tone there reads under
+code zero. The seven crossings of `doc/crossings.rst`, run on the design at commit
+e5d75ec with the core extracted, meet every row, with NF at most 5.88 dB (ss, 85 C, low
+R and C) and S11 at most -9.91 dB.
 
 The gain lands more than 1 dB above 12 dB at ss_cold, ss_hot and ff_cold_rhigh, and
 0.73 dB above at tt, at gain code 0 in each case. That code is the gain DAC's floor,
@@ -97,16 +103,17 @@ which is set by NF at ss_hot with RL at its high corner (see Resistor window). A
 ff_cold, where RL is at its low corner, the trim climbs to code 15 and stops 0.12 dB
 under 12 dB.
 
-The trim's DC fits at each auxiliary code, at the gain code chosen at each corner, give
-the pair's predicted IIP3 and Maux's current:
+The trim's prediction of the output's IIP3 at each auxiliary code, from the pair's DC
+fit at that code and the model's terms fitted at the middle code, and Maux's current, at
+the gain code chosen at each corner (`trim.iip3_predicted_code0_dbm` and the rest):
 
 | Corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | predicted IIP3 (dBm) | 4.68 | 4.92 | 5.04 | 5.14 | 5.24 | 5.32 | 5.41 | 5.48 |
-| ss_cold | predicted IIP3 (dBm) | 4.47 | 4.74 | 4.87 | 4.98 | 5.08 | 5.17 | 5.26 | 5.34 |
-| ss_hot | predicted IIP3 (dBm) | 4.91 | 5.13 | 5.23 | 5.31 | 5.38 | 5.43 | 5.46 | 5.48 |
-| ff_cold | predicted IIP3 (dBm) | 5.63 | 5.86 | 5.97 | 6.06 | 6.14 | 6.21 | 6.27 | 6.33 |
-| ff_cold_rhigh | predicted IIP3 (dBm) | 4.94 | 5.20 | 5.32 | 5.42 | 5.51 | 5.60 | 5.67 | 5.75 |
+| tt | predicted IIP3 (dBm) | 3.66 | 3.83 | 3.91 | 3.98 | 4.04 | 4.10 | 4.15 | 4.20 |
+| ss_cold | predicted IIP3 (dBm) | 2.98 | 3.14 | 3.21 | 3.27 | 3.33 | 3.38 | 3.42 | 3.46 |
+| ss_hot | predicted IIP3 (dBm) | 1.90 | 1.97 | 1.99 | 2.01 | 2.02 | 2.02 | 2.01 | 2.00 |
+| ff_cold | predicted IIP3 (dBm) | 4.75 | 4.92 | 5.00 | 5.07 | 5.13 | 5.18 | 5.23 | 5.27 |
+| ff_cold_rhigh | predicted IIP3 (dBm) | 4.29 | 4.49 | 4.58 | 4.65 | 4.72 | 4.78 | 4.83 | 4.89 |
 | tt | Maux (uA) | 0 | 13.6 | 23.6 | 33.6 | 43.7 | 54.0 | 64.4 | 75.0 |
 | ss_cold | Maux (uA) | 0 | 11.5 | 20.1 | 28.8 | 37.7 | 46.8 | 56.1 | 65.5 |
 | ss_hot | Maux (uA) | 0 | 16.8 | 29.0 | 41.2 | 53.5 | 66.0 | 78.7 | 91.5 |
@@ -126,9 +133,9 @@ and cold (ff_cold) it climbed to x = 1.79, where S11 read -8.19 dB (both with th
 extracted, the trim with `--noise` at commit a7574a2). Three changes hold both:
 
 - The gain DAC's lowest code is a floor of 120 mirror fingers, about 2.6 mA at ss_hot,
-  where x = 1.42 and NF is 5.52 dB. Code 15 adds 30 fingers, which keeps the drop
-  across RL at code 15 at ss_hot at 0.73 V. The cascode DAC rises with the code as the
-  main current does, so node x stays at 0.44 to 0.60 V (schematic).
+  where x = 1.42 and NF is 5.52 dB at auxiliary code 7. Code 15 adds 30 fingers, which
+  keeps the drop across RL at code 15 at ss_hot at 0.73 V. The cascode DAC rises with
+  the code as the main current does, so node x stays at 0.44 to 0.60 V (schematic).
 - Lin is 24 nH and Cin 20.4 pF (twelve MIM units). S11 holds -8.5 dB up to x near 2.0
   with the auxiliary device at its top code (schematic). The replica's source resistor
   is 966 ohm, 32 times Lin's 30.2 ohm.
@@ -147,6 +154,10 @@ commit 3d1e63e, with the circuits of the CI run, record Mmain at the trimmed cod
 | ss_hot | 0 | 2.64 | 10.76 | 1.42 | 0.73 | 5.52 | 13.64 |
 | ff_cold | 15 | 2.90 | 12.66 | 1.84 | 0.48 | 3.84 | 11.88 |
 | ff_cold_rhigh | 0 | 2.72 | 12.95 | 1.76 | 0.72 | 3.55 | 13.64 |
+
+Those runs picked auxiliary code 7 at every corner. The trim now picks code 5 at ss_hot,
+where the CI run reads NF 5.59 dB, 0.07 dB above code 7, because Maux's
+transconductance also lowers the noise.
 
 The contributions to the output noise at 1.5 GHz in the same runs:
 
@@ -279,7 +290,7 @@ prediction's error there is larger than what the code changes.
 Several budgets of "noolin-cg-lna architecture" are also missed, though no limit of the
 specification is: the auxiliary code is 7 at tt and ss_cold, bounded by the auxiliary
 current row, the buffer reaches 11.5 dBm against 20 dBm and its loop gain at 2 GHz 5.0
-against about 15, and a trim takes about 2 minutes against the 45 s planned. The
+against about 15, and a trim takes about 2.5 minutes against the 45 s planned. The
 trimmed gain is 1.6 to 1.9 dB above 12 dB at three corners, as the gain DAC's floor
 allows. `signoff/pending` lists the open row with its reason.
 
@@ -319,9 +330,10 @@ rather than by `dc`, because this ngspice solves every point of a DC sweep from 
 start, and a cold start of the board needs about 200 Newton iterations. One sweep at tt
 took 8711 iterations as a DC sweep and 813 as a ramp. In one run with both side by
 side on the extracted core at tt, the trim took 262 s of CPU with the DC sweep (commit
-60672f3) and 128 s with the ramp (commit a7574a2), a ratio of 2.05. In the CI run above,
-with signoff's runs sharing the eight cores, a trim took 112 to 133 s at the corners and 99
-to 121 s in the mismatch samples, and the model bench 127 to 135 s with its own trim.
+60672f3) and 128 s with the ramp (commit a7574a2), a ratio of 2.05. The model's terms
+add a 14 ns two-tone run on the board. In the CI run above, with signoff's runs sharing
+the eight cores, a trim took 141 to 159 s at the corners and 115 to 164 s in the
+mismatch samples, and the model bench 158 to 165 s with its own trim.
 
 ## Use
 
