@@ -338,7 +338,7 @@ def trim_and_text(folder, corner):
     # The gain sweep holds the auxiliary code at mid-scale, and the chosen auxiliary code
     # can lower the input resistance further. Where S11 then fails, the next code is taken.
     # The model's network, cascode and buffer terms are fitted at mid-scale for each gain code.
-    from noolin_lna import stages
+    from noolin_lna import stages   # stages imports this module
 
     board_probes = probe_board()
     for attempt, gain_code in enumerate(ranked):
