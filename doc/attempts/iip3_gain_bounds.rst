@@ -7,18 +7,21 @@ mirror fingers runs Mmain at 2.42 mA at ss_cold on the schematic (2.51 mA extrac
 22 uA/um on the 112 um pair, with k = 13.6 S/A and x = 1.64. Mmain's own g3 at
 auxiliary code zero is -0.221 A/V3 there, negative as the sizing rule asks. The trim now
 picks the auxiliary code where the model predicts the highest output IIP3. The row was
-judged again at this point, and it stays out of reach. Its best figure is the CI run's
-worst sample, given in the README.
+judged again at this point, and it stays out of reach. Its best figure is 0.27 dB, the
+worst of the 20 samples in the CI run at commit b31c283 (core extracted), where every
+sample kept auxiliary code 7.
 
 How these runs were made
 ------------------------
 
 Every run below is on the schematic at ss_cold unless a corner is named, with tones at
-1.9 and 2.1 GHz and -25 dBm each. The production trim's code was used as it stands at
-commit e5d75ec. Variants of the circuits were built as scratch copies of ``circuits/``,
-with one change set each, by a study script kept outside the repository (it is not
-committed). That script runs the trim's own pair sweep, two-tone reader and chain
-record on the copy. Its command line was::
+1.9 and 2.1 GHz and -25 dBm each. The study used the production trim's code at commit
+9fbc8a1 to pick the gain code and read every auxiliary code, so the trim's choice of
+auxiliary code (then by the pair alone) does not enter the figures. The circuits are
+those of that commit, which are the circuits of the CI run. Variants were built as
+scratch copies of ``circuits/``, with one change set each, by a study script kept
+outside the repository (it is not committed). That script runs the trim's own pair
+sweep, two-tone reader and chain record on the copy. Its command line was::
 
     python study.py --folder RUN --corner CORNER [--trim] [--gain-code 0] [--floor N]
         [--aux-scale M] [--aux-wide M] [--dense] [--linear-buffer]
