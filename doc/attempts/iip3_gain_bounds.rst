@@ -46,8 +46,10 @@ sweep, two-tone reader and chain record on the copy. Its command line was::
 
 The trim cannot run on the linear buffer, because its saturation probes look for the
 buffer's devices, so those runs hold gain code 0. The model what-ifs use the terms that
-the trim fitted at ss_cold on the schematic (``python3 -m noolin_lna.bench --corner
-ss_cold --chain``, run c10_sch_ss_cold).
+the trim fits at ss_cold on the schematic (``stages.fit_terms`` at gain code 0 and
+auxiliary code 4) and the pair's fits of the chain run at commit e5d75ec
+(``python3 -m noolin_lna.bench --corner ss_cold --chain``, run c10_sch_ss_cold), read
+by a scratch script that is not committed.
 
 Why the pair barely moves
 -------------------------
