@@ -21,7 +21,7 @@ xcin12 rf_in src sky130_fd_pr__cap_mim_m3_1 w=30 l=28 $ same unit
 * model depends on rounding. At L 0.15 the trimmed NF at ss_hot read 0.3 dB lower
 * than at L 0.2.
 xmain x gate_main src vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=121.28 ps=128.86 $ k near 10.7 S/A and x near 1.42 at 2.65 mA, the gain floor at ss_hot, 32 times the replica
-xaux x gate_aux src vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22 $ 8 times the auxiliary diode, weak inversion up to 0.1 mA
+xaux x gate_aux src vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22 $ 8 times the auxiliary diode, moderate inversion (about 1.2 uA/um) at 65 uA, code 7 at ss_cold
 xdummy1 src vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ row-end dummy, one finger
 xdummy2 src vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ row-end dummy, one finger
 
