@@ -45,7 +45,9 @@ macro's gain, input match and IIP3 to an SoC's top-level simulation.
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
 HOME on 2026-12-23 at commit b31c283, which took 1064 s and whose `signoff run
 signoff/lna.toml` ended SIGNOFF OPEN and `signoff run signoff/lna_core.toml` SIGNOFF
-PASS. The core (lna_cg and its three bias blocks) is simulated from its extracted
+PASS. A second run at commit 6168755, whose changes since are documents and comments,
+took 1210 s and gave the same figures. The core (lna_cg and its three bias blocks) is
+simulated from its extracted
 layout (C only) and the buffer from its schematic, so every figure of the whole LNA is
 marked "core extracted". The trim picks its codes in each run.
 
