@@ -6,12 +6,14 @@ lna_buffer ac gain into the mixer load
 vsupply vdd 0 {vdd}
 ireference 0 ibias_buf 50u
 rreference ibias_buf 0 1meg
+* powered up through the same 1 kohm as the code pins
+rpd 0 pd 1k
 
 * COMMON-GATE STAGE MODEL
 vstage stage 0 dc {vdd-0.8} ac 1
 rstage stage out_cg 215
 
-xdut vdd 0 out_cg ibias_buf out lna_buffer
+xdut vdd 0 out_cg ibias_buf pd out lna_buffer
 
 * MIXER LOAD
 rload out 0 1k

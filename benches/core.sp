@@ -16,7 +16,7 @@ iset bench_supply iset_d 50u
 xref_diode iset_d iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref_out iref iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* MID-SCALE CODES
+* MID-SCALE CODES, POWERED UP
 * gain 1000 and auxiliary 100 through 1 kohm
 rg3 vdd g3 1k
 rg2 0 g2 1k
@@ -25,12 +25,13 @@ rg0 0 g0 1k
 ra2 vdd a2 1k
 ra1 0 a1 1k
 ra0 0 a0 1k
+rpd 0 pd 1k
 
 * 50 OHM PORT
 vport rf_emf 0 dc 0 ac 1
 rport rf_emf rf_in 50
 
-xdut vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf lna_core
+xdut vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf lna_core
 
 * INDUCTORS
 * ideal L with the series resistance that gives Q = 8 at 1.6 GHz

@@ -18,7 +18,7 @@ xref_diode iset_d iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.1
 xref_out iref iset_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vref_sense iref_pin iref 0
 
-* MID-SCALE CODES
+* MID-SCALE CODES, POWERED UP
 * gain 1000 and auxiliary 100, driven through 1 kohm and rising with the supply
 vhigh code_high 0 pwl(0 0 200n {vdd})
 rg3 code_high g3 1k
@@ -28,13 +28,14 @@ rg0 0 g0 1k
 ra2 code_high a2 1k
 ra1 0 a1 1k
 ra0 0 a0 1k
+rpd 0 pd 1k
 
 * RF SOURCE
 * -25 dBm available from 50 ohm at 1.5 GHz, switched on after the bias has settled
 vrf rf_emf 0 dc 0 sin(0 35.57m 1.5g 1.975u)
 rsource rf_emf rf_in 50
 
-xdut rf_in out iref_pin g3 g2 g1 g0 a2 a1 a0 vdd 0 lna
+xdut rf_in out iref_pin g3 g2 g1 g0 a2 a1 a0 pd vdd 0 lna
 
 * MIXER LOAD
 rload out 0 1k

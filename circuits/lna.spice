@@ -2,10 +2,10 @@
 * The same resistance sets the DC drop at src that the replica in lna_main_bias copies.
 .param lin_l=24n lpk_l=5n ind_q=8 ind_fq=1.6e9
 
-.subckt lna rf_in out iref g3 g2 g1 g0 a2 a1 a0 vdd vss
+.subckt lna rf_in out iref g3 g2 g1 g0 a2 a1 a0 pd vdd vss
 
-xcore vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf lna_core
-xbuffer vdd vss out_cg ibias_buf out lna_buffer
+xcore vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf lna_core
+xbuffer vdd vss out_cg ibias_buf pd out lna_buffer
 
 * INPUT INDUCTOR
 llin src lin_mid {lin_l}

@@ -1,4 +1,4 @@
-.subckt lna_aux_bias vdd vss ibias_aux vrep a2 a1 a0 vga
+.subckt lna_aux_bias vdd vss ibias_aux vrep a2 a1 a0 pd vga
 
 * REFERENCE MIRROR
 xmp_ref ibias_aux ibias_aux vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=4 nf=22 ad=3.19 as=3.48 pd=28.38 ps=30.96 $ 5.6 uA sunk by lna_main_bias, 22 units of 0.26 uA, L 4 for matching at low current
@@ -47,4 +47,7 @@ xmn_nor2 code_zero a2_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xmn_nor1 code_zero a1_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmn_nor0 code_zero a0_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmn_ground vga code_zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only sinks the base current
+
+* POWER-DOWN
+xmn_park_vga vga pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vga to vss
 .ends lna_aux_bias

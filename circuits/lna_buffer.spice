@@ -1,4 +1,4 @@
-.subckt lna_buffer vdd vss out_cg ibias_buf out
+.subckt lna_buffer vdd vss out_cg ibias_buf pd out
 
 * WELL JUNCTION CARD
 * The kit's pw2dn subcircuit divides its series resistance by the area in um2, which
@@ -47,7 +47,8 @@ xsink source shifted vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24
 + ad=20.88 as=22.62 pd=150.96 ps=163.54 $ gm 35 mS into about 0.5 pF on the loop node sets the loop gain
 
 * SHIFT REFERENCE
-xrref vdd shift_ref vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, 25 uA at 1.8 V
+xms_shift shift_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the branch in power-down, 0.1 % of xrref
+xrref shift_top shift_ref vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, 25 uA at 1.8 V
 xshift_ref shift_ref shift_ref vss vss sky130_fd_pr__nfet_01v8 l=0.8 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two 2 um fingers, the unit of the reference mirror
 
@@ -80,7 +81,16 @@ xreplica vbias vbias rep_source rep_source sky130_fd_pr__nfet_01v8 l=0.16 w=6 nf
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one follower finger
 * isolated p-well to deep n-well, 3 x 9 um
 dwell_replica rep_source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27 pj=24
-xrlevel rep_source vss vss sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 14.4 kohm sets the output level
+xrlevel rep_source level_foot vss sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 14.4 kohm sets the output level
+xms_level level_foot pd_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the level resistor in power-down, 0.5 % of it
+
+* POWER-DOWN
+* This cell has pd as its only control pin, so it makes its own complement.
+xmn_pd_bar pd_bar pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmp_pd_bar pd_bar pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xmp_park_supply vbp pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ supply pfet's gate to vdd
+xmn_park_sink shifted pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink's gate to vss
+xmp_park_bias vbias pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ follower's gate line to vdd
 
 * OUTPUT COUPLING
 * 5 x 1.8 pF, keeps the series loss into 250 fF near 0.25 dB; bottom plate on the follower side

@@ -13,8 +13,8 @@ from noolin_lna.spice import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ["lna_cg", "lna_main_bias", "lna_aux_bias", "lna_cas_bias", "lna_core", "lna_buffer"]
 HIERARCHY = ["circuits/lna.spice"]
-CORE_NETS = "vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf"
-BUFFER_NETS = "vdd 0 out_cg ibias_buf out"
+CORE_NETS = "vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf"
+BUFFER_NETS = "vdd 0 out_cg ibias_buf pd out"
 
 GAIN_CODES = range(16)
 AUX_CODES = range(8)

@@ -12,7 +12,7 @@ from noolin_lna.stability import subckt_text
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER = "lna_buffer"
-PORTS = {"vdd": "vdd", "vss": "0", "out_cg": "out_cg", "ibias_buf": "ibias_buf", "out": "out"}
+PORTS = {"vdd": "vdd", "vss": "0", "out_cg": "out_cg", "ibias_buf": "ibias_buf", "pd": "pd", "out": "out"}
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 TONES = (1.9e9, 2.1e9)
 SETTLE = 4e-9
@@ -104,13 +104,14 @@ def deck(lines, devices):
 vsupply vdd 0 {{vdd}}
 ireference 0 ibias_buf 50u
 rreference ibias_buf 0 1meg
+rpd 0 pd 1k
 
 * CORE MODEL
 vtone1 stage tone_mid dc {{vdd-0.8}} sin({{vdd-0.8}} {{emf}} {TONES[0]:.6g})
 vtone2 tone_mid 0 dc 0 sin(0 {{emf}} {TONES[1]:.6g})
 rstage stage out_cg {STAGE_OHMS}
 
-xdut vdd 0 out_cg ibias_buf out lna_buffer
+xdut vdd 0 out_cg ibias_buf pd out lna_buffer
 
 * MIXER LOAD
 rload out 0 1k

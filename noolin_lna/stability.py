@@ -159,10 +159,10 @@ def loop_deck(corner, temp_c):
     if body is None:
         raise MeasurementError(f"no .subckt {BUFFER} in {netlist_file()}")
     board = bench.netlist(temp_c, corner)
-    original = "xboard_buffer vdd 0 out_cg ibias_buf out lna_buffer"
+    original = "xboard_buffer vdd 0 out_cg ibias_buf pd out lna_buffer"
     if board.count(original) != 1:
         raise MeasurementError("the trim board does not place the buffer as expected")
-    board = board.replace(original, f"xboard_buffer vdd 0 out_cg ibias_buf out loop_drive loop_gate {PROBE}")
+    board = board.replace(original, f"xboard_buffer vdd 0 out_cg ibias_buf pd out loop_drive loop_gate {PROBE}")
     board += f"""
 {probe_copy(body)}
 
@@ -193,7 +193,7 @@ vsupply vdd 0 {{vdd}}
 .include {bench.ROOT / "benches" / "pins.spice"}
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out 0 dc 0 ac 1 portnum 2 z0 50
-xdut rf_in out iref g3 g2 g1 g0 a2 a1 a0 vdd 0 lna
+xdut rf_in out iref g3 g2 g1 g0 a2 a1 a0 pd vdd 0 lna
 """
     control = []
     for gain_code in GAIN_CODES:

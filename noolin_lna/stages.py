@@ -83,9 +83,10 @@ def buffer_parameters(corner, folder, cg_op, gain_2ghz):
 
 vsupply vdd 0 {{vdd}}
 ireference 0 ibias_buf {BUFFER_BIAS:g}
+rpd 0 pd 1k
 vdrive1 out_cg drive_mid dc {cg_op:.6g} sin({cg_op:.6g} {BUFFER_TONE:g} {f1:.6g})
 vdrive2 drive_mid 0 dc 0 sin(0 {BUFFER_TONE:g} {f2:.6g})
-xbuffer vdd 0 out_cg ibias_buf out lna_buffer
+xbuffer vdd 0 out_cg ibias_buf pd out lna_buffer
 rload out 0 1k
 cload out 0 250f
 

@@ -20,7 +20,7 @@ TOY = f"""
 xaux vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends toy_cg
 
-.subckt lna_core vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf
+.subckt lna_core vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf
 xcg src vss toy_cg
 bpair vss src i = {I0} + {G1}*({V0}-v(src)) + {G2}*({V0}-v(src))*({V0}-v(src)) + {G3}*({V0}-v(src))*({V0}-v(src))*({V0}-v(src))
 rdrain pk out_cg 280
@@ -28,7 +28,7 @@ rbias ibias_buf vss 10k
 rreference vdd iref 20k
 .ends lna_core
 
-.subckt lna_buffer vdd vss out_cg ibias_buf out
+.subckt lna_buffer vdd vss out_cg ibias_buf pd out
 rcouple out_cg out 1k
 .ends lna_buffer
 """
