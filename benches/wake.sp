@@ -75,7 +75,7 @@ cpace pace_rc 0 1p
 
 .control
 set num_threads=1
-save out pd window vsupply#branch vref_sense#branch xdut.out_cg
+save out pd window vsupply#branch vref_sense#branch xdut.out_cg xdut.xcore.xmain_bias.mirror_gate xdut.xcore.xcg.gate_main xdut.xcore.xcg.gate_cas xdut.xcore.xcg.gate_aux xdut.xbuffer.gate
 
 * gain code 15, one wake-up from the supply ramp
 alterparam gb0=1
@@ -85,7 +85,7 @@ alterparam gb3=1
 reset
 tran 2p 3.021u 0 20n
 let supply_ua = (vref_sense#branch - vsupply#branch)*1e6
-wrdata wake_15.txt v(out) v(pd) v(window) supply_ua v(xdut.out_cg)
+wrdata wake_15.txt v(out) v(pd) v(window) supply_ua v(xdut.out_cg) v(xdut.xcore.xmain_bias.mirror_gate) v(xdut.xcore.xcg.gate_main) v(xdut.xcore.xcg.gate_cas) v(xdut.xcore.xcg.gate_aux) v(xdut.xbuffer.gate)
 destroy all
 
 * gain code 0, the same and a second power-down from the active state
@@ -96,7 +96,7 @@ alterparam gb3=0
 reset
 tran 2p 6.621u 0 20n
 let supply_ua = (vref_sense#branch - vsupply#branch)*1e6
-wrdata wake_0.txt v(out) v(pd) v(window) supply_ua v(xdut.out_cg)
+wrdata wake_0.txt v(out) v(pd) v(window) supply_ua v(xdut.out_cg) v(xdut.xcore.xmain_bias.mirror_gate) v(xdut.xcore.xcg.gate_main) v(xdut.xcore.xcg.gate_cas) v(xdut.xcore.xcg.gate_aux) v(xdut.xbuffer.gate)
 .endc
 
 .end

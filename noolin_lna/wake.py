@@ -6,66 +6,102 @@ from pathlib import Path
 
 import numpy as np
 
+from noolin_lna.iip3 import as_waveform
 from noolin_lna.spice import MeasurementError, read_table
-from noolin_lna.tone import tone_amplitude
 
 TONE_HZ = 1.5e9
 LEAD = 5e-9                 # the tone is on this long before each window is read
 BAND_DB = 0.5
+SETTLE_V = 0.01
 ENTRY_UA = 10.0
+RESIDUAL = 0.02             # largest RMS misfit of a window, against its tone
+MIN_POINTS_PER_PERIOD = 8
 CODES = (0, 15)
+COLUMNS = ("out", "pd", "window", "supply_ua", "out_cg", "mirror_gate", "gate_main", "gate_cas",
+           "gate_aux", "follower_gate")
+NODES = COLUMNS[4:]
+
+
+# TONE IN ONE WINDOW
+# Least squares on the simulator's own points, with a slope beside the offset: in the
+# first window after pd falls, out still drifts by a few mV as the bias settles.
+def window_tone(t, v, start, stop, frequency=TONE_HZ):
+    t, v = as_waveform(t, v)
+    inside = (t >= start) & (t <= stop)
+    periods = (stop - start) * frequency
+    if t[0] > start or t[-1] < stop:
+        raise MeasurementError(f"waveform from {t[0]:g} to {t[-1]:g} s does not cover {start:g} to {stop:g} s")
+    if periods < 3 or inside.sum() < MIN_POINTS_PER_PERIOD * periods:
+        raise MeasurementError(f"window at {start:g} s holds {inside.sum()} points for {periods:.1f} periods")
+    phase = 2 * math.pi * frequency * t[inside]
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase), t[inside] - start])
+    coefficients, *_ = np.linalg.lstsq(basis, v[inside], rcond=None)
+    amplitude = math.hypot(*coefficients[:2])
+    misfit = float(np.sqrt(np.mean((v[inside] - basis @ coefficients) ** 2)))
+    if not amplitude > 0 or misfit > RESIDUAL * amplitude:
+        raise MeasurementError(f"window at {start:g} s: misfit {misfit:.3g} V against a tone of {amplitude:.3g} V")
+    return amplitude, misfit / amplitude
 
 
 # PD EDGES AND TONE WINDOWS
 def crossings(t, v, level, rising):
     above = v > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = [i for i in index if above[i + 1] == rising]
+    index = [i for i in np.flatnonzero(above[1:] != above[:-1]) if above[i + 1] == rising]
     return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in index]
 
 
-# windows as (start, stop) of the part that is read, from the gate's own waveform
+# the part of each window that is read, from the gate's own waveform
 def windows(t, gate):
     starts = crossings(t, gate, 0.5, True)
     stops = crossings(t, gate, 0.5, False)
-    if len(starts) != len(stops) or any(stop <= start for start, stop in zip(starts, stops)):
+    if not starts or len(starts) != len(stops) or any(stop <= start for start, stop in zip(starts, stops)):
         raise MeasurementError("tone windows do not open and close in turn")
     return [(start + LEAD, stop - 1e-9) for start, stop in zip(starts, stops)]
 
 
-# One wake-up: the windows after a falling pd edge and before the next rising one. The
-# last of them is the settled reference. Returns the time of each window after the edge
-# and its amplitude against the reference in dB.
+# One entry for each time pd falls: the windows read before pd rises again, each as
+# (delay after the edge, dB against the last window, misfit), and the last window's tone,
+# which is the settled reference.
 def wake_readings(t, out, pd, gate, vdd):
     falls = crossings(t, pd, vdd / 2, False)
     rises = crossings(t, pd, vdd / 2, True)
     if not falls:
         raise MeasurementError("pd never falls")
-    readings = []
     spans = windows(t, gate)
+    readings = []
     for fall in falls:
         end = min([rise for rise in rises if rise > fall], default=t[-1])
         inside = [span for span in spans if fall < span[0] and span[1] <= end]
         if len(inside) < 2:
             raise MeasurementError(f"fewer than two tone windows after pd falls at {fall:g} s")
-        amplitudes = [tone_amplitude(t, out, TONE_HZ, *span) for span in inside]
-        reference = amplitudes[-1]
-        if not reference > 0:
-            raise MeasurementError("no tone at the settled reference")
-        readings.append([(span[0] - fall, 20 * math.log10(amplitude / reference))
-                         for span, amplitude in zip(inside, amplitudes)] + [(None, reference)])
+        fits = [window_tone(t, out, *span) for span in inside]
+        reference = fits[-1][0]
+        steps = [(span[0] - fall, 20 * math.log10(amplitude / reference), misfit)
+                 for span, (amplitude, misfit) in zip(inside, fits)]
+        readings.append({"fall": fall, "steps": steps, "reference": reference, "end": inside[-1][1]})
     return readings
 
 
-# the earliest window time from which every later window lies within the band
-def wake_time(reading):
-    steps = reading[:-1]
+# the earliest window from which every later one lies within the band
+def wake_time(steps):
     settled = steps[-1][0]
-    for delay, error in reversed(steps):
+    for delay, error, _ in reversed(steps):
         if abs(error) > BAND_DB:
             break
         settled = delay
     return settled
+
+
+# Time after the edge until the node stays within SETTLE_V of its level just before the
+# reference window. Points inside tone windows are left out, since out_cg and the
+# follower's gate carry the tone.
+def settle_time(t, v, gate, reading):
+    quiet = (t > reading["fall"]) & (t <= reading["end"]) & (np.abs(gate) < 1e-6)
+    if quiet.sum() < 10:
+        raise MeasurementError("no tone-free points between pd falling and the reference")
+    times, values = t[quiet], v[quiet]
+    off = np.flatnonzero(np.abs(values - values[-1]) > SETTLE_V)
+    return (0.0 if len(off) == 0 else times[off[-1]] - reading["fall"]), float(values[-1])
 
 
 def entry_time(t, pd, supply_ua, vdd):
@@ -84,12 +120,9 @@ def entry_time(t, pd, supply_ua, vdd):
     return t[after][over[-1] + 1] - rise
 
 
-# largest excursion of out between pd falling and the reference window, tone windows left out
-def excursion(t, out, pd, gate, vdd):
-    fall = crossings(t, pd, vdd / 2, False)[0]
-    spans = windows(t, gate)
-    reference_end = [span for span in spans if span[0] > fall][-1][1]
-    quiet = (t > fall) & (t < reference_end) & (gate < 1e-6)
+# largest excursion of out from pd falling to the reference, tone windows left out
+def excursion(t, out, gate, reading):
+    quiet = (t > reading["fall"]) & (t < reading["end"]) & (np.abs(gate) < 1e-6)
     if quiet.sum() < 10:
         raise MeasurementError("no tone-free points after pd falls")
     return float(np.abs(out[quiet]).max())
@@ -97,39 +130,60 @@ def excursion(t, out, pd, gate, vdd):
 
 def read_run(path):
     table = read_table(path)
-    if table.shape[1] != 10:
-        raise MeasurementError(f"{path}: expected out, pd, window, supply_ua and out_cg")
-    return {name: table[:, 2 * index + 1]
-            for index, name in enumerate(("out", "pd", "window", "supply_ua", "out_cg"))} | {"t": table[:, 0]}
+    if table.shape[1] != 2 * len(COLUMNS):
+        raise MeasurementError(f"{path}: expected {' '.join(COLUMNS)}")
+    run = {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    run["t"] = table[:, 0]
+    return run
+
+
+def code_figures(run, code, vdd):
+    t = run["t"]
+    readings = wake_readings(t, run["out"], run["pd"], run["window"], vdd)
+    results, misfits = {}, []
+    for number, reading in enumerate(readings, start=1):
+        label = f"code{code}" if number == 1 else f"code{code}_again"
+        results[f"wake_{label}_us"] = wake_time(reading["steps"]) * 1e6
+        for delay, error, misfit in reading["steps"][:-1]:
+            results[f"wake_{label}_at_{round(delay * 1e8) * 10}ns_db"] = error
+            misfits.append(misfit)
+    first = readings[0]
+    results[f"wake_code{code}_excursion_mv"] = excursion(t, run["out"], run["window"], first) * 1e3
+    for node in NODES:
+        settle, level = settle_time(t, run[node], run["window"], first)
+        results[f"settle_{node}_code{code}_us"] = settle * 1e6
+        results[f"level_{node}_code{code}_v"] = level
+        results[f"parked_{node}_v"] = float(np.interp(first["fall"], t, run[node]))
+    if len(readings) > 1:
+        results[f"wake_repeat_code{code}_db"] = abs(20 * math.log10(readings[-1]["reference"] / first["reference"]))
+        results[f"entry_code{code}_ns"] = entry_time(t, run["pd"], run["supply_ua"], vdd) * 1e9
+    return results, max(misfits)
+
+
+def worst(results, prefix, suffix):
+    values = [value for name, value in results.items() if name.startswith(prefix) and name.endswith(suffix)]
+    if not values:
+        raise MeasurementError(f"no figure {prefix}*{suffix}")
+    return max(values)
 
 
 def figures(folder, vdd):
-    results = {}
+    results, misfits = {}, []
     for code in CODES:
-        run = read_run(Path(folder) / f"wake_{code}.txt")
-        readings = wake_readings(run["t"], run["out"], run["pd"], run["window"], vdd)
-        for number, reading in enumerate(readings, start=1):
-            label = f"code{code}" if number == 1 else f"code{code}_again"
-            results[f"wake_{label}_us"] = wake_time(reading) * 1e6
-            for delay, error in reading[:-1]:
-                results[f"wake_{label}_at_{round(delay * 1e8) * 10}ns_db"] = error
-        results[f"wake_code{code}_excursion_mv"] = excursion(run["t"], run["out"], run["pd"], run["window"], vdd) * 1e3
-        if len(readings) > 1:
-            results[f"wake_repeat_code{code}_db"] = abs(20 * math.log10(readings[-1][-1][1] / readings[0][-1][1]))
-            results[f"entry_code{code}_ns"] = entry_time(run["t"], run["pd"], run["supply_ua"], vdd) * 1e9
-    repeats = [value for name, value in results.items() if name.startswith("wake_repeat_code")]
-    if not repeats:
-        raise MeasurementError("no run powers down twice")
-    results["wake_us"] = max(value for name, value in results.items()
-                             if name.startswith("wake_code") and name.endswith("_us") and "_at_" not in name)
-    results["wake_repeat_db"] = max(repeats)
-    results["excursion_mv"] = max(value for name, value in results.items() if name.endswith("_excursion_mv"))
+        found, misfit = code_figures(read_run(Path(folder) / f"wake_{code}.txt"), code, vdd)
+        results.update(found)
+        misfits.append(misfit)
+    results["wake_us"] = max(results[f"wake_code{code}{again}_us"] for code in CODES for again in ("", "_again")
+                             if f"wake_code{code}{again}_us" in results)
+    results["wake_repeat_db"] = worst(results, "wake_repeat_code", "_db")
+    results["excursion_mv"] = worst(results, "wake_code", "_excursion_mv")
+    results["wake_misfit"] = max(misfits)
     return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m noolin_lna.wake",
-                                     description="Wake-up time of noolin-cg-lna from the wake bench's runs.")
+                                     description="Wake-up figures of noolin-cg-lna from the wake bench's runs.")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     args = parser.parse_args(argv)
