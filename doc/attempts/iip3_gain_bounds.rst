@@ -266,6 +266,90 @@ The best candidate within the rows, floor 96 with Maux and its diode twice as wi
 ss_hot and 95.5 uA of Maux there, and lowers the output IIP3 at ss_cold from 3.61 to
 2.52 dBm at the trimmed code. It was not adopted.
 
+Auxiliary device driven from its source
+---------------------------------------
+
+Maux shares src and x with Mmain, so it adds its own g2 to the pair as well as its g3.
+To first order in the network term, the cubic that Maux adds at src is g3a - (2/3) (2 g2m
+g2a + g2a^2) Re Z, where Re Z is the summed network term of about 51 ohm and g2m = 0.105
+A/V2 is Mmain's g2 at the floor. Maux makes the cubic at src less negative only if g3a/g2a
+exceeds (2/3) (2 g2m + g2a) Re Z, which is 7.1 V^-1 plus 34 ohm times g2a. An ideal device
+deep in weak inversion, driven from its source, has a slope of I/UT and g3/g2 = 1/(3 UT),
+or 16.6 V^-1 at -40 C.
+
+The kit's nfet_01v8 was probed alone at ss and -40 C, driven from its source. The body is
+held at 0 V, the gate at the level that gives 65 uA with the source at 0 V, and the drain
+at 0.5 V. The source is swept over +-36 mV in 0.5 mV steps. The drain current is fitted to
+a cubic in u = -vs over the trim's window of +-36 mV, so a rising source voltage lowers
+the drain current and g1, g2 and g3 come out positive, as in the pair's own fits. The
+figures come from the schematic (kit device alone) and were printed by
+``PYTHONPATH=. python3 benches/attempts/probe_source_driven.py`` at commit a655d38.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vg (V)
+     - I (uA)
+     - g1 (mS)
+     - g1 UT / I
+     - g2 (A/V2)
+     - g3 (A/V3)
+     - g3/g2 (V^-1)
+     - Threshold (V^-1)
+     - Net at src (A/V3)
+   * - 56 um, 16 x 3.5 um, L 0.15 (drawn Maux)
+     - 0.730
+     - 65.0
+     - 1.89
+     - 0.585
+     - 0.0246
+     - 0.163
+     - 6.62
+     - 7.98
+     - -0.033
+   * - 448 um, 128 x 3.5 um, L 0.15
+     - 0.650
+     - 65.0
+     - 2.32
+     - 0.717
+     - 0.0414
+     - 0.399
+     - 9.63
+     - 8.55
+     - +0.045
+   * - 448 um, 128 x 3.5 um, L 0.3
+     - 0.642
+     - 65.0
+     - 2.25
+     - 0.696
+     - 0.0396
+     - 0.386
+     - 9.74
+     - 8.49
+     - +0.050
+
+UT is 20.09 mV, so the slope factors n = I/(g1 UT) are 1.71, 1.39 and 1.44. The net term
+at src is g3 - (2/3) (2 g2m g2 + g2^2) Re Z. Over +-10 mV (``--half-window 0.01 --folder
+build/probe_10mv``) the ratios read 6.80, 9.95 and 10.06 V^-1 against thresholds of 7.96,
+8.46 and 8.40 V^-1, which leaves every comparison as it is.
+
+The drawn Maux reads 6.6 V^-1 against a threshold of 8.0 V^-1 and adds -0.033 A/V3 at src
+to first order, so it gains nothing there. The pair's own fitted steps from code 0 to 7
+(0.085 A/V3 and 0.015 A/V2) give a ratio of 5.7 V^-1 and about the same net term. The src
+IIP3 of the drawn pair still rises 0.59 dB from code 0 to 7, so that rise must come from
+terms the criterion leaves out, such as the added g1 and the imaginary part of the network
+term. The probe does not separate them.
+
+Eight times the width, at L = 0.15 or 0.3, clears the threshold by 1.1 and 1.25 V^-1. Its
+net term at src is +0.045 to +0.050 A/V3 at 65 uA, under a tenth of the +0.55 A/V3 that
+nulls src. Even at 448 um the slope is near I/(1.4 UT). The window alone takes an ideal
+device only from 16.6 to 15.8 V^-1, so the distance from the ideal lies in the kit's
+device and not in the fit. The wider devices would also put eight times the drawn width on
+src and x, where four times the width already lowered the output IIP3 at code zero by 0.4
+dB. They were probed alone and were not run in the pair. Neither changes the conclusion
+below.
+
 Conclusion
 ----------
 
