@@ -23,7 +23,7 @@ set aux_dac_columns 8
 # drain net and number of single-finger units, the reference diode among them
 set aux_dac {ibias_aux 22 dac_base 2 dac_bit0 6 dac_bit1 12 dac_bit2 24}
 
-# other mirror devices of lna_main_bias: name, drain, fingers (gate iref, source vdd)
+# other mirror devices of lna_main_bias: name, drain, fingers (gate mirror_gate, source vdd)
 set mirrors {
     xmp_ref iref 80
     xmp_buf ibias_buf 80
@@ -40,6 +40,10 @@ set mirrors {
     xmp_cas0 cas_bit0 1
 }
 set mirror_chunk 16
+# pfet of the power-down link, placed with the mirrors (same table form as below)
+set mirror_link {
+    xms_link_p pfet 4 0.15 1 iref pd mirror_gate
+}
 
 # small devices: name, type, finger width, length, fingers, drain, gate, source
 set switches {
@@ -100,6 +104,9 @@ set logic_p {
     xmp_nor2 pfet 0.84 0.15 1 nor_mid2 a2_buf vdd
     xmp_nor1 pfet 0.84 0.15 1 nor_mid1 a1_buf nor_mid2
     xmp_nor0 pfet 0.84 0.15 1 code_zero a0_buf nor_mid1
+    xmp_pd_bar pfet 0.84 0.15 1 pd_bar pd vdd
+    xmp_park_gate pfet 0.84 0.15 1 mirror_gate pd_bar vdd
+    xmp_park_vcas pfet 0.84 0.15 1 vcas pd_bar vdd
 }
 set logic_n {
     xmn_g0_bar nfet 0.42 0.15 1 g0_bar g0 vss
@@ -120,6 +127,9 @@ set logic_n {
     xmn_nor1 nfet 0.42 0.15 1 code_zero a1_buf vss
     xmn_nor0 nfet 0.42 0.15 1 code_zero a0_buf vss
     xmn_ground nfet 0.42 0.15 1 vga code_zero vss
+    xmn_pd_bar nfet 0.42 0.15 1 pd_bar pd vss
+    xmn_park_vgm nfet 0.42 0.15 1 vgm pd vss
+    xmn_park_vga nfet 0.42 0.15 1 vga pd vss
 }
 set analog_n {
     xmn_rep nfet 3.5 0.15 1 rep_drain vgm vrep
@@ -130,6 +140,9 @@ set analog_n {
     xmn_stack_foot nfet 0.42 1.22 1 stack_mid ibias_cas stack_source
     xmn_aux_diode nfet 2 1 1 aux_diode aux_diode vss
     xmn_aux_out nfet 2 1 1 ibias_aux aux_diode vss
+    xms_link_n nfet 4 0.15 1 iref pd_bar mirror_gate
+    xms_rep_stack nfet 4 0.15 1 rep_stack_foot pd_bar vss
+    xms_stack nfet 4 0.15 1 stack_foot pd_bar vss
 }
 
 # resistors: name, width, length, first terminal, second terminal (body on vss)
@@ -140,9 +153,9 @@ set resistors {
     xrfeed_aux 0.69 20 vga gate_aux
     xrfeed_cas 0.69 20 vcas gate_cas
     xr_gate_line 1.41 3 ibias_cas vcas
-    xr_stack 0.69 10 stack_source vss
+    xr_stack 0.69 10 stack_source stack_foot
     xr_rep 2.85 7.22 vrep vss
-    xr_rep_stack 0.69 10 rep_stack_source vss
+    xr_rep_stack 0.69 10 rep_stack_source rep_stack_foot
 }
 
 # MIM capacitors: name, width, length, top plate, bottom plate
@@ -154,9 +167,9 @@ foreach gate {main aux} {
 }
 set cas_caps {}
 foreach index {1 2 3} { lappend cas_caps xcbyp_cas$index 30 28 gate_cas vss }
-lappend cas_caps xc_ref 20 20 iref vdd
+lappend cas_caps xc_ref 20 20 mirror_gate vdd
 
-set ports {vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 ibias_buf}
+set ports {vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf}
 
 # DRAWING RULES
 # Metal3 risers and metal2 tracks keep a 0.9 um pitch, which clears the 0.4 um spacing
@@ -797,15 +810,16 @@ row [mos_items $logic_n] -tap p
 row [mos_items $logic_p] -tap n -well 1
 row [mos_items $switches] -tap n -well 1
 row [mos_items [concat $bias_switches $aux_switches]] -tap n -well 1
-dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac $gain_dac_columns iref
+dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac $gain_dac_columns mirror_gate
 
 # mirror devices, split into devices of at most mirror_chunk fingers
-set items {}
+# The link's pfet leads the first line, whose channel already carries iref and mirror_gate.
+set items [mos_items $mirror_link]
 foreach {name drain fingers} $mirrors {
     set part 0
     while {$fingers > 0} {
         set size [expr {min($fingers, $mirror_chunk)}]
-        lappend items [list mos ${name}_$part pfet $mirror_finger_w $mirror_l $size iref $drain vdd]
+        lappend items [list mos ${name}_$part pfet $mirror_finger_w $mirror_l $size mirror_gate $drain vdd]
         incr fingers -$size
         incr part
     }
