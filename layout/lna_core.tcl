@@ -40,10 +40,6 @@ set mirrors {
     xmp_cas0 cas_bit0 1
 }
 set mirror_chunk 16
-# pfet of the power-down link, placed with the mirrors (same table form as below)
-set mirror_link {
-    xms_link_p pfet 4 0.15 1 iref pd mirror_gate
-}
 
 # small devices: name, type, finger width, length, fingers, drain, gate, source
 set switches {
@@ -140,9 +136,15 @@ set analog_n {
     xmn_stack_foot nfet 0.42 1.22 1 stack_mid ibias_cas stack_source
     xmn_aux_diode nfet 2 1 1 aux_diode aux_diode vss
     xmn_aux_out nfet 2 1 1 ibias_aux aux_diode vss
+}
+# power-down switches, the nfets placed in the resistor row and the pfet among the mirrors
+set power_switches {
     xms_link_n nfet 4 0.15 1 iref pd_bar mirror_gate
     xms_rep_stack nfet 4 0.15 1 rep_stack_foot pd_bar vss
     xms_stack nfet 4 0.15 1 stack_foot pd_bar vss
+}
+set mirror_link {
+    xms_link_p pfet 4 0.15 1 iref pd mirror_gate
 }
 
 # resistors: name, width, length, first terminal, second terminal (body on vss)
@@ -802,7 +804,8 @@ drc off
 row [cap_items $input_caps] -pad 0.7
 pair_row
 row [list [list mos xcas nfet $cas_finger_w $cas_l $cas_fingers gate_cas out_cg x]] -tap p
-row [res_items $resistors]
+# The resistor row has no taps of its own, so the power-down nfets bring theirs.
+row [concat [res_items $resistors] [list {tap p vss}] [mos_items $power_switches] [list {tap p vss}]]
 row [cap_items $gate_caps] -pad 0.7
 row [cap_items $cas_caps] -pad 0.7
 row [mos_items $analog_n] -tap p
