@@ -17,8 +17,7 @@ ENTRY_UA = 10.0
 RESIDUAL = 0.02             # largest RMS misfit of a window, against its tone
 MIN_POINTS_PER_PERIOD = 8
 CODES = (0, 15)
-COLUMNS = ("out", "pd", "window", "supply_ua", "out_cg", "mirror_gate", "gate_main", "gate_cas",
-           "gate_aux", "follower_gate")
+COLUMNS = ("out", "pd", "window", "supply_ua", "out_cg", "iref", "vgm", "vcas", "vga", "follower_gate")
 NODES = COLUMNS[4:]
 
 
