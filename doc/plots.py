@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from noolin_lna import bench, model
+from noolin_lna import bench, board, model
 
 BUILD = Path("build")
 DOC = Path(__file__).parent
@@ -58,7 +58,7 @@ def chain():
         folder = BUILD / "chain" / corner
         predicted = chain_predictions(folder)
         for column, node in enumerate(("src", "out_cg", "out")):
-            values = [bench.two_tone(folder, f"chain{code}", bench.PIN_DBM, column)["iip3_dbm"]
+            values = [bench.two_tone(folder, f"chain{code}", board.PIN_DBM, column)["iip3_dbm"]
                       for code in bench.AUX_CODES]
             line, = axis.plot(list(bench.AUX_CODES), values, marker="o", label=node)
             axis.plot(list(bench.AUX_CODES), [row[column] for row in predicted], linestyle="--",
@@ -80,12 +80,12 @@ def spacing():
     values = []
     for spacing_mhz in spacings:
         tones, window = model.spacing_tones(spacing_mhz)
-        values.append(bench.two_tone(folder, f"model_spacing{spacing_mhz}", bench.PIN_DBM, 0, tones, window)["iip3_dbm"])
+        values.append(bench.two_tone(folder, f"model_spacing{spacing_mhz}", board.PIN_DBM, 0, tones, window)["iip3_dbm"])
     axis.semilogx(spacings, values, marker="o", label="model")
     checked = []
     for spacing_mhz in model.SPACINGS_CHECKED_MHZ:
         tones, window = model.spacing_tones(spacing_mhz)
-        checked.append(bench.two_tone(folder, f"spacing{spacing_mhz}", bench.PIN_DBM, 0, tones, window)["iip3_dbm"])
+        checked.append(bench.two_tone(folder, f"spacing{spacing_mhz}", board.PIN_DBM, 0, tones, window)["iip3_dbm"])
     axis.semilogx(model.SPACINGS_CHECKED_MHZ, checked, "s", label="transistors, core extracted")
     axis.set_xticks(spacings, [str(value) for value in spacings])
     axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())

@@ -5,10 +5,10 @@ import sys
 import time
 from pathlib import Path
 
-from noolin_lna import bench, fit, spice, stages
+from noolin_lna import bench, board, fit, spice, stages
 from noolin_lna.spice import MeasurementError
 
-ROOT = bench.ROOT
+ROOT = board.ROOT
 MODEL_SOURCE = ROOT / "model" / "lna.va"
 MODEL_NAME = "lnamodel"
 
@@ -33,16 +33,16 @@ def compile_model(folder):
     return target
 
 
-def model_two_tone(folder, parameters, label, tones=bench.TONES, window=bench.WINDOW, pin_dbm=bench.PIN_DBM):
-    stop = bench.SETTLE + window
+def model_two_tone(folder, parameters, label, tones=board.TONES, window=board.WINDOW, pin_dbm=board.PIN_DBM):
+    stop = board.SETTLE + window
     text = f"""* noolin-cg-lna model, two tones
 .control
 pre_osdi lna.osdi
 .endc
 {fit.model_card(MODEL_NAME, parameters)}
 
-vtone1 rf_emf tone_mid dc 0 sin(0 {bench.tone_emf(pin_dbm):.6g} {tones[0]:.6g})
-vtone2 tone_mid 0 dc 0 sin(0 {bench.tone_emf(pin_dbm):.6g} {tones[1]:.6g})
+vtone1 rf_emf tone_mid dc 0 sin(0 {board.tone_emf(pin_dbm):.6g} {tones[0]:.6g})
+vtone2 tone_mid 0 dc 0 sin(0 {board.tone_emf(pin_dbm):.6g} {tones[1]:.6g})
 rsource rf_emf rf_in 50
 nlna rf_in out {MODEL_NAME}
 rload out 0 1k
@@ -50,7 +50,7 @@ cload out 0 250f
 
 .control
 set num_threads=1
-tran {bench.STEP:.6g} {stop:.6g} 0 {bench.STEP:.6g}
+tran {board.STEP:.6g} {stop:.6g} 0 {board.STEP:.6g}
 linearize
 wrdata tone_{label}.txt v(out)
 .endc
@@ -66,7 +66,7 @@ def spacing_tones(spacing_mhz):
     # Every tone and product falls on the grid of the two tones' common divisor. Eight bins to
     # each step of that grid leave most bins between products, where the floor's median is read.
     step = math.gcd(round(tones[0] / 1e6), round(tones[1] / 1e6)) * 1e6
-    return tones, max(bench.WINDOW, 8 / step)
+    return tones, max(board.WINDOW, 8 / step)
 
 
 # BENCH
@@ -105,9 +105,9 @@ def record_spacing(folder, corner):
     for spacing in SPACINGS_CHECKED_MHZ:
         tones, window = spacing_tones(spacing)
         label = f"spacing{spacing}"
-        control = bench.tone_control(gain_code, [(label, aux_code, bench.PIN_DBM)], ["out"], tones, window)
-        spice.run(bench.deck(text, "\n".join(control)), folder, f"transistor_{label}", timeout_s=SPACING_TIMEOUT)
-        checked[spacing] = bench.two_tone(folder, label, bench.PIN_DBM, 0, tones, window)
+        control = bench.tone_control(gain_code, [(label, aux_code, board.PIN_DBM)], ["out"], tones, window)
+        spice.run(board.deck(text, "\n".join(control)), folder, f"transistor_{label}", timeout_s=SPACING_TIMEOUT)
+        checked[spacing] = bench.two_tone(folder, label, board.PIN_DBM, 0, tones, window)
     lines = [f"gain_code = {gain_code}", f"aux_code = {aux_code}",
              "spacing_mhz  model_iip3_dbm  transistor_iip3_dbm  (floor margins, dB)"]
     for spacing in SPACINGS_MHZ:
@@ -124,14 +124,14 @@ def record_spacing(folder, corner):
 
 
 def main():
-    parser = bench.command_line("Verilog-A model of noolin-cg-lna against its transistors", "build/model")
+    parser = board.command_line("Verilog-A model of noolin-cg-lna against its transistors", "build/model")
     parser.add_argument("--spacing", action="store_true",
                         help="record the model's IIP3 against tone spacing about 1.6 GHz")
     arguments = parser.parse_args()
     started = time.time()
     try:
         if arguments.extracted:
-            bench.use_extracted_core()
+            board.use_extracted_core()
         if arguments.spacing:
             print("\n".join(record_spacing(arguments.folder, arguments.corner)))
             return 0

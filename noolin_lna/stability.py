@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from noolin_lna import bench, spice
+from noolin_lna import board, spice
 from noolin_lna.spice import MeasurementError
 
 GAIN_CODES = (0, 8, 15)
@@ -140,7 +140,7 @@ def probe_copy(text):
 def netlist_file():
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"])
-    return bench.ROOT / "circuits" / f"{BUFFER}.spice"
+    return board.ROOT / "circuits" / f"{BUFFER}.spice"
 
 
 def deck(text, control):
@@ -148,7 +148,7 @@ def deck(text, control):
 
 
 def code_lines(gain_code, aux_code):
-    return [f"alterparam {item}" for item in bench.code_params(gain_code, aux_code).split()]
+    return [f"alterparam {item}" for item in board.code_params(gain_code, aux_code).split()]
 
 
 # LOOP DECK
@@ -158,12 +158,12 @@ def loop_deck(corner, temp_c):
     body = subckt_text(netlist_file(), BUFFER)
     if body is None:
         raise MeasurementError(f"no .subckt {BUFFER} in {netlist_file()}")
-    board = bench.netlist(temp_c, corner)
+    text = board.netlist(temp_c, corner)
     original = "xboard_buffer vdd 0 out_cg ibias_buf pd out lna_buffer"
-    if board.count(original) != 1:
+    if text.count(original) != 1:
         raise MeasurementError("the trim board does not place the buffer as expected")
-    board = board.replace(original, f"xboard_buffer vdd 0 out_cg ibias_buf pd out loop_drive loop_gate {PROBE}")
-    board += f"""
+    text = text.replace(original, f"xboard_buffer vdd 0 out_cg ibias_buf pd out loop_drive loop_gate {PROBE}")
+    text += f"""
 {probe_copy(body)}
 
 * LOOP PROBE
@@ -181,16 +181,16 @@ iloop 0 loop_gate dc 0 ac 0
                         "alter @vloop[acmag] = 0", "alter @iloop[acmag] = 1",
                         f"ac {LOOP_SWEEP}", f"wrdata loop_{label}_i.txt v(loop_gate) i(vloop)",
                         "destroy all"]
-    return deck(board, "\n".join(control))
+    return deck(text, "\n".join(control))
 
 
 # TWO-PORT DECK
 def mu_deck(corner):
-    lines = spice.header_and_netlist([bench.ROOT / "circuits" / f"{leaf}.spice" for leaf in bench.SCHEMATIC], corner)
-    lines += [f".include {bench.ROOT / path}" for path in bench.HIERARCHY]
+    lines = spice.header_and_netlist([board.ROOT / "circuits" / f"{leaf}.spice" for leaf in board.SCHEMATIC], corner)
+    lines += [f".include {board.ROOT / path}" for path in board.HIERARCHY]
     text = "* noolin-cg-lna two-port\n" + "\n".join(lines) + f"""
 vsupply vdd 0 {{vdd}}
-.include {bench.ROOT / "benches" / "pins.spice"}
+.include {board.ROOT / "benches" / "pins.spice"}
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out 0 dc 0 ac 1 portnum 2 z0 50
 xdut rf_in out iref g3 g2 g1 g0 a2 a1 a0 pd vdd 0 lna
@@ -221,7 +221,7 @@ def read_mu(path):
 
 def run(folder, corner):
     folder = Path(folder)
-    temp_c = bench.corner_temperature(corner)
+    temp_c = board.corner_temperature(corner)
     spice.run(mu_deck(corner), folder, "mu")
     spice.run(loop_deck(corner, temp_c), folder, "loop")
     figures = {}

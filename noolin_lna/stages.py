@@ -1,6 +1,6 @@
 import math
 
-from noolin_lna import bench, fit, iip3, spice
+from noolin_lna import board, fit, iip3, spice
 from noolin_lna.spice import MeasurementError
 
 AC_HZ = 2.0e9                       # the load and src capacitances are read at band top
@@ -14,11 +14,11 @@ BUFFER_BIAS = 50e-6
 # forced, as the trim reads the pair; the buffer is read alone, driven at out_cg.
 # The sweep leaves vforce at the operating point of src, with the relays as the AC run needs.
 def core_control(gain_code, aux_code):
-    control = [f"alterparam {line}" for line in bench.code_params(gain_code, aux_code).split()]
+    control = [f"alterparam {line}" for line in board.code_params(gain_code, aux_code).split()]
     control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "alterparam acmag=0",
                 "reset", "op", "let src_op = v(src)", "let cg_op = v(out_cg)",
                 'echo "src_op = $&src_op"', 'echo "cg_op = $&cg_op"']
-    control += bench.pair_sweep_control("model_pair.txt", ["v(out_cg)"])
+    control += board.pair_sweep_control("model_pair.txt", ["v(out_cg)"])
     control += ["reset", "alter @vforce[acmag] = 1",
                 f"ac lin 1 {AC_HZ:.6g} {AC_HZ:.6g}"]
     for name, vector in (("src", "v(src)"), ("rf", "v(rf_in)"), ("cg", "v(out_cg)"),
@@ -26,27 +26,27 @@ def core_control(gain_code, aux_code):
         control += [f"let {name}_re = real({vector})", f"let {name}_im = imag({vector})",
                     f'echo "{name}_re = $&{name}_re"', f'echo "{name}_im = $&{name}_im"']
     control += [f"alterparam force_tone={SRC_TONE:g}", "reset", "save src out_cg",
-                f"tran {bench.STEP:.6g} {bench.SETTLE + bench.WINDOW:.6g} 0 {bench.STEP:.6g}",
+                f"tran {board.STEP:.6g} {board.SETTLE + board.WINDOW:.6g} 0 {board.STEP:.6g}",
                 "linearize", "wrdata model_force.txt v(src) v(out_cg)"]
     return control
 
 
 def phasor(result, name):
-    return complex(bench.measure(result, f"{name}_re"), bench.measure(result, f"{name}_im"))
+    return complex(board.measure(result, f"{name}_re"), board.measure(result, f"{name}_im"))
 
 
 def core_parameters(text, folder, gain_code, aux_code):
-    result = spice.run(bench.deck(text, "\n".join(core_control(gain_code, aux_code))), folder, "model_core")
+    result = spice.run(board.deck(text, "\n".join(core_control(gain_code, aux_code))), folder, "model_core")
     data = spice.read_table(folder / "model_pair.txt", ncols=4)
-    src_op = bench.measure(result, "src_op")
+    src_op = board.measure(result, "src_op")
     u = src_op - data[:, 0]
-    _, g1, g2, g3 = fit.cubic(u, data[:, 1], bench.HALF_WINDOW)
-    _, h1, _, _ = fit.cubic(u, data[:, 3], bench.HALF_WINDOW)
+    _, g1, g2, g3 = fit.cubic(u, data[:, 1], board.HALF_WINDOW)
+    _, h1, _, _ = fit.cubic(u, data[:, 3], board.HALF_WINDOW)
 
-    lin = bench.lumped_value("lin_l")
-    lpk = bench.lumped_value("lpk_l")
-    rlin = 2 * math.pi * bench.lumped_value("ind_fq") * lin / bench.lumped_value("ind_q")
-    rpk = 2 * math.pi * bench.lumped_value("ind_fq") * lpk / bench.lumped_value("ind_q")
+    lin = board.lumped_value("lin_l")
+    lpk = board.lumped_value("lpk_l")
+    rlin = 2 * math.pi * board.lumped_value("ind_fq") * lin / board.lumped_value("ind_q")
+    rpk = 2 * math.pi * board.lumped_value("ind_fq") * lpk / board.lumped_value("ind_q")
     rl = fit.load_resistance(g1, h1) - rpk
     if rl <= 0:
         raise MeasurementError(f"load resistance {rl:g} ohm from the DC fits is not positive")
@@ -61,23 +61,23 @@ def core_parameters(text, folder, gain_code, aux_code):
     cl = fit.load_capacitance(cg / src, g1, rl, rpk, lpk, AC_HZ)
 
     # two tones on src alone: what the pair's DC cubic leaves of the IM3 at out_cg
-    f1, f2 = bench.TONES
+    f1, f2 = board.TONES
     data = spice.read_table(folder / "model_force.txt", ncols=4)
-    window = (bench.SETTLE, bench.SETTLE + bench.WINDOW)
+    window = (board.SETTLE, board.SETTLE + board.WINDOW)
     source, _ = iip3.phasors(data[:, 0], data[:, 1] - src_op, (f1, f2), *window)
     out_cg, _ = iip3.phasors(data[:, 0], data[:, 3], (f1, 2 * f1 - f2), *window)
     k3 = fit.cascode_cubic(source, out_cg, g1, g3, fit.load_impedance(rl, rpk, lpk, cl, f1),
                            fit.load_impedance(rl, rpk, lpk, cl, 2 * f1 - f2))
     return {"cin": cin, "lin": lin, "rlin": rlin, "csrc": csrc, "g1": g1, "g2": g2, "g3": g3, "k3": k3,
-            "rl": rl, "lpk": lpk, "rpk": rpk, "cl": cl}, abs(out / cg), bench.measure(result, "cg_op")
+            "rl": rl, "lpk": lpk, "rpk": rpk, "cl": cl}, abs(out / cg), board.measure(result, "cg_op")
 
 
 def buffer_parameters(corner, folder, cg_op, gain_2ghz):
     # Two tones at out_cg at the level the core gives them; the buffer's IM2 and IM3 over its
     # gain set b2 and b3 with the sign of their part in phase with the fundamental.
-    lines = spice.header_and_netlist(bench.local_leaves, corner)
-    stop = bench.SETTLE + bench.WINDOW
-    f1, f2 = bench.TONES
+    lines = spice.header_and_netlist(board.local_leaves, corner)
+    stop = board.SETTLE + board.WINDOW
+    f1, f2 = board.TONES
     text = f"""* lna_buffer alone, two tones at out_cg
 {chr(10).join(lines)}
 
@@ -93,7 +93,7 @@ cload out 0 250f
 .control
 set num_threads=1
 save out_cg out
-tran {bench.STEP:.6g} {stop:.6g} 0 {bench.STEP:.6g}
+tran {board.STEP:.6g} {stop:.6g} 0 {board.STEP:.6g}
 linearize
 wrdata model_buffer.txt v(out_cg) v(out)
 .endc
@@ -101,7 +101,7 @@ wrdata model_buffer.txt v(out_cg) v(out)
 """
     spice.run(text, folder, "model_buffer")
     data = spice.read_table(folder / "model_buffer.txt", ncols=4)
-    window = (data[:, 0], bench.SETTLE, stop)
+    window = (data[:, 0], board.SETTLE, stop)
     (x1, x2), _ = iip3.phasors(window[0], data[:, 1] - cg_op, (f1, f2), *window[1:])
     (y1, _, y3, y2), _ = iip3.phasors(window[0], data[:, 3], (f1, f2, 2 * f1 - f2, f2 - f1), *window[1:])
     gain = y1 / x1

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from noolin_lna import bench, spice
+from noolin_lna import bench, board, spice
 from noolin_lna.spice import MeasurementError
 
 G1 = 0.022
@@ -9,7 +9,7 @@ G2 = 0.06
 G3 = -0.11
 V0 = 0.04
 # Lin's resistance at DC, from the top cell's lumped values
-R_LIN = 2 * np.pi * bench.lumped_value("ind_fq") * bench.lumped_value("lin_l") / bench.lumped_value("ind_q")
+R_LIN = 2 * np.pi * board.lumped_value("ind_fq") * board.lumped_value("lin_l") / board.lumped_value("ind_q")
 # the pair's own current at V0 flows through Lin and the closed relay, so V0 is the operating point
 I0 = V0 / (R_LIN + 1e-3)
 
@@ -39,8 +39,8 @@ TOY_AUX = [("xboard_core.xcg.xaux", "sky130_fd_pr__nfet_01v8")]
 
 def toy_text():
     lines, corner = spice.local_header("tt")
-    lines.append(f".include {bench.ROOT / 'circuits' / 'lna.spice'}")
-    return "* toy board\n" + "\n".join(lines) + TOY + bench.board(corner["temp"])
+    lines.append(f".include {board.ROOT / 'circuits' / 'lna.spice'}")
+    return "* toy board\n" + "\n".join(lines) + TOY + board.circuit(corner["temp"])
 
 
 def test_sweep_returns_the_pair_and_not_the_inductor(tmp_path):
@@ -60,13 +60,13 @@ def test_sweep_with_inductor_attached_is_wrong(tmp_path):
 
 
 def test_code_parameters():
-    assert bench.code_params(8, 4) == "gb0=0 gb1=0 gb2=0 gb3=1 ab0=0 ab1=0 ab2=1"
-    assert bench.code_params(5, 3) == "gb0=1 gb1=0 gb2=1 gb3=0 ab0=1 ab1=1 ab2=0"
+    assert board.code_params(8, 4) == "gb0=0 gb1=0 gb2=0 gb3=1 ab0=0 ab1=0 ab2=1"
+    assert board.code_params(5, 3) == "gb0=1 gb1=0 gb2=1 gb3=0 ab0=1 ab1=1 ab2=0"
 
 
 def test_tone_level():
     # -25 dBm available from 50 ohm is 35.57 mV of EMF per tone
-    assert bench.tone_emf() == pytest.approx(35.57e-3, rel=1e-3)
+    assert board.tone_emf() == pytest.approx(35.57e-3, rel=1e-3)
 
 
 def test_garbled_sweep_fails(tmp_path):
@@ -77,7 +77,7 @@ def test_garbled_sweep_fails(tmp_path):
 
 def test_noise_listing(tmp_path):
     # a hand-written excerpt of ngspice's noise1 plot, totals of 0.36, 0.25 and 0.25 in power
-    (tmp_path / "noise.txt").write_text((bench.ROOT / "tests/cases/noise_listing.txt").read_text())
+    (tmp_path / "noise.txt").write_text((board.ROOT / "tests/cases/noise_listing.txt").read_text())
     listing = dict(bench.noise_listing(tmp_path))
     assert listing == pytest.approx({"xboard_core.xcg.xmain": 0.36,
                                      "xboard_core.xcg.xrl1": 0.25, "rsource": 0.25})

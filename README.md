@@ -298,7 +298,8 @@ allows. `signoff/pending` lists the open row with its reason.
 
 ## Production trim
 
-The trim runs as a tester would (`noolin_lna/bench.py`).
+The trim runs as a tester would (`noolin_lna/bench.py`), on a test board that the model
+and stability benches share (`noolin_lna/board.py`).
 
 - The sixteen gain codes are swept on AC with the auxiliary code at mid-scale. The codes
   whose S11 stays at or below -8 dB over 0.7 to 2.5 GHz are ranked by their distance
