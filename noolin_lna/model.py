@@ -91,7 +91,6 @@ def run(folder, corner):
         "model_floor_margin_db": model["floor_margin_db"],
         "gain_code": figures["gain_code"],
         "aux_code": figures["aux_code"],
-        "maux_ua_max": max(figures[f"maux_ua_code{code}"] for code in bench.AUX_CODES),
     }
     result.update({f"model_{key}": value for key, value in parameters.items()})
     return result

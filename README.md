@@ -338,6 +338,29 @@ add a 14 ns two-tone run on the board. In the CI run above, with signoff's runs 
 the eight cores, a trim took 141 to 159 s at the corners and 115 to 164 s in the
 mismatch samples, and the model bench 158 to 165 s with its own trim.
 
+## Auxiliary current
+
+The aux_current row holds Maux's current to the 0.1 mA that the DAC table allows. A short
+command bench reads it (`noolin_lna/aux_current.py`), so the half-diode fault, which
+reruns the row at every corner, no longer reruns a trim. On the trim's test board with
+pd low and auxiliary code 7, the bench runs a 2 us transient at gain codes 0 and 15 and
+sums Maux's fingers at its end, each in magnitude, found by their gate and channel nets
+as the trim finds them. The current is read from a transient because a failed operating
+point silently becomes a transient one. A reading that still moves by more than 0.05 uA
+in the last 0.2 us fails.
+
+On the schematic the bench reads, in uA:
+
+| Corner | gain code 0 | gain code 15 | auxiliary diode at half its fingers, codes 0 and 15 |
+|---|---|---|---|
+| tt | 75.30 | 80.46 | 143.5, 152.7 |
+| ss_cold | 65.32 | 68.43 | 130.5, 136.1 |
+| ss_hot | 91.42 | 91.43 | 177.7, 178.0 |
+| ff_cold | 52.23 | 55.28 | 97.5, 103.2 |
+| ff_cold_rhigh | 70.60 | 78.12 | 127.8, 140.6 |
+
+A run takes about 2 s of CPU on the schematic.
+
 ## Use
 
 | Command | What it does |
