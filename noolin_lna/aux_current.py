@@ -19,10 +19,10 @@ SETTLED_UA = 0.05
 def control(aux_devices):
     saved = [f"{probes.mos(path, model)}[id]" for path, model in aux_devices]
     total = " + ".join(f"abs({vector})" for vector in saved)
-    lines = ["alterparam pdb=0"]
+    lines = ["alter vpdb dc = 0"]
     for gain_code in GAIN_CODES:
-        lines += [f"alterparam {item}" for item in board.code_params(gain_code, AUX_CODE).split()]
-        lines += ["reset", f"save {' '.join(saved)}",
+        lines += board.code_control(gain_code, AUX_CODE)
+        lines += [f"save {' '.join(saved)}",
                   f"tran {MAX_STEP:.6g} {STOP:.6g} 0 {MAX_STEP:.6g}",
                   f"let maux_ua = ({total})*1e6",
                   f"wrdata maux_code{gain_code}.txt maux_ua",

@@ -33,9 +33,8 @@ AUX_DEVICE = ("lna_cg", "gate_aux", ("x", "src"))
 def gain_sweep(text, folder, aux_code):
     control = []
     for code in GAIN_CODES:
-        control += [f"alterparam {line}" for line in board.code_params(code, aux_code).split()]
-        control += ["reset",
-                    f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
+        control += board.code_control(code, aux_code)
+        control += [f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
                     "let gain = db(2*v(out))",
                     "let s11 = db(2*v(rf_in)-1)",
                     f"wrdata gain_{code}.txt gain s11"]
@@ -52,40 +51,65 @@ def gain_sweep(text, folder, aux_code):
 
 
 # AUXILIARY CODE SEARCH
-def aux_sweep(text, folder, gain_code, aux_devices):
+# Every code's operating point is taken first, with the relays as loaded, so the codes
+# change on the pin sources alone. The ramps follow, and only the first needs a reset.
+# The ramp at model_code also records out_cg for the model's terms.
+def aux_control(gain_code, aux_devices, model_code=None):
     # fingers drawn with drain and source exchanged report a negative drain current
     aux_current = " + ".join(f"abs({probes.mos(path, model)}[id])" for path, model in aux_devices)
     control = []
     for code in AUX_CODES:
-        control += [f"alterparam {line}" for line in board.code_params(gain_code, code).split()]
-        control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "reset", "op",
-                    "let src_op = v(src)", f"let aux_ua = ({aux_current})*1e6",
-                    f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"']
-        control += board.pair_sweep_control(f"pair_{code}.txt")
-    result = spice.run(board.deck(text, "\n".join(control)), folder, "aux_sweep")
+        control += board.code_control(gain_code, code)
+        control += ["op", "let src_op = v(src)", f"let aux_ua = ({aux_current})*1e6",
+                    f'echo "src_op_{code} = $&src_op"', f'echo "maux_ua_code{code} = $&aux_ua"',
+                    f'set src_value{code} = "$&src_op"']
+        if code == model_code:
+            control += ["let cg_op = v(out_cg)", f'echo "cg_op_{code} = $&cg_op"']
+        control += ["destroy all"]
+    for code in AUX_CODES:
+        vectors = ["v(out_cg)"] if code == model_code else []
+        control += board.code_control(gain_code, code)
+        control += board.pair_sweep_control(f"pair_{code}.txt", f"src_value{code}", vectors,
+                                            forced=code != AUX_CODES[0])
+    return control
+
+
+def read_aux_sweep(result, folder, model_code=None):
     fits, currents = {}, {}
     for code in AUX_CODES:
-        data = spice.read_table(folder / f"pair_{code}.txt", ncols=2)
+        data = spice.read_table(folder / f"pair_{code}.txt", ncols=4 if code == model_code else 2)
         v0 = board.measure(result, f"src_op_{code}")
         fits[code] = trim.fit_pair(data[:, 0], data[:, 1], half_window=board.HALF_WINDOW, v0=v0)
         currents[code] = board.measure(result, f"maux_ua_code{code}")
     return fits, currents
 
 
-def band_s11_db(text, folder, gain_code, aux_code):
-    control = [f"alterparam {line}" for line in board.code_params(gain_code, aux_code).split()]
-    control += ["reset", f"ac lin {BAND[2]} {BAND[0]:.6g} {BAND[1]:.6g}",
-                "let s11 = db(2*v(rf_in)-1)", "let s11_worst = maximum(s11)",
-                'echo "s11_worst = $&s11_worst"']
-    return board.measure(spice.run(board.deck(text, "\n".join(control)), folder, "s11_check"), "s11_worst")
+def aux_sweep(text, folder, gain_code, aux_devices):
+    result = spice.run(board.deck(text, "\n".join(aux_control(gain_code, aux_devices))), folder, "aux_sweep")
+    return read_aux_sweep(result, folder)
+
+
+# The model's core terms at the middle code come from the same run, after the sweep.
+def aux_sweep_and_terms(text, folder, corner, gain_code, aux_devices):
+    control = aux_control(gain_code, aux_devices, MID_AUX)
+    control += board.code_control(gain_code, MID_AUX) + board.force_control(f"src_value{MID_AUX}")
+    control += stages.tail_control()
+    result = spice.run(board.deck(text, "\n".join(control)), folder, "aux_sweep")
+    fits, currents = read_aux_sweep(result, folder, MID_AUX)
+    terms = stages.terms_from_run(result, folder, corner, f"pair_{MID_AUX}.txt",
+                                  board.measure(result, f"src_op_{MID_AUX}"),
+                                  board.measure(result, f"cg_op_{MID_AUX}"))
+    return fits, currents, terms
 
 
 # FIGURES AT THE CHOSEN CODES
-def final_runs(text, folder, gain_code, aux_code, board_probes):
+# With s11_gate the run stops after the AC sweep where S11 fails over the band, so the trim
+# can move to its next gain code without paying for the noise and two-tone runs.
+def final_runs(text, folder, gain_code, aux_code, board_probes, s11_gate=False):
     drains = sorted({board_probes.node(block, net) for _, block, _, drain, source in SATURATED
                      for net in (drain, source)} - {"0"})
-    control = [f"alterparam {line}" for line in board.code_params(gain_code, aux_code).split()]
-    control += ["reset", "op"]
+    control = board.code_control(gain_code, aux_code)
+    control += ["op"]
     for name, block, gate, drain, source in SATURATED:
         path, model = board_probes.devices(block, gate, (drain, source))[0]
         control += [f"let vdsat_{name} = {probes.mos(path, model)}[vdsat]",
@@ -94,14 +118,18 @@ def final_runs(text, folder, gain_code, aux_code, board_probes):
                 "let gain = db(2*v(out))",
                 "let s11 = db(2*v(rf_in)-1)",
                 "wrdata band.txt gain s11",
-                f"noise v(out) vtone1 lin 1 {NOISE_HZ:.6g} {NOISE_HZ:.6g} 1",
-                "let nf = db(onoise_spectrum/onoise_rsource)",
-                'echo "nf_db = $&nf"',
-                "setplot noise1",
-                "print all > noise.txt"]
-    control += tone_control(gain_code, [("on", aux_code, board.PIN_DBM), ("off", 0, board.PIN_DBM)],
-                            ["out"] + drains)
-    result = spice.run(board.deck(text, "\n".join(control)), folder, "final")
+                "let s11_worst = maximum(s11)",
+                'echo "s11_worst = $&s11_worst"']
+    rest = [f"noise v(out) vtone1 lin 1 {NOISE_HZ:.6g} {NOISE_HZ:.6g} 1",
+            "let nf = db(onoise_spectrum/onoise_rsource)",
+            'echo "nf_db = $&nf"',
+            "setplot noise1",
+            "print all > noise.txt"]
+    rest += tone_control(gain_code, [("on", aux_code, board.PIN_DBM), ("off", 0, board.PIN_DBM)],
+                         ["out"] + drains)
+    if s11_gate:
+        rest = [f"if s11_worst <= {S11_LIMIT_DB:g}"] + rest + ["end"]
+    result = spice.run(board.deck(text, "\n".join(control + rest)), folder, "final")
     return result, drains
 
 
@@ -188,15 +216,16 @@ def trim_and_text(folder, corner):
     # The model's network, cascode and buffer terms are fitted at mid-scale for each gain code.
     board_probes = board.probe_board()
     for attempt, gain_code in enumerate(ranked):
-        fits, currents = aux_sweep(text, folder, gain_code, board_probes.devices(*AUX_DEVICE))
-        terms = stages.fit_terms(text, folder, corner, gain_code, MID_AUX)
+        fits, currents, terms = aux_sweep_and_terms(text, folder, corner, gain_code,
+                                                    board_probes.devices(*AUX_DEVICE))
         aux_code, predicted = trim.choose_aux_code(fits, terms)
-        if not s11_hold or band_s11_db(text, folder, gain_code, aux_code) <= S11_LIMIT_DB:
+        last = attempt == len(ranked) - 1
+        result, drains = final_runs(text, folder, gain_code, aux_code, board_probes, bool(s11_hold) and not last)
+        if not s11_hold or board.measure(result, "s11_worst") <= S11_LIMIT_DB:
             break
-        if attempt == len(ranked) - 1:
+        if last:
             s11_hold = 0
 
-    result, drains = final_runs(text, folder, gain_code, aux_code, board_probes)
     band = spice.read_table(folder / "band.txt", ncols=4)
     tone_on = two_tone(folder, "on")
     tone_off = two_tone(folder, "off")
@@ -235,8 +264,8 @@ def record_sizing(text, folder, gain_code, aux_code):
             for quantity in ("gm", "gmbs", "id")}
     control = []
     for label, code in (("trimmed", gain_code), ("top", GAIN_CODES[-1])):
-        control += [f"alterparam {line}" for line in board.code_params(code, aux_code).split()]
-        control += ["reset", "op",
+        control += board.code_control(code, aux_code)
+        control += ["op",
                     f"let gm_{label} = {sums['gm']} + {sums['gmbs']}", f"let id_{label} = {sums['id']}",
                     f"let drop_{label} = v(vdd) - v(out_cg)",
                     f'echo "gm_{label} = $&gm_{label}"', f'echo "id_{label} = $&id_{label}"',

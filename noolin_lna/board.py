@@ -16,7 +16,7 @@ TONES = (1.9e9, 2.1e9)
 PIN_DBM = -25.0
 SETTLE = 4e-9
 WINDOW = 10e-9
-STEP = 2.5e-12
+STEP = 5e-12                        # 2 to 5 ps read IIP3 within 0.02 dB of each other
 SWEEP_SPAN = 0.04                   # force src over the operating point +- 40 mV
 SWEEP_STEP = 0.002
 SWEEP_SECONDS = 1.0                 # the ramp is slow enough that no capacitor carries a picoamp
@@ -37,6 +37,18 @@ def code_params(gain_code, aux_code):
     values = {f"gb{index}": bit for index, bit in enumerate(bits(gain_code, 4))}
     values.update({f"ab{index}": bit for index, bit in enumerate(bits(aux_code, 3))})
     return " ".join(f"{name}={value}" for name, value in values.items())
+
+
+# A parameter takes effect only at the next reset, which costs about as much as an AC sweep
+# of the board. The code is therefore also set on the pin sources (vgb0 for gb0 and so on)
+# at once, and its parameters hold it through any reset that follows.
+def code_control(gain_code, aux_code):
+    items = code_params(gain_code, aux_code).split()
+    lines = [f"alterparam {item}" for item in items]
+    for item in items:
+        name, bit = item.split("=")
+        lines.append(f"alter v{name} dc = {bit} * @vsupply[dc]")
+    return lines
 
 
 # TEST BOARD
@@ -120,17 +132,29 @@ def deck(text, control):
 # The pair is swept by a slow ramp in transient rather than by a DC sweep, because ngspice
 # solves every point of a DC sweep from a cold start, and a cold start of this board needs
 # about 200 Newton iterations. In transient each point starts from the one before. The ramp
-# is read back on the DC sweep's grid (SWEEP_STEP) with force as its scale.
-def pair_sweep_control(file_name, vectors=()):
+# is read back on the DC sweep's grid (SWEEP_STEP) with force as its scale, from two time
+# points to each grid step. Ten points a step gave the same predicted IIP3 within 0.001 dB.
+# The relays and the ramp take effect at a reset. A sweep that follows another one in the
+# same run (forced) finds them in place and moves vforce itself, so it needs no reset.
+# src_value names the control variable that holds src's operating point.
+def force_control(src_value):
+    # vforce as a parameter for a later reset and on the source at once, with no force tone
+    return [f"alterparam vforce=${src_value}", f"alter @vforce[dc] = ${src_value}",
+            f"alter @vforce[sin] = [ ${src_value} 0 {TONES[0]:.6g} ]"]
+
+
+def pair_sweep_control(file_name, src_value, vectors=(), forced=False):
     step = SWEEP_SECONDS * SWEEP_STEP / (2 * SWEEP_SPAN)
     saved = " ".join(("v(force)", "i(vforce)") + tuple(vectors))
-    return ['set src_value = "$&src_op"', "alterparam vforce=$src_value",
-            f"alterparam ramp_span={SWEEP_SPAN}",
-            "alterparam relay_lin=1e12", "alterparam relay_force=1m", "reset",
-            f"tran {step:.6g} {SWEEP_SECONDS:g} 0 {step / 10:.6g}",
-            f"linearize {saved}", "setscale v(force)",
-            f"wrdata {file_name} {' '.join(('i(vforce)',) + tuple(vectors))}",
-            "alterparam ramp_span=0", "destroy all"]
+    control = [f"alterparam ramp_span={SWEEP_SPAN}", "alterparam relay_lin=1e12", "alterparam relay_force=1m"]
+    if forced:
+        control += force_control(src_value)
+    else:
+        control += [f"alterparam vforce=${src_value}", "reset"]
+    return control + [f"tran {step:.6g} {SWEEP_SECONDS:g} 0 {step / 2:.6g}",
+                      f"linearize {saved}", "setscale v(force)",
+                      f"wrdata {file_name} {' '.join(('i(vforce)',) + tuple(vectors))}",
+                      "alterparam ramp_span=0", "destroy all"]
 
 
 # READINGS

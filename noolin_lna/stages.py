@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 from noolin_lna import board, fit, iip3, spice
 from noolin_lna.spice import MeasurementError
@@ -12,15 +13,20 @@ BUFFER_BIAS = 50e-6
 # BLOCK SIMULATIONS
 # The pair and its load are read on the trim's test board with Lin's return opened and src
 # forced, as the trim reads the pair; the buffer is read alone, driven at out_cg.
-# The sweep leaves vforce at the operating point of src, with the relays as the AC run needs.
+# The operating point is taken with the relays as loaded, and the sweep leaves vforce at
+# the operating point of src, with the relays as the AC run needs.
 def core_control(gain_code, aux_code):
-    control = [f"alterparam {line}" for line in board.code_params(gain_code, aux_code).split()]
-    control += ["alterparam relay_lin=1m", "alterparam relay_force=1e12", "alterparam acmag=0",
-                "reset", "op", "let src_op = v(src)", "let cg_op = v(out_cg)",
-                'echo "src_op = $&src_op"', 'echo "cg_op = $&cg_op"']
-    control += board.pair_sweep_control("model_pair.txt", ["v(out_cg)"])
-    control += ["reset", "alter @vforce[acmag] = 1",
-                f"ac lin 1 {AC_HZ:.6g} {AC_HZ:.6g}"]
+    control = board.code_control(gain_code, aux_code)
+    control += ["op", "let src_op = v(src)", "let cg_op = v(out_cg)",
+                'echo "src_op = $&src_op"', 'echo "cg_op = $&cg_op"', 'set src_value = "$&src_op"']
+    control += board.pair_sweep_control("model_pair.txt", "src_value", ["v(out_cg)"])
+    return control + tail_control()
+
+
+# AC at src and two tones on src alone, after a pair sweep at the same codes
+def tail_control():
+    control = ["alterparam acmag=0", "alter @vtone1[acmag] = 0", "alter @vforce[acmag] = 1",
+               f"ac lin 1 {AC_HZ:.6g} {AC_HZ:.6g}"]
     for name, vector in (("src", "v(src)"), ("rf", "v(rf_in)"), ("cg", "v(out_cg)"),
                          ("out", "v(out)"), ("force", "i(vforce)")):
         control += [f"let {name}_re = real({vector})", f"let {name}_im = imag({vector})",
@@ -35,10 +41,8 @@ def phasor(result, name):
     return complex(board.measure(result, f"{name}_re"), board.measure(result, f"{name}_im"))
 
 
-def core_parameters(text, folder, gain_code, aux_code):
-    result = spice.run(board.deck(text, "\n".join(core_control(gain_code, aux_code))), folder, "model_core")
-    data = spice.read_table(folder / "model_pair.txt", ncols=4)
-    src_op = board.measure(result, "src_op")
+def core_parameters(result, folder, pair_file, src_op):
+    data = spice.read_table(folder / pair_file, ncols=4)
     u = src_op - data[:, 0]
     _, g1, g2, g3 = fit.cubic(u, data[:, 1], board.HALF_WINDOW)
     _, h1, _, _ = fit.cubic(u, data[:, 3], board.HALF_WINDOW)
@@ -69,7 +73,7 @@ def core_parameters(text, folder, gain_code, aux_code):
     k3 = fit.cascode_cubic(source, out_cg, g1, g3, fit.load_impedance(rl, rpk, lpk, cl, f1),
                            fit.load_impedance(rl, rpk, lpk, cl, 2 * f1 - f2))
     return {"cin": cin, "lin": lin, "rlin": rlin, "csrc": csrc, "g1": g1, "g2": g2, "g3": g3, "k3": k3,
-            "rl": rl, "lpk": lpk, "rpk": rpk, "cl": cl}, abs(out / cg), board.measure(result, "cg_op")
+            "rl": rl, "lpk": lpk, "rpk": rpk, "cl": cl}, abs(out / cg)
 
 
 def buffer_parameters(corner, folder, cg_op, gain_2ghz):
@@ -113,7 +117,14 @@ wrdata model_buffer.txt v(out_cg) v(out)
             "b3": scale * 4 / 3 * fit.in_phase(third, gain)}
 
 
-def fit_terms(text, folder, corner, gain_code, aux_code):
-    parameters, gain_2ghz, cg_op = core_parameters(text, folder, gain_code, aux_code)
+def terms_from_run(result, folder, corner, pair_file, src_op, cg_op):
+    folder = Path(folder)
+    parameters, gain_2ghz = core_parameters(result, folder, pair_file, src_op)
     parameters.update(buffer_parameters(corner, folder, cg_op, gain_2ghz))
     return parameters
+
+
+def fit_terms(text, folder, corner, gain_code, aux_code):
+    result = spice.run(board.deck(text, "\n".join(core_control(gain_code, aux_code))), folder, "model_core")
+    return terms_from_run(result, folder, corner, "model_pair.txt", board.measure(result, "src_op"),
+                          board.measure(result, "cg_op"))

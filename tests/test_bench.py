@@ -64,6 +64,20 @@ def test_code_parameters():
     assert board.code_params(5, 3) == "gb0=1 gb1=0 gb2=1 gb3=0 ab0=1 ab1=1 ab2=0"
 
 
+def test_codes_reach_the_pins_with_and_without_reset(tmp_path):
+    pins = ("g3", "g2", "g1", "g0", "a2", "a1", "a0")
+    control = []
+    for label, code, reset in (("direct", (5, 3), []), ("reset", (10, 4), ["reset"])):
+        control += board.code_control(*code) + reset + ["op"]
+        control += [f"let {label}_{pin} = v({pin})" for pin in pins]
+        control += [f'echo "{label}_{pin} = $&{label}_{pin}"' for pin in pins]
+    result = spice.run(board.deck(toy_text(), "\n".join(control)), tmp_path, "codes")
+    expected = {"direct": (0, 1, 0, 1, 0, 1, 1), "reset": (1, 0, 1, 0, 1, 0, 0)}
+    for label, bits in expected.items():
+        assert [board.measure(result, f"{label}_{pin}") for pin in pins] == pytest.approx(
+            [1.8 * bit for bit in bits], abs=1e-6)
+
+
 def test_tone_level():
     # -25 dBm available from 50 ohm is 35.57 mV of EMF per tone
     assert board.tone_emf() == pytest.approx(35.57e-3, rel=1e-3)
