@@ -328,15 +328,41 @@ and stability benches share (`noolin_lna/board.py`).
   stands less than 20 dB above the floor, the median of the spectrum's other bins.
 
 Every ngspice run of a trim loads the same netlist text, so a mismatch sample keeps its
-draw, and codes and relays change through parameters. The pair is swept by a ramp
-rather than by `dc`, because this ngspice solves every point of a DC sweep from a cold
-start, and a cold start of the board needs about 200 Newton iterations. One sweep at tt
-took 8711 iterations as a DC sweep and 813 as a ramp. In one run with both side by
+draw, and codes, relays and tones change through parameters. A parameter takes effect
+only at a reset, which costs about as much as an AC sweep of the board. The codes are
+therefore also set on the pin sources with `alter`, and a ramp that follows another in
+the same run moves vforce the same way, so the board is reset only where a relay, the
+ramp or a tone changes. The pair is swept by a ramp rather than by `dc`, because this
+ngspice solves every point of a DC sweep from a cold start, and a cold start of the
+board needs about 200 Newton iterations. One sweep at tt took 8711 iterations as a DC
+sweep and 813 as a ramp. In one run with both side by
 side on the extracted core at tt, the trim took 262 s of CPU with the DC sweep (commit
 60672f3) and 128 s with the ramp (commit a7574a2), a ratio of 2.05. The model's terms
 add a 14 ns two-tone run on the board. In the CI run above, with signoff's runs sharing
 the eight cores, a trim took 141 to 159 s at the corners and 115 to 164 s in the
 mismatch samples, and the model bench 158 to 165 s with its own trim.
+
+The trim was later cut to four ngspice runs, without a change in what it measures:
+
+- The codes are set without a reset, and only the first of the eight ramps resets the
+  board (40 resets down to 4).
+- The model's core terms at the middle auxiliary code are read in the auxiliary sweep's
+  run, from its ramp at that code, rather than from a run of their own.
+- S11 at the chosen codes is read from the final run's AC sweep, which skips the noise
+  and two-tone runs where S11 fails and another gain code remains.
+- The ramp takes two time points to each 2 mV grid step rather than ten, which moves
+  every predicted IIP3 by under 0.001 dB at ss_hot.
+- The two-tone runs step at 5 ps rather than 2.5 ps. At tt, steps of 2 to 6.25 ps read
+  the trimmed IIP3 with a spread of 0.02 dB. The cascode's cubic read at 2.5 ps
+  stands 0.02 to 0.035 dB away in predicted IIP3 from a 1.25 ps run at tt, ss_cold and
+  ss_hot, and at 5 ps within 0.006 dB.
+
+On the schematic at the five corners the trim picked the same codes as before. The
+trimmed and code-zero IIP3 moved by at most 0.01 dB, every predicted IIP3 by a common
+0.03 dB or less, the saturation margin by under 0.1 mV and the floor margin down by 1.4
+to 3.4 dB (38.5 dB at least). Gain, S11, NF and Maux's currents were unchanged. In one
+run with both side by side on the schematic at tt, the trim took 21.7 s of CPU at commit
+428593e and 10.9 s at commit a481f96, a ratio of 1.99.
 
 ## Auxiliary current
 
