@@ -299,3 +299,89 @@ ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
      - Mmain's current in ``make noise`` at each corner, ``trim.maux_ua_code0`` to
        ``trim.maux_ua_code7`` at the five corners (README), and the ``aux_current`` row
        (91.5 uA at ss_hot).
+
+Review of the built specification
+---------------------------------
+
+The built design was read on its netlists, its layout and its CI run at commit ad20616,
+and the plan was extended with power-down and the drawn macro. R31 and R34 belong to the
+drawn macro and are not built yet. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 24 32
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R29
+     - none
+     - The bounds record's ideal auxiliary device used a gate-referred slope, while the
+       pair is driven from its source, where an ideal device has a slope of I/UT.
+     - The bound stands. The lock marks the improvement row out of reach, naming the
+       attempts 4 and 6 and the bounds record. The record gains the criterion (Maux
+       helps at src only if g3a/g2a exceeds (2/3)(2 g2m + g2a) Re Z) with a
+       source-driven probe of the kit's nfet.
+     - The bounds record, section "Auxiliary device driven from its source": the drawn
+       Maux reads 6.6 V^-1 against 8.0 V^-1, and 448 um clears it by about 1 V^-1 only
+       (``benches/attempts/probe_source_driven.py`` at commit a655d38). The row is
+       printed unmet in every CI run, and RELEASE_LNA.
+   * - R30
+     - major
+     - CI took 200 CPU-minutes and 38 minutes on 8 cores at commit ad20616. The half-diode
+       fault reran the model bench, a trim and two-tone runs, at every corner.
+     - The auxiliary current has its own short bench, which carries that fault. The trim
+       sets its codes on the pin sources without resets, sweeps the pair without
+       resets, reads the model's core terms in the auxiliary sweep's run and takes S11
+       from the final run.
+     - CI_TIME. The trim at tt, core extracted, side by side in one run: 124 s of CPU
+       at commit 894e020 and 73 s after, a ratio of 0.59, with the same codes, gain,
+       S11 and NF and the IIP3 within 0.01 dB. FAULT_TIMES.
+   * - R32
+     - minor
+     - ``bench.py`` and ``stages.py`` imported each other.
+     - The test board's constants and deck builder sit in ``noolin_lna/board.py``, which
+       both import.
+     - No module of ``noolin_lna`` imports one that imports it back. The unit tests.
+   * - R33
+     - none
+     - The gain codes span 0.36 dB at tt, and the trim lands at code 0 at four corners.
+     - No change to the circuit. The gain after trim is the datasheet's gain accuracy.
+     - ``trim.gain_trimmed_db`` and ``trim.gain_code`` at every corner (README).
+   * - R35
+     - major
+     - A follower gate pulled to vss in power-down would hold 1.8 V across Cc and need
+       1.6 to 1.85 us to come back.
+     - The follower's gate and vbias go to vdd in power-down and the replica's level
+       resistor is opened. The settling chain was written out at each corner first
+       (datasheet, Power-down). It showed vcas, slewed up from vss by the cascode DAC, as
+       the node the budget could not wait for, so vcas is parked at vdd with its stack
+       opened (Design failures).
+     - The ``wake`` row at every corner at gain codes 0 and 15, and the settling times
+       of each bias node that the wake bench prints.
+   * - R36
+     - major
+     - A wake bench that resolved the tone over the whole wake-up would take 600 to 900 s
+       a corner.
+     - The wake bench holds the bounding codes, runs its bias transient on long steps
+       and reads the tone in 12 ns windows.
+     - WAKE_CPU.
+   * - R37
+     - major
+     - A plain deck cannot read Maux's current on the extracted core, and ss_hot at gain
+       code 15 sits near the 100 uA row.
+     - A short command bench sums Maux's fingers by their nets at auxiliary code 7 and
+       gain codes 0 and 15, and carries the half-diode fault. The DAC's LSB needs no
+       change, because ss_hot at code 15 reads under 100 uA.
+     - The ``aux_current`` row at every corner (AUX_SS_HOT at ss_hot), and the
+       ``aux_diode_half`` fault caught by it.
+   * - R38
+     - minor
+     - A switch that only parted the iref diode from the gate line would leave it
+       diode-connected on the pin, drawing the SoC's 50 uA in power-down.
+     - A transmission gate opens the diode's drain-to-gate link and the gate line goes to
+       vdd. The datasheet gives the iref pin's level in power-down.
+     - The ``pd_current`` row at tt with the bench's sink on, ``pd_current.iref_pin_mv``
+       and the ``pd_shift_reference`` fault.

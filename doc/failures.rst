@@ -467,3 +467,52 @@ The first dense-pair variant of the range study (Mmain at 14 fingers) kept the r
 resistor at 966 ohm and ran 3.65 mA instead of 2.4 mA, because the replica copies Lin's
 drop at 32 times the pair's current. Those runs were discarded. The replica resistor was
 set to about 420 ohm for the valid runs.
+
+Cascode gate parked at vss
+--------------------------
+
+The first power-down switches parked vcas at vss, as vgm and vga are. At wake-up the
+cascode DAC's 13 to 20 uA then had to charge the 5 pF bypass of the cascode gate over
+1.3 to 1.55 V, and vcas came within 10 mV of its level only 0.85 to 1.27 us after pd fell.
+Until then node x sat low and Mmain ran near triode. In the first cut of the wake bench
+(schematic, with pd falling at 0.5 us and windows at 0.25, 0.5, 0.75, 1.0 and 1.5 us) the
+tone at gain code 0 was 0.59 dB under its settled amplitude at 0.5 us at tt and 1.59 dB
+under at ss_cold. The wake-up from the active state read 0.50 dB under at 0.5 us at tt,
+so the row's 1 us was met only by the window at 1 us.
+
+Mcas carries no current while Mmain is off, so vcas is now parked at vdd, and the stack of
+lna_cas_bias is opened by a series switch so that it draws nothing there. The replica's
+copy of the stack in lna_main_bias has the same switch, so the two still match. At
+wake-up the stack pulls vcas down from vdd in 0.1 to 0.5 us. The tone is now within
+0.31 dB of its settled amplitude 0.5 us after pd falls at every corner (schematic and
+core extracted, see the datasheet).
+
+Wake bench over its CPU budget
+------------------------------
+
+The first wake bench read the tone for 20 ns at 15 windows with a 6 GHz step pacer,
+which held the step near 9 ps. It took 45 s of CPU a corner on the schematic and about
+120 s with the core extracted, against 60 s. The pacer now runs at 2.2 GHz, which holds
+the step near 25 ps, the windows are read for 12 ns at 0.25, 0.5 and 1.0 us and at the
+reference, and the deck uses KLU, which it may because it runs no noise analysis. The
+figures moved by under 0.003 dB, and the bench takes 48 s at tt with the core extracted
+(signoff sim, commit 56b3fb8).
+
+Bias probes inside the extracted core
+-------------------------------------
+
+The wake bench first saved the mirror gate line and the gates of Mmain, Mcas and Maux by
+their schematic paths (``xdut.xcore.xmain_bias.mirror_gate`` and the like). With the core
+extracted these nets are flat inside lna_core (``xmain_bias_mirror_gate``), and ngspice
+stopped with "no such vector". The bench now saves the nets of lna_core's own level
+(vgm, vcas, vga, out_cg and the iref pin), which carry the same names in the schematic
+and in the extraction. Each sits one 10 kohm feed ahead of its gate.
+
+Tone windows read while the gain still moves
+--------------------------------------------
+
+The wake reader first refused any window whose fit left more than 2 % of the tone
+unexplained. At ss_cold the window 0.25 us after pd falls left 2.1 %, because the gain
+still rises by about 3 dB a microsecond there and the fit of a fixed amplitude cannot
+follow it. A quadratic drift term did not lower it. The limit is now 5 %, which still
+refuses a window with no tone or with a foreign tone in it (tests/test_wake.py).

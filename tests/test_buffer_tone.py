@@ -13,6 +13,9 @@ xfollower drain gate source source sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1
 xsupply_pfet drain vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1
 xsink source shifted vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1
 xrgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=20
+xms_level level_foot pd_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
+xmp_park_bias vbias pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+xmn_pd_bar pd_bar pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 .ends lna_buffer"""
 
 
