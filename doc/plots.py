@@ -1,5 +1,6 @@
 # Usage: PYTHONPATH=. python doc/plots.py, after make layout, make noise at the five corners,
-# make chain at tt and ss_cold and make spacing at tt; needs matplotlib
+# make chain at tt and ss_cold, make spacing at tt and a signoff run of signoff/lna.toml;
+# needs matplotlib
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from noolin_lna import bench, board, model
+from noolin_lna import bench, board, model, wake
 
 BUILD = Path("build")
 DOC = Path(__file__).parent
@@ -97,6 +98,26 @@ def spacing():
     save(figure, "iip3_spacing.png")
 
 
+def wake_up():
+    run = wake.read_run(BUILD / "signoff" / "lna" / "spec" / "wake" / "tt" / "wake_0.txt")
+    fall = wake.crossings(run["t"], run["pd"], 0.9, False)[0]
+    shown = (run["t"] > fall - 0.1e-6) & (run["t"] < fall + 1.2e-6)
+    microseconds = (run["t"][shown] - fall) * 1e6
+    figure, (bias_axis, out_axis) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    for node, label in (("vgm", "vgm"), ("vcas", "vcas"), ("vga", "vga"), ("out_cg", "out_cg"),
+                        ("follower_gate", "follower gate")):
+        bias_axis.plot(microseconds, run[node][shown], label=label, linewidth=1)
+    bias_axis.set_ylabel("V")
+    bias_axis.legend(fontsize=7, ncol=5, loc="lower right")
+    out_axis.plot(microseconds, run["out"][shown] * 1e3, linewidth=0.6, color="black")
+    out_axis.set_ylabel("out (mV)")
+    out_axis.set_xlabel("time after pd falls (us)")
+    for axis in (bias_axis, out_axis):
+        axis.grid(alpha=0.3)
+    figure.suptitle("Wake-up at tt, gain code 0, auxiliary code 7, core extracted (wake bench)", fontsize=9)
+    save(figure, "wake_up.png")
+
+
 if __name__ == "__main__":
-    for plot in sys.argv[1:] or ("gain_s11", "chain", "spacing"):
+    for plot in sys.argv[1:] or ("gain_s11", "chain", "spacing", "wake_up"):
         globals()[plot]()

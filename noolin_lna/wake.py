@@ -14,6 +14,7 @@ LEAD = 5e-9                 # the tone is on this long before each window is rea
 BAND_DB = 0.5
 SETTLE_V = 0.01
 ENTRY_UA = 10.0
+PARKED_AHEAD = 10e-9
 RESIDUAL = 0.05             # largest RMS misfit of a window, against its tone
 MIN_POINTS_PER_PERIOD = 8
 CODES = (0, 15)
@@ -153,7 +154,8 @@ def code_figures(run, code, vdd):
         settle, level = settle_time(t, run[node], run["window"], first)
         results[f"settle_{node}_code{code}_us"] = settle * 1e6
         results[f"level_{node}_code{code}_v"] = level
-        results[f"parked_{node}_v"] = float(np.interp(first["fall"], t, run[node]))
+        # read ahead of the edge, which couples into the gates through the switches
+        results[f"parked_{node}_v"] = float(np.interp(first["fall"] - PARKED_AHEAD, t, run[node]))
     if len(readings) > 1:
         results[f"wake_repeat_code{code}_db"] = abs(20 * math.log10(readings[-1]["reference"] / first["reference"]))
         results[f"entry_code{code}_ns"] = entry_time(t, run["pd"], run["supply_ua"], vdd) * 1e9
