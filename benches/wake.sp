@@ -8,7 +8,7 @@ noolin-cg-lna wake-up from power-down at the bounding gain codes
 .include ../circuits/lna.spice
 
 * SCHEDULE
-* The supply ramps with pd high, pd falls at 0.5 us, and the tone is read for 12 ns
+* The supply ramps with pd high, pd falls at 0.5 us, and the tone is read for 10 ns
 * 0.25, 0.5 and 1.0 us after it and at the settled reference 2.5 us after it.
 * The code 0 run then powers down from its active state at 3.1 us, wakes at 4.1 us and
 * is read again 0.5, 1.0 and 2.5 us after that.
@@ -47,13 +47,13 @@ rpd pd_drive pd 1k
 * -40 dBm at 1.5 GHz from 50 ohm, on from 5 ns before each window, so that the bias
 * transient between windows runs on long steps.
 vwindow window 0 pwl(0 0
-+ 744n 0 745n 1 762n 1 763n 0
-+ 994n 0 995n 1 1012n 1 1013n 0
-+ 1494n 0 1495n 1 1512n 1 1513n 0
-+ 2994n 0 2995n 1 3012n 1 3013n 0
-+ 4594n 0 4595n 1 4612n 1 4613n 0
-+ 5094n 0 5095n 1 5112n 1 5113n 0
-+ 6594n 0 6595n 1 6612n 1 6613n 0)
++ 744n 0 745n 1 760n 1 761n 0
++ 994n 0 995n 1 1010n 1 1011n 0
++ 1494n 0 1495n 1 1510n 1 1511n 0
++ 2994n 0 2995n 1 3010n 1 3011n 0
++ 4594n 0 4595n 1 4610n 1 4611n 0
++ 5094n 0 5095n 1 5110n 1 5111n 0
++ 6594n 0 6595n 1 6610n 1 6611n 0)
 brf rf_emf 0 v = 6.325m*v(window)*sin(2*3.14159265358979*1.5e9*time)
 rsource rf_emf rf_in 50
 
@@ -64,8 +64,8 @@ rload out 0 1k
 cload out 0 250f
 
 * STEP PACER
-* An isolated RC driven at 2.2 GHz inside the windows keeps the step near 25 ps there.
-bpace pace 0 v = v(window)*sin(2*3.14159265358979*2.2e9*time)
+* An isolated RC driven at 2 GHz inside the windows keeps the step near 28 ps there.
+bpace pace 0 v = v(window)*sin(2*3.14159265358979*2e9*time)
 rpace pace pace_rc 1k
 cpace pace_rc 0 1p
 
@@ -82,7 +82,7 @@ alterparam gb1=1
 alterparam gb2=1
 alterparam gb3=1
 reset
-tran 2p 3.014u 0 20n
+tran 2p 3.012u 0 20n
 let supply_ua = (vref_sense#branch - vsupply#branch)*1e6
 wrdata wake_15.txt v(out) v(pd) v(window) supply_ua v(xdut.out_cg) v(iref_pin) v(xdut.xcore.vgm) v(xdut.xcore.vcas) v(xdut.xcore.vga) v(xdut.xbuffer.gate)
 destroy all
@@ -93,7 +93,7 @@ alterparam gb1=0
 alterparam gb2=0
 alterparam gb3=0
 reset
-tran 2p 6.614u 0 20n
+tran 2p 6.612u 0 20n
 let supply_ua = (vref_sense#branch - vsupply#branch)*1e6
 wrdata wake_0.txt v(out) v(pd) v(window) supply_ua v(xdut.out_cg) v(iref_pin) v(xdut.xcore.vgm) v(xdut.xcore.vcas) v(xdut.xcore.vga) v(xdut.xbuffer.gate)
 .endc

@@ -483,20 +483,22 @@ so the row's 1 us was met only by the window at 1 us.
 Mcas carries no current while Mmain is off, so vcas is now parked at vdd, and the stack of
 lna_cas_bias is opened by a series switch so that it draws nothing there. The replica's
 copy of the stack in lna_main_bias has the same switch, so the two still match. At
-wake-up the stack pulls vcas down from vdd in 0.1 to 0.5 us. The tone is now within
-0.31 dB of its settled amplitude 0.5 us after pd falls at every corner (schematic and
-core extracted, see the datasheet).
+wake-up the stack pulls vcas down from vdd in 0.1 to 0.8 us. The tone is now within
+0.34 dB of its settled amplitude 0.5 us after pd falls at every corner and at both
+bounding gain codes (core extracted, see the datasheet).
 
 Wake bench over its CPU budget
 ------------------------------
 
 The first wake bench read the tone for 20 ns at 15 windows with a 6 GHz step pacer,
 which held the step near 9 ps. It took 45 s of CPU a corner on the schematic and about
-120 s with the core extracted, against 60 s. The pacer now runs at 2.2 GHz, which holds
-the step near 25 ps, the windows are read for 12 ns at 0.25, 0.5 and 1.0 us and at the
-reference, and the deck uses KLU, which it may because it runs no noise analysis. The
-figures moved by under 0.003 dB, and the bench takes 48 s at tt with the core extracted
-(signoff sim, commit 56b3fb8).
+120 s with the core extracted, against 60 s. The pacer now runs at 2 GHz, which holds
+the step near 28 ps, the windows are read for 10 ns at 0.25, 0.5 and 1.0 us and at the
+reference, and the deck uses KLU, which it may because it runs no noise analysis. Against
+the 12 ns windows and 2.2 GHz pacer of commit 56b3fb8, the readings moved by under
+0.003 dB from 0.5 us on and by 0.02 dB at 0.25 us, where the gain still moves fast. The
+bench takes 41 s of CPU at tt with the core extracted (``signoff sim``, signoff's own
+share included).
 
 Bias probes inside the extracted core
 -------------------------------------

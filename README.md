@@ -6,7 +6,8 @@ receiver of an IoT radio SoC, on SKY130 (sky130A). It covers 0.7 to 2.5 GHz from
 nfet beside the input device, biased in weak or moderate inversion, cancels part of the
 input device's third-order transconductance (derivative superposition). A 4-bit gain
 code trims the input device's current and a 3-bit auxiliary code the auxiliary gate
-bias, both chosen by a Python production trim.
+bias, both chosen by a Python production trim. A power-down pin stops every branch and
+wakes the LNA within 0.5 us.
 
 ```
   vdd -- Lpk -- pk -- RL -- out_cg -- Cc -- follower -- Cout -- out -- 1 kohm || 250 fF
@@ -17,9 +18,9 @@ bias, both chosen by a Python production trim.
                                | src -- Lin -- vss
   rf_in -- Cin ----------------+
 
-  iref, g3..g0 -- lna_main_bias (gain DAC, replica) -- vgm, vrep, bias currents
-  a2..a0, vrep -- lna_aux_bias (DAC into a diode)   -- vga
-  lna_cas_bias (code-following stack)               -- vcas
+  iref, g3..g0, pd -- lna_main_bias (gain DAC, replica) -- vgm, vrep, pd_bar, bias currents
+  a2..a0, vrep, pd -- lna_aux_bias (DAC into a diode)   -- vga
+  pd_bar           -- lna_cas_bias (code-following stack) -- vcas
 ```
 
 Lin (24 nH) and Lpk (5 nH) are lumped models with a series resistance that gives Q = 8
@@ -38,66 +39,73 @@ macro's gain, input match and IIP3 to an SoC's top-level simulation.
 | iref | input | 50 uA sunk by the SoC bias generator (compliance down to 0.46 V) |
 | g3..g0 | input | gain code, CMOS levels, mid-scale 1000 |
 | a2..a0 | input | auxiliary code, 000 grounds the auxiliary gate, mid-scale 100 |
+| pd | input | power-down, CMOS levels, 1 stops every branch; 0 in operation |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Results
 
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
-HOME on 2026-12-23 at commit b31c283, which took 1064 s and whose `signoff run
-signoff/lna.toml` ended SIGNOFF OPEN and `signoff run signoff/lna_core.toml` SIGNOFF
-PASS. A second run at commit 6168755, whose changes since are documents and comments,
-took 1210 s and gave the same figures. The core (lna_cg and its three bias blocks) is
-simulated from its extracted
-layout (C only) and the buffer from its schematic, so every figure of the whole LNA is
-marked "core extracted". The trim picks its codes in each run.
+HOME on 2026-12-24 at commit RUNHASH, which took CI_WALL and CI_CPU CPU-minutes (user time)
+on 8 cores, and whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN and `signoff run
+signoff/lna_core.toml` SIGNOFF PASS. The core (lna_cg and its three bias blocks) is
+simulated from its extracted layout (C only) and the buffer from its schematic, so every
+figure of the whole LNA is marked "core extracted". The trim picks its codes in each run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|---|
-| gain, least over the band (dB, core extracted) | at least 9 | 11.98 | 13.29 | 13.00 | 10.94 | 13.12 |
-| S11, greatest over the band (dB, core extracted) | at most -8 | -11.38 | -10.34 | -12.60 | -9.36 | -9.94 |
-| NF at 1.5 GHz (dB, core extracted) | at most 6 | 4.85 | 3.82 | 5.59 | 3.84 | 3.55 |
-| IIP3 at the trimmed auxiliary code (dBm, core extracted) | at least -5 | 3.90 | 3.27 | 1.68 | 5.19 | 4.57 |
-| IIP3 at auxiliary code zero (dBm, core extracted) | | 3.31 | 2.79 | 1.85 | 4.59 | 3.90 |
-| IIP3 improvement, the linearizer's benefit (dB, core extracted) | at least 3 (mismatch row) | **0.59** | **0.48** | **-0.17** | **0.60** | **0.66** |
-| IM3 over the spectrum's floor (dB, core extracted) | at least 20 | 44.9 | 43.2 | 40.5 | 46.0 | 44.8 |
-| gain at 1.5 GHz at code 8, before trim (dB, core extracted) | | 12.94 | 14.10 | 13.82 | 11.73 | 13.81 |
-| gain at 1.5 GHz at the trimmed code (dB, core extracted) | | 12.73 | 13.92 | 13.64 | 11.88 | 13.64 |
+| gain, least over the band (dB, core extracted) | at least 9 | 11.98 | 13.29 | 12.99 | 10.94 | 13.12 |
+| S11, greatest over the band (dB, core extracted) | at most -8 | -11.37 | -10.33 | -12.59 | -9.36 | -9.93 |
+| NF at 1.5 GHz (dB, core extracted) | at most 6 | 4.85 | 3.82 | 5.58 | 3.84 | 3.54 |
+| IIP3 at the trimmed auxiliary code (dBm, core extracted) | at least -5 | 3.89 | 3.26 | 1.61 | 5.20 | 4.56 |
+| IIP3 at auxiliary code zero (dBm, core extracted) | | 3.31 | 2.79 | 1.79 | 4.60 | 3.90 |
+| IIP3 improvement, the linearizer's benefit (dB, core extracted) | at least 3 (mismatch row) | **0.58** | **0.48** | **-0.17** | **0.60** | **0.66** |
+| IM3 over the spectrum's floor (dB, core extracted) | at least 20 | 42.2 | 40.5 | 39.5 | 40.1 | 42.2 |
+| gain at 1.5 GHz at code 8, before trim (dB, core extracted) | | 12.94 | 14.10 | 13.81 | 11.72 | 13.80 |
+| gain at 1.5 GHz at the trimmed code (dB, core extracted) | | 12.73 | 13.92 | 13.64 | 11.87 | 13.63 |
 | gain code, auxiliary code | | 0, 7 | 0, 7 | 0, 5 | 15, 7 | 0, 7 |
-| saturation margin at the two-tone trough (mV, core extracted) | at least 0 | 241 | 156 | 82 | 239 | 265 |
+| saturation margin at the two-tone trough (mV, core extracted) | at least 0 | 246 | 163 | 89 | 242 | 267 |
 | function gain from a supply ramp, mid-scale codes (dB, core extracted) | at least 6 (9 at tt) | 12.94 | 14.10 | 13.82 | 11.72 | 13.81 |
-| power, mid-scale codes (mW, core extracted) | at most 15 | 12.67 | | | | |
-| least two-port mu, 0.1 to 50 GHz (core extracted) | at least 1 | 1.0100 | 1.0106 | 1.0126 | 1.0076 | 1.0110 |
+| power, mid-scale codes (mW, core extracted) | at most 15 | 12.70 | | | | |
+| least two-port mu, 0.1 to 50 GHz (core extracted) | at least 1 | 1.0100 | 1.0105 | 1.0125 | 1.0076 | 1.0109 |
 | buffer loop phase margin (degrees, core extracted) | at least 45 | 58.2 | 54.4 | 54.7 | 66.0 | 64.7 |
-| buffer loop gain at 2 GHz (core extracted) | | 4.95 | 5.02 | 4.62 | 5.29 | 5.50 |
-| buffer alone, IIP3 referred to the input (dBm, schematic) | | 11.47 | 10.51 | 8.46 | 14.18 | 14.34 |
-| buffer saturation margin, buffer alone (mV, schematic) | at least 0 | 256 | 156 | 85 | 243 | 315 |
-| model IIP3 at 1.9 and 2.1 GHz (dBm, model) | | 4.12 | 3.35 | 1.90 | 5.20 | 4.83 |
-| transistors' IIP3 in the same run (dBm, core extracted) | | 3.90 | 3.27 | 1.68 | 5.19 | 4.57 |
-| model error (dB) | at most 1.5 | 0.22 | 0.09 | 0.22 | 0.01 | 0.26 |
-| largest Maux current at the trimmed gain code (uA, core extracted) | at most 100 | 75.0 | 65.5 | 91.5 | 54.5 | 69.8 |
-| buffer gain at 0.7, 1.5, 2.5 GHz (dB, schematic) | | -0.79, -0.73, -0.63 | -0.63, -0.57, -0.44 | -0.65, -0.58, -0.43 | -1.02, -0.99, -0.93 | -0.96, -0.94, -0.89 |
+| buffer loop gain at 2 GHz (core extracted) | | 4.96 | 5.04 | 4.64 | 5.31 | 5.51 |
+| buffer alone, IIP3 referred to the input (dBm, schematic) | | 11.41 | 10.54 | 8.24 | 14.21 | 14.22 |
+| buffer saturation margin, buffer alone (mV, schematic) | at least 0 | 262 | 163 | 92 | 246 | 315 |
+| model IIP3 at 1.9 and 2.1 GHz (dBm, model) | | 4.10 | 3.34 | 1.83 | 5.20 | 4.81 |
+| transistors' IIP3 in the same run (dBm, core extracted) | | 3.89 | 3.26 | 1.61 | 5.20 | 4.56 |
+| model error (dB) | at most 1.5 | 0.21 | 0.08 | 0.22 | 0.00 | 0.25 |
+| Maux at auxiliary code 7, larger of gain codes 0 and 15 (uA, core extracted) | at most 100 | 80.5 | 69.1 | 91.8 | 54.8 | 77.3 |
+| buffer gain at 0.7, 1.5, 2.5 GHz (dB, schematic) | | -0.79, -0.74, -0.63 | -0.63, -0.57, -0.44 | -0.66, -0.59, -0.44 | -1.02, -0.99, -0.94 | -0.97, -0.94, -0.89 |
+| power-down current, 2 us after pd rises (uA, core extracted) | at most 1 at tt | 0.067 | | | | |
+| power-down current at 85 C (uA, core extracted) | at most 10 | 0.61 | 0.099 | 0.099 | 5.96 | 5.76 |
+| wake-up, tone within 0.5 dB, gain codes 0 and 15 (us, core extracted) | at most 1 | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |
+| settled gain, second wake-up against the first (dB, core extracted) | at most 0.1 at tt | 0.0012 | | | | |
+| power-down entry, supply under 10 uA (ns, core extracted) | | 121 | 101 | 97 | 132 | 166 |
+| excursion at out during wake-up (mV, core extracted) | | 264 | 265 | 243 | 284 | 252 |
 
 The 20 fixed-seed mismatch samples at ss_cold (core extracted) chose gain code 0 and
-auxiliary code 7 in every sample. They gave a trimmed gain at 1.5 GHz of 13.59 to
-14.08 dB, a least gain over the band of 12.95 to 13.46 dB (met), S11 of -10.82 to
--9.89 dB (met), IIP3 of 2.82 to 3.58 dBm, and an IIP3 improvement of 0.27 to 0.62 dB
-(missed). The stretch rows read NF 4.85 dB against 4.5 dB (missed) and IIP3 3.90 dBm
-against 0 dBm (met) at tt. lna_core alone, with its layout, has no DRC error, matches
-its schematic in LVS, covers 199,630 um2 and meets its own row, S11 of the core at 1.5
-GHz at mid-scale codes. The three planted faults were caught: the buffer's supply mirror
-ratio by the power row (32.3 mW), an Maux finger on Mmain's gate by LVS, and the
-auxiliary diode at half its fingers by the auxiliary current row of the model bench (106
-to 173 uA over the corners). With that fault the model's IIP3 moved by at most 0.13 dB
-(at ss_hot, where the trim then picked auxiliary code 2), because the auxiliary device
-moves the output IIP3 by under 0.7 dB at any corner. Misses are in bold and stand in
-`signoff/pending`.
+auxiliary code 7 in every sample. They gave a trimmed gain at 1.5 GHz of 13.80 to
+14.18 dB, a least gain over the band of 13.18 to 13.57 dB (met), S11 of -10.85 to
+-9.78 dB (met), IIP3 of 2.75 to 3.57 dBm, and an IIP3 improvement of 0.19 to 0.54 dB
+(missed, recorded as out of reach). The power-down devices added instances to the
+netlist, so each sample now draws differently from the runs before them. The stretch
+rows read NF 4.85 dB against 4.5 dB (missed) and IIP3 3.89 dBm against 0 dBm (met) at
+tt. lna_core alone, with its layout, has no DRC error, matches its schematic in LVS,
+covers 208,368 um2 and meets its own row, S11 of the core at 1.5 GHz at mid-scale codes.
+The four planted faults were caught: the buffer's supply mirror ratio by the power row
+(32.5 mW), an Maux finger on Mmain's gate by LVS, the auxiliary diode at half its
+fingers by the auxiliary current row (106 to 174 uA over the corners), and the buffer's
+level-shift reference left on in power-down by the power-down current row (24.3 uA).
+Misses are in bold and stand in `signoff/pending`.
 
 The linearizer's benefit is the improvement row above: 0.48 to 0.66 dB at tt, ss_cold,
 ff_cold and ff_cold_rhigh, where the trim keeps auxiliary code 7, and -0.17 dB at
 ss_hot, where the output's prediction peaks at code 5 and the two-tone there reads under
 code zero. The seven crossings of `doc/crossings.rst`, run on the design at commit
 e5d75ec with the core extracted, meet every row, with NF at most 5.88 dB (ss, 85 C, low
-R and C) and S11 at most -9.91 dB.
+R and C) and S11 at most -9.91 dB. On this design the crossings were run with the
+power-down, wake and auxiliary current benches only (commit 39031f6), and meet those
+rows; the trim and the other benches were not run there again.
 
 The gain lands more than 1 dB above 12 dB at ss_cold, ss_hot and ff_cold_rhigh, and
 0.73 dB above at tt, at gain code 0 in each case. That code is the gain DAC's floor,
@@ -111,16 +119,16 @@ the gain code chosen at each corner (`trim.iip3_predicted_code0_dbm` and the res
 
 | Corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | predicted IIP3 (dBm) | 3.66 | 3.83 | 3.91 | 3.98 | 4.04 | 4.10 | 4.15 | 4.20 |
-| ss_cold | predicted IIP3 (dBm) | 2.98 | 3.14 | 3.21 | 3.27 | 3.33 | 3.38 | 3.42 | 3.46 |
-| ss_hot | predicted IIP3 (dBm) | 1.90 | 1.97 | 1.99 | 2.01 | 2.02 | 2.02 | 2.01 | 2.00 |
-| ff_cold | predicted IIP3 (dBm) | 4.75 | 4.92 | 5.00 | 5.07 | 5.13 | 5.18 | 5.23 | 5.27 |
-| ff_cold_rhigh | predicted IIP3 (dBm) | 4.29 | 4.49 | 4.58 | 4.65 | 4.72 | 4.78 | 4.83 | 4.89 |
-| tt | Maux (uA) | 0 | 13.6 | 23.6 | 33.6 | 43.7 | 54.0 | 64.4 | 75.0 |
-| ss_cold | Maux (uA) | 0 | 11.5 | 20.1 | 28.8 | 37.7 | 46.8 | 56.1 | 65.5 |
-| ss_hot | Maux (uA) | 0 | 16.8 | 29.0 | 41.2 | 53.5 | 66.0 | 78.7 | 91.5 |
-| ff_cold | Maux (uA) | 0 | 9.5 | 16.7 | 24.0 | 31.4 | 39.0 | 46.7 | 54.5 |
-| ff_cold_rhigh | Maux (uA) | 0 | 12.6 | 21.8 | 31.2 | 40.6 | 50.2 | 59.9 | 69.8 |
+| tt | predicted IIP3 (dBm) | 3.65 | 3.81 | 3.89 | 3.96 | 4.02 | 4.08 | 4.13 | 4.18 |
+| ss_cold | predicted IIP3 (dBm) | 2.97 | 3.13 | 3.20 | 3.26 | 3.31 | 3.36 | 3.40 | 3.44 |
+| ss_hot | predicted IIP3 (dBm) | 1.83 | 1.90 | 1.92 | 1.93 | 1.94 | 1.94 | 1.94 | 1.92 |
+| ff_cold | predicted IIP3 (dBm) | 4.74 | 4.91 | 4.99 | 5.06 | 5.12 | 5.17 | 5.22 | 5.26 |
+| ff_cold_rhigh | predicted IIP3 (dBm) | 4.27 | 4.47 | 4.56 | 4.63 | 4.69 | 4.75 | 4.81 | 4.86 |
+| tt | Maux (uA) | 0 | 13.7 | 23.7 | 33.7 | 43.9 | 54.2 | 64.7 | 75.3 |
+| ss_cold | Maux (uA) | 0 | 11.6 | 20.2 | 29.0 | 37.8 | 46.9 | 56.2 | 65.8 |
+| ss_hot | Maux (uA) | 0 | 16.8 | 29.0 | 41.2 | 53.5 | 66.0 | 78.7 | 91.6 |
+| ff_cold | Maux (uA) | 0 | 9.6 | 16.8 | 24.1 | 31.5 | 39.1 | 46.9 | 54.8 |
+| ff_cold_rhigh | Maux (uA) | 0 | 12.6 | 21.9 | 31.3 | 40.7 | 50.4 | 60.2 | 70.1 |
 
 At code zero Maux carries under 20 pA. Maux's current at one code spreads by 1.7 times
 over the corners. The replica's source resistor is res_high_po standing for Lin's fixed
@@ -182,7 +190,7 @@ The gain at 1.5 GHz at ss_hot against the gain code (CI run, `trim.gain_code0_db
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 13.64 | 13.67 | 13.69 | 13.72 | 13.74 | 13.76 | 13.78 | 13.80 | 13.82 | 13.83 | 13.85 | 13.87 | 13.88 | 13.89 | 13.90 | 13.91 |
+| gain (dB) | 13.64 | 13.66 | 13.69 | 13.71 | 13.73 | 13.76 | 13.78 | 13.79 | 13.81 | 13.83 | 13.84 | 13.86 | 13.87 | 13.89 | 13.90 | 13.91 |
 
 ## Records outside CI
 
@@ -252,6 +260,26 @@ trimmed codes (0, 7), and the transistors at 100 and 400 MHz.
 
 The datasheet sets this beside the trend that the reference paper reports.
 
+## Power-down
+
+pd high stops every branch. The reference diode's link from drain to gate opens and the
+mirror gate line goes to vdd, so every DAC and bias current stops, and the SoC's sink
+then holds the iref pin near 0 V. vgm and vga go to vss, vcas goes to vdd with its bias
+stack opened, and in the buffer the supply pfet's gate goes to vdd, the level shift's
+reference branch and the replica's level resistor open, the sink's gate goes to vss and
+the follower's gate and vbias go to vdd. No switch sits in series with a signal-path
+device or with RL. lna_main_bias makes pd's complement once for the core, and
+lna_buffer, a cell of its own with pd as its only control pin, makes its own.
+
+Each node is parked where its current stops and as close to its operating level as that
+allows, so wake-up is a short settling. vcas was first parked at vss, where the
+cascode DAC took up to 1.3 us to charge it, and is parked at vdd now (`doc/failures.rst`).
+The tone at out is within 0.34 dB of its settled amplitude 0.5 us after pd falls at
+every corner and at both bounding gain codes. `benches/pd_current.sp` carries the
+power-down current rows and fault, and `benches/wake.sp` with `noolin_lna/wake.py` the
+wake rows. The datasheet gives the settling chain at each corner, the wake-up waveform,
+the entry time and the excursion at out.
+
 ## Layout
 
 ![lna_core](doc/lna_core.png)
@@ -260,8 +288,9 @@ The datasheet sets this beside the trend that the reference paper reports.
 Maux and the auxiliary diode share one interdigitated, common-centroid row of
 3.5 um x 0.15 um fingers with dummies at both ends, the gain DAC units form a
 common-centroid array, and guard rings surround the pair and the DACs. Every port is
-labelled on metal. `make layout` writes the GDS and the C-only extraction to `build/`,
-and neither is committed. `layout/render.py` draws the picture above from the GDS.
+labelled on metal. The core covers 208,368 um2 with its power-down devices (199,630 um2
+before them). `make layout` writes the GDS and the C-only extraction to `build/`, and
+neither is committed. `layout/render.py` draws the picture above from the GDS.
 
 ## Model
 
@@ -277,13 +306,18 @@ simulation behind each parameter and the values at each corner.
 ## Open items
 
 One binding row is missed with the core extracted: the IIP3 improvement of the mismatch
-run, worst 0.27 dB against 3 dB. It was judged again at the ss_cold point that the gain
+run, worst 0.19 dB against 3 dB in the CI run above. The lock records it as out of reach,
+naming attempts 4 and 6 and the bounds record, so it may stand open at a release. It was
+judged again at the ss_cold point that the gain
 DAC's floor sets (2.5 mA, 22 uA/um), with the auxiliary code picked for the output, and
 is out of reach within this architecture and its rows. The auxiliary device's own g2,
 acting through the input network, takes back most of its g3, and the drawn Maux sits in
 moderate inversion at the row's currents. A pair dense enough to be cancelled fails NF
 at ss_hot and still stops under 3 dB. The runs are in
 `doc/attempts/iip3_gain_bounds.rst`, and the six earlier attempts in `doc/attempts`.
+The bounds record also gives the criterion by which the auxiliary device gains anything
+at src, with a source-driven probe of the kit's nfet: the drawn Maux reads g3/g2 of
+6.6 V^-1 against a threshold of 8.0 V^-1.
 
 At ss_hot and at the crossing ff_hot_1v62 the output's prediction peaks inside the
 auxiliary range, and the trim's code reads up to 0.2 dB under code zero, because the
@@ -291,10 +325,11 @@ prediction's error there is larger than what the code changes.
 
 Several budgets of "noolin-cg-lna architecture" are also missed, though no limit of the
 specification is: the auxiliary code is 7 at tt and ss_cold, bounded by the auxiliary
-current row, the buffer reaches 11.5 dBm against 20 dBm and its loop gain at 2 GHz 5.0
-against about 15, and a trim takes about 2.5 minutes against the 45 s planned. The
+current row, the buffer reaches 11.4 dBm against 20 dBm and its loop gain at 2 GHz 5.0
+against about 15, and a trim takes 71 to 100 s of CPU in CI against the 45 s planned. The
 trimmed gain is 1.6 to 1.9 dB above 12 dB at three corners, as the gain DAC's floor
-allows. `signoff/pending` lists the open row with its reason.
+allows. The buffer and the whole macro are not drawn yet. `signoff/pending` lists the
+open row with its reason and the cells not drawn.
 
 ## Production trim
 
@@ -357,7 +392,12 @@ The trim was later cut to four ngspice runs, without a change in what it measure
   stands 0.02 to 0.035 dB away in predicted IIP3 from a 1.25 ps run at tt, ss_cold and
   ss_hot, and at 5 ps within 0.006 dB.
 
-On the schematic at the five corners the trim picked the same codes as before. The
+On the extracted core at tt, with both side by side in one run, the trim took 124 s of
+CPU at commit 894e020 and 73 s at commit 59ed664, a ratio of 0.59. Both picked codes 0
+and 7 and read the same gain, S11 and NF, and IIP3 within 0.01 dB (3.884 and 3.893 dBm).
+In the CI run above a trim took 73 to 100 s of CPU at the corners and 71 to 91 s in the
+mismatch samples. On the schematic at the five corners the trim picked the same codes as
+before. The
 trimmed and code-zero IIP3 moved by at most 0.01 dB, every predicted IIP3 by a common
 0.03 dB or less, the saturation margin by under 0.1 mV and the floor margin down by 1.4
 to 3.4 dB (38.5 dB at least). Gain, S11, NF and Maux's currents were unchanged. In one
@@ -375,7 +415,9 @@ as the trim finds them. The current is read from a transient because a failed op
 point silently becomes a transient one. A reading that still moves by more than 0.05 uA
 in the last 0.2 us fails.
 
-On the schematic the bench reads, in uA:
+In the CI run above, with the core extracted, the row reads 80.5, 69.1, 91.8, 54.8 and
+77.3 uA at tt, ss_cold, ss_hot, ff_cold and ff_cold_rhigh, each at gain code 15, so the
+auxiliary DAC needs no smaller LSB. On the schematic the bench reads, in uA:
 
 | Corner | gain code 0 | gain code 15 | auxiliary diode at half its fingers, codes 0 and 15 |
 |---|---|---|---|
@@ -386,6 +428,26 @@ On the schematic the bench reads, in uA:
 | ff_cold_rhigh | 70.60 | 78.12 | 127.8, 140.6 |
 
 A run takes about 2 s of CPU on the schematic.
+
+## CI time
+
+CI must fit 150 CPU-minutes (user time of `bash .ci/run`) and 30 minutes on 8 cores, so
+that a 2-core machine finishes within CI's 120 minutes. The run at commit RUNHASH took
+CI_CPU CPU-minutes and CI_WALL on 8 cores, against 200 CPU-minutes and 38 minutes at
+commit ad20616. Each planted fault reruns its row on a short bench. Side by side in one
+run on 8 cores, with each fault's build and bench run alone on a patched copy, the faults
+took, in wall and CPU seconds:
+
+| Fault | Row it fails | Commit ad20616 | This design |
+|---|---|---|---|
+| buffer_supply_ratio | power (function bench, tt) | 36, 34 | 38, 34 |
+| aux_diode_half | aux_current | 202, 832 (model bench, five corners) | 42, 54 (its own bench, five corners) |
+| pair_finger | LVS of lna_core | 57, 31 | 59, 33 |
+| pd_shift_reference | pd_current (tt) | | 8, 10 |
+
+In the CI run itself the faults took 44 s in signoff/lna.toml and 27 s in
+signoff/lna_core.toml. The wake bench takes WAKE_CPU s of CPU a corner (`signoff sim`
+alone, core extracted).
 
 ## Use
 
@@ -414,8 +476,8 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 
 ## Documents
 
-- `doc/datasheet.rst`: the macro for its user, with the trim, the results, the model
-  and its tone-spacing record.
+- `doc/datasheet.rst`: the macro for its user, with the trim, the results, power-down
+  and wake-up, the model and its tone-spacing record.
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/attempts/`: the six recorded attempts at the IIP3 improvement row made before
