@@ -167,3 +167,76 @@ Notes
 - The previous run of the crossings, on the design before the resistor window, found NF
   6.79 dB and 6.29 dB at 85 C with high R. Those points are now the locked ss_hot corner
   and ff_hot_1v62, and read 5.52 dB (CI run) and 5.30 dB.
+
+Power-down and auxiliary current at the crossings
+-------------------------------------------------
+
+The power-down current, wake and auxiliary current benches were run at the seven
+crossings on the design with its power-down switches, core extracted, with
+``signoff sim benches/crossings.toml BENCH --samples 0`` (pd_current and aux_current at
+commit 13ea385, wake at commit 5ad5447; the benches and circuits are the same at both).
+The trim and the other benches were not run at the crossings again on this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Power-down current at 85 C (uA)
+     - Wake-up (us)
+     - Tone at 0.5 us, codes 0 and 15 (dB)
+     - Entry (ns)
+     - Excursion at out (mV)
+     - Maux at code 7 (uA)
+   * - ss_cold_1v98
+     - 0.13
+     - 0.50
+     - -0.28, -0.23
+     - 160
+     - 302
+     - 80.6
+   * - ff_hot_1v62
+     - 3.08
+     - 0.50
+     - -0.28, -0.19
+     - 120
+     - 201
+     - 96.9
+   * - ff_hot_1v62_rc_low
+     - 3.14
+     - 0.50
+     - -0.22, -0.17
+     - 107
+     - 224
+     - 76.1
+   * - ss_cold_rc_low
+     - 0.10
+     - 0.50
+     - -0.23, -0.19
+     - 97
+     - 285
+     - 50.3
+   * - ss_hot_rc_low
+     - 0.10
+     - 0.50
+     - -0.27, -0.21
+     - 86
+     - 271
+     - 72.6
+   * - tt_rc_low
+     - 0.61
+     - 0.50
+     - -0.25, -0.20
+     - 107
+     - 282
+     - 68.8
+   * - tt_rc_high
+     - 0.61
+     - 0.50
+     - -0.29, -0.23
+     - 129
+     - 251
+     - 92.7
+
+Every row is met. The auxiliary current comes closest at ff_hot_1v62, 96.9 uA at gain
+code 15 against 100 uA, because the replica's resistor at its high corner lifts vrep
+over src there as it does at ss_hot.

@@ -13,7 +13,7 @@ pair's cubic, the cascode's cubic, the load at out_cg and the buffer's cubic. It
 parameters are fitted at each corner, at the codes the trim picks there, from block
 simulations of the drawn core and the buffer.
 
-Unless a figure says otherwise, it comes from the CI run of 2026-12-23 at commit b31c283
+Unless a figure says otherwise, it comes from the CI run of 2026-12-24 at commit 5ad5447
 that the README's results table names, with the core (lna_cg and its three bias blocks)
 simulated from its extracted layout (C only) and the buffer from its schematic.
 
@@ -41,6 +41,9 @@ Ports and operating range
    * - a2..a0
      - input
      - auxiliary code, 000 grounds the auxiliary gate, mid-scale 100
+   * - pd
+     - input
+     - power-down, CMOS levels, 1 stops every branch, 0 in operation
    * - vdd, vss
      - supply
      - 1.8 V nominal
@@ -57,12 +60,17 @@ Ports and operating range
    * - band
      - 0.7 to 2.5 GHz
    * - power at tt, 1.8 V, 27 C, mid-scale codes
-     - 12.67 mW (limit 15 mW)
+     - 12.70 mW (limit 15 mW)
+   * - supply current in power-down, tt
+     - 0.067 uA (limit 1 uA)
+   * - wake-up from power-down
+     - 0.5 us (limit 1 us)
 
 The input inductor (24 nH) and the peaking inductor (5 nH) are placed off the core,
 each with Q near 8 at 1.6 GHz. At power-up the codes must be applied on their pins, and
 the bias settles within about 1.5 us of the supply reaching its final value (function
-bench, supply ramp of 200 ns).
+bench, supply ramp of 200 ns). With pd held high through the supply ramp, the gain is
+within 0.5 dB 0.5 us after pd falls (see Power-down).
 
 Gain before and after trim
 --------------------------
@@ -84,7 +92,7 @@ Gain is 2 Vout/Vs from a 50 ohm source at 1.5 GHz. The trim picks the code neare
    * - tt
      - 12.73
      - 12.94
-     - 13.10
+     - 13.09
      - 0
      - 12.73
      - +0.73
@@ -99,7 +107,7 @@ Gain is 2 Vout/Vs from a 50 ohm source at 1.5 GHz. The trim picks the code neare
      - 7
    * - ss_hot
      - 13.64
-     - 13.82
+     - 13.81
      - 13.91
      - 0
      - 13.64
@@ -107,19 +115,19 @@ Gain is 2 Vout/Vs from a 50 ohm source at 1.5 GHz. The trim picks the code neare
      - 5
    * - ff_cold
      - 11.52
-     - 11.73
-     - 11.88
+     - 11.72
+     - 11.87
      - 15
-     - 11.88
-     - -0.12
+     - 11.87
+     - -0.13
      - 7
    * - ff_cold_rhigh
-     - 13.64
-     - 13.81
+     - 13.63
+     - 13.80
      - 13.93
      - 0
-     - 13.64
-     - +1.64
+     - 13.63
+     - +1.63
      - 7
 
 The gain DAC's lowest code is a floor set by the noise figure at ss_hot, where RL sits
@@ -127,7 +135,7 @@ at its high corner. At the corners where RL is high or typical, every code gives
 than 12 dB and the trim keeps code 0, as its rule allows. At ff_cold, where RL is at
 its low corner, it climbs to code 15. Over the 20 mismatch samples at ss_cold the trim
 chose gain code 0 and auxiliary code 7 every time, and the trimmed gain at 1.5 GHz lay
-between 13.59 and 14.08 dB.
+between 13.80 and 14.18 dB.
 
 Trim procedure
 --------------
@@ -147,8 +155,8 @@ Trim procedure
 6. Check S11 over the band at the chosen pair of codes. If it fails, take the next
    ranked gain code and repeat from step 3.
 
-In simulation the trim took 141 to 159 s per corner and 115 to 164 s per mismatch sample
-in the CI run, with signoff's runs sharing eight cores. Step 3 is a one-second ramp in
+In simulation the trim took 73 to 100 s of CPU per corner and 71 to 91 s per mismatch
+sample in the CI run, with signoff's runs sharing eight cores. Step 3 is a one-second ramp in
 transient, because this ngspice solves each point of a DC sweep from a cold start, which
 cost about 200 Newton iterations a point on this board. On a tester the same steps are
 an S-parameter sweep per gain code, a DC sweep per auxiliary code and two two-tone
@@ -179,38 +187,38 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - extracted
      - 11.98
      - 13.29
-     - 13.00
+     - 12.99
      - 10.94
      - 13.12
    * - S11, greatest over the band (dB)
      - at most -8
      - extracted
-     - -11.38
-     - -10.34
-     - -12.60
+     - -11.37
+     - -10.33
+     - -12.59
      - -9.36
-     - -9.94
+     - -9.93
    * - NF at 1.5 GHz (dB)
      - at most 6
      - extracted
      - 4.85
      - 3.82
-     - 5.59
+     - 5.58
      - 3.84
-     - 3.55
+     - 3.54
    * - IIP3, 1.9 and 2.1 GHz, -25 dBm (dBm)
      - at least -5
      - extracted
-     - 3.90
-     - 3.27
-     - 1.68
-     - 5.19
-     - 4.57
+     - 3.89
+     - 3.26
+     - 1.61
+     - 5.20
+     - 4.56
    * - IIP3 improvement, 20 samples (dB)
      - at least 3
      - extracted
      - 
-     - 0.27 to 0.62
+     - 0.19 to 0.54
      - 
      - 
      - 
@@ -218,7 +226,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - at least 9
      - extracted
      - 
-     - 12.95 to 13.46
+     - 13.18 to 13.57
      - 
      - 
      - 
@@ -226,14 +234,14 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - at most -8
      - extracted
      - 
-     - -10.82 to -9.89
+     - -10.85 to -9.78
      - 
      - 
      - 
    * - Power, mid-scale codes (mW)
      - at most 15
      - extracted
-     - 12.67
+     - 12.70
      - 
      - 
      - 
@@ -258,10 +266,10 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - at least 1
      - extracted
      - 1.0100
-     - 1.0106
-     - 1.0126
+     - 1.0105
+     - 1.0125
      - 1.0076
-     - 1.0110
+     - 1.0109
    * - Buffer loop phase margin (degrees)
      - at least 45
      - extracted
@@ -273,11 +281,11 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
    * - Model IIP3 error at 2.0 GHz (dB)
      - at most 1.5
      - model
+     - 0.21
+     - 0.08
      - 0.22
-     - 0.09
-     - 0.22
-     - 0.01
-     - 0.26
+     - 0.00
+     - 0.25
    * - NF at tt, stretch (dB)
      - at most 4.5
      - extracted
@@ -289,7 +297,7 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
    * - IIP3 at tt, stretch (dBm)
      - at least 0
      - extracted
-     - 3.90
+     - 3.89
      - 
      - 
      - 
@@ -297,48 +305,338 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
    * - Saturation margin at the two-tone trough (mV)
      - at least 0
      - extracted
-     - 241
-     - 156
-     - 82
-     - 239
-     - 265
+     - 246
+     - 163
+     - 89
+     - 242
+     - 267
    * - IM3 over the spectrum's floor (dB)
      - at least 20
      - extracted
-     - 44.9
-     - 43.2
+     - 42.2
      - 40.5
-     - 46.0
-     - 44.8
-   * - Largest Maux current (uA)
+     - 39.5
+     - 40.1
+     - 42.2
+   * - Maux at auxiliary code 7, gain codes 0 and 15 (uA)
      - at most 100
      - extracted
-     - 75.0
-     - 65.5
-     - 91.5
-     - 54.5
-     - 69.8
+     - 80.5
+     - 69.1
+     - 91.8
+     - 54.8
+     - 77.3
    * - Buffer saturation margin, buffer alone (mV)
      - at least 0
      - schematic
-     - 256
-     - 156
-     - 85
-     - 243
+     - 262
+     - 163
+     - 92
+     - 246
      - 315
+   * - Supply current in power-down (uA)
+     - at most 1
+     - extracted
+     - 0.067
+     - 
+     - 
+     - 
+     - 
+   * - Supply current in power-down at 85 C (uA)
+     - at most 10
+     - extracted
+     - 0.61
+     - 0.099
+     - 0.099
+     - 5.96
+     - 5.76
+   * - Wake-up, gain codes 0 and 15 (us)
+     - at most 1
+     - extracted
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
+   * - Settled gain after a second wake-up (dB)
+     - at most 0.1
+     - extracted
+     - 0.0007
+     - 
+     - 
+     - 
+     - 
 
-The IIP3 improvement row is missed in every sample (0.27 to 0.62 dB against 3 dB) and
-stands open. The linearizer's measured benefit at each corner, IIP3 at the trimmed
-auxiliary code over code zero in the same run, is 0.59 dB at tt, 0.48 dB at ss_cold,
--0.17 dB at ss_hot (code 5), 0.60 dB at ff_cold and 0.66 dB at ff_cold_rhigh. Its
-bounds are given in the README's open items. The stretch rows read NF 4.85 dB against 4.5 dB (missed) and IIP3
-3.90 dBm against 0 dBm (met) at tt.
+The IIP3 improvement row is missed in every sample (0.19 to 0.54 dB against 3 dB) and
+stands open, recorded as out of reach. The linearizer's measured benefit at each corner,
+IIP3 at the trimmed auxiliary code over code zero in the same run, is 0.58 dB at tt,
+0.48 dB at ss_cold, -0.17 dB at ss_hot (code 5), 0.60 dB at ff_cold and 0.66 dB at
+ff_cold_rhigh. Its bounds are given in the README's open items. The stretch rows read NF
+4.85 dB against 4.5 dB (missed) and IIP3 3.89 dBm against 0 dBm (met) at tt.
 
 .. image:: gain_s11.png
 
 Gain and S11 at the trimmed codes at the five corners, core extracted, from the trim
 with ``--noise`` (``make noise``) at each corner at commit 3d1e63e, with the circuits of
 the CI run.
+
+Power-down
+----------
+
+pd high stops every branch of the macro and parks each bias node where its current
+stops, as close to its operating level as that allows:
+
+- The reference diode's link from drain to gate opens (a transmission gate) and the
+  mirror gate line goes to vdd, so every DAC and bias current stops. The SoC's sink then
+  holds the iref pin near 0 V: 0.1 to 3.6 uV at the five corners with the bench's sink on.
+- vgm and vga go to vss, so Mmain and Maux are off and out_cg rises to vdd through RL.
+- vcas goes to vdd, and the cascode bias stack and its replica in lna_main_bias are
+  opened by a series switch, so they draw nothing there. Mcas carries no current while
+  Mmain is off.
+- In the buffer the supply pfet's gate goes to vdd, the level shift's reference branch
+  opens, the sink's gate goes to vss, and the follower's gate and vbias go to vdd with
+  the replica's level resistor opened.
+
+No switch sits in series with a signal-path device or with RL. lna_main_bias makes pd's
+complement once for the core, and lna_buffer makes its own. pd may be held high while the
+supply ramps. The codes may stay applied in power-down.
+
+The supply current (vdd and iref together, with the bench's iref sink left on) 2 us after
+pd rises, mean of the last 100 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_cold_rhigh
+   * - at the corner's temperature (uA)
+     - 0.067
+     -
+     -
+     -
+     -
+   * - at 85 C (uA)
+     - 0.61
+     - 0.099
+     - 0.099
+     - 5.96
+     - 5.76
+
+At ff and 85 C most of it is the subthreshold leakage of the buffer's supply pfet, whose
+gate is parked at vdd: an operating-point listing of the schematic at ff_cold and 85 C
+put 5.1 uA of 5.9 uA there (a deck outside the benches). The supply current falls under
+10 uA 97 to 166 ns after pd rises (entry time, gain code 0).
+
+Wake-up
+~~~~~~~
+
+The wake bench ramps the supply with pd high, lets pd fall at 0.5 us with a 100 ps edge,
+and reads a 1.5 GHz tone of -40 dBm at rf_in in 10 ns windows at out 0.25, 0.5 and 1.0 us
+after the edge and at a settled reference 2.5 us after it. The gain code 0 run then powers
+down again from its active state and wakes a second time. The table gives the tone
+against its settled amplitude (dB), at gain codes 0 and 15 with auxiliary code 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - After pd falls
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_cold_rhigh
+   * - 0.25 us, code 0
+     - -1.22
+     - -3.03
+     - -2.30
+     - -0.55
+     - -1.98
+   * - 0.25 us, code 15
+     - -0.86
+     - -1.93
+     - -1.41
+     - -0.41
+     - -1.32
+   * - 0.5 us, code 0
+     - -0.26
+     - -0.31
+     - -0.34
+     - -0.21
+     - -0.22
+   * - 0.5 us, code 15
+     - -0.21
+     - -0.28
+     - -0.31
+     - -0.16
+     - -0.16
+   * - 1.0 us, code 0
+     - +0.01
+     - -0.04
+     - +0.01
+     - +0.00
+     - +0.01
+   * - 1.0 us, code 15
+     - +0.01
+     - -0.03
+     - +0.02
+     - +0.00
+     - +0.02
+   * - 0.5 us, second wake-up, code 0
+     - -0.22
+     - -0.30
+     - -0.32
+     - -0.12
+     - -0.21
+   * - 1.0 us, second wake-up, code 0
+     - +0.01
+     - +0.00
+     - +0.02
+     - +0.00
+     - +0.02
+   * - wake-up time (us)
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
+   * - settled gain, second wake-up against the first (dB)
+     - 0.0007
+     - 0.0001
+     - 0.0039
+     - 0.0002
+     - 0.0033
+
+The wake-up time is the first window from which every later window lies within 0.5 dB
+of the reference, so it is resolved to the windows: the tone is within 0.5 dB by 0.5 us
+at every corner (by 0.25 us at ff_cold, gain code 15), against the 1 us of the row. The
+settled gain after a power-down from the active state matches the one after the supply
+ramp within 0.004 dB. The IIP3 during wake-up was not measured.
+
+.. image:: wake_up.png
+
+Bias nodes and out at tt, gain code 0, from the wake bench of the CI run (core
+extracted). The tone windows show as the short bursts at out. The follower's source
+rises from vss as its current returns, which couples through Cout into the load. At tt
+out swings by 264 mV for about 50 ns, 0.12 us after pd falls, and the largest excursion
+at out outside the tone windows is 243 to 284 mV over the five corners. A mixer input that follows the
+LNA sees this step once at every wake-up.
+
+Settling chain
+~~~~~~~~~~~~~~
+
+Before the switches were drawn, each bias node's recovery was estimated by hand from the
+current that charges it, its bypass and its 10 kohm feed (4.6 time constants to 1 %),
+with the DAC currents of the design (gain DAC 75 uA at code 0, cascode DAC 13 to 20 uA,
+auxiliary DAC 10 to 11 uA at code 7, iref 50 uA) and each corner's operating levels.
+The simulated times are the wake bench's, to within 10 mV of the level just before the
+reference window, the worse of gain codes 0 and 15 (CI run, core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Parked
+     - Operating
+     - Charged by
+     - Estimate (us)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_cold_rhigh
+   * - mirror gate line (read at iref)
+     - vdd (pin at 0 V)
+     - 0.46 to 0.85 V
+     - iref sink into about 7 pF
+     - 0.14 to 0.17
+     - 0.08
+     - 0.09
+     - 0.07
+     - 0.08
+     - 0.09
+   * - vgm
+     - vss
+     - 0.92 to 1.05 V
+     - gain DAC into 5.3 pF behind 10 kohm
+     - 0.31 to 0.32
+     - 0.58
+     - 0.77
+     - 0.66
+     - 0.54
+     - 0.67
+   * - vcas, first cut
+     - vss
+     - 1.29 to 1.55 V
+     - cascode DAC into 5.3 pF
+     - 0.68 to 0.85
+     -
+     -
+     -
+     -
+     -
+   * - vcas
+     - vdd, stack open
+     - 1.29 to 1.55 V
+     - the stack pulls it down
+     - about 0.3
+     - 0.56
+     - 0.43
+     - 0.32
+     - 0.54
+     - 0.78
+   * - vga
+     - vss
+     - 0.75 to 0.86 V
+     - auxiliary DAC into 5.3 pF behind 10 kohm
+     - 0.60 to 0.69
+     - 0.74
+     - 0.93
+     - 0.84
+     - 0.66
+     - 0.81
+   * - out_cg
+     - vdd
+     - 0.89 to 1.59 V
+     - follows vgm and vcas
+     -
+     - 0.78
+     - 1.02
+     - 0.92
+     - 0.68
+     - 0.89
+   * - follower gate
+     - vdd
+     - 1.30 to 1.44 V
+     - lands after out_cg falls, then 56 kohm with 9 pF
+     - 0.9 to 2.0
+     - 1.93
+     - 2.20
+     - 2.24
+     - 1.31
+     - 2.16
+   * - buffer supply gate
+     - vdd
+     - 0.41 to 0.89 V
+     - 100 uA diode, 21 kohm with 1.8 pF
+     - 0.18
+     -
+     -
+     -
+     -
+     -
+
+The first cut parked vcas at vss. Its estimate of 0.68 to 0.85 us, and 0.85 to 1.27 us
+in a transient of the schematic, left too little of the 1 us, so vcas is parked at vdd
+(Design failures). vgm and vga settle more slowly than estimated (0.54 to 0.93 us
+against 0.31 to 0.69 us), and the gain is still within 0.34 dB at 0.5 us. The follower's
+gate is the one node that does not settle within 1 us. It lands up to 0.5 V from its
+level after out_cg falls and returns through the 56 kohm feed, while the gain is already
+within 0.04 dB at 1 us at every corner. The buffer's supply gate and level shift were not
+recorded by the bench.
 
 Linearity against the auxiliary code
 ------------------------------------
@@ -420,29 +718,29 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
      - 15, 7
      - 0, 7
    * - g1 (mS)
-     - 31.01
-     - 33.89
+     - 31.02
+     - 33.90
      - 28.60
-     - 36.57
-     - 35.16
+     - 36.59
+     - 35.17
    * - g2 (mA/V2)
-     - 107
-     - 121.1
-     - 82.03
-     - 121.1
-     - 118.2
+     - 107.1
+     - 121.3
+     - 82.07
+     - 121.2
+     - 118.4
    * - g3 (mA/V3)
-     - -71.34
-     - -128.5
-     - -134.7
-     - -138.3
-     - -163.3
+     - -70.98
+     - -128.2
+     - -134.9
+     - -138.0
+     - -163.0
    * - k3 (1/A2)
-     - -1444
-     - -2547
-     - -6600
-     - -847.9
-     - -923.1
+     - -1482
+     - -2581
+     - -6742
+     - -859.0
+     - -940.6
    * - rl (ohm)
      - 182.7
      - 202.4
@@ -450,17 +748,17 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
      - 154.5
      - 203.9
    * - cl (fF)
-     - 264.4
-     - 260.9
-     - 269.6
-     - 258.8
-     - 252.9
+     - 264.5
+     - 261.0
+     - 269.7
+     - 258.9
+     - 253.0
    * - csrc (fF)
-     - 465.8
-     - 482
+     - 465.7
+     - 481.8
      - 477.2
-     - 455.2
-     - 484.5
+     - 455.1
+     - 484.4
    * - cin (pF)
      - 21.28
      - 23.77
@@ -468,49 +766,50 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
      - 18.92
      - 23.77
    * - b1
-     - 0.9239
-     - 0.9436
-     - 0.9427
-     - 0.8946
-     - 0.8993
+     - 0.9235
+     - 0.9434
+     - 0.9422
+     - 0.8943
+     - 0.8989
    * - b2 (1/V)
-     - 0.000869
-     - 0.005639
-     - -0.005134
-     - 0.001125
-     - -0.004592
+     - -0.000808
+     - 0.004808
+     - -0.007404
+     - 0.000716
+     - -0.005061
    * - b3 (1/V2)
-     - -0.02255
-     - -0.02417
-     - -0.04793
-     - -0.01199
-     - -0.01318
+     - -0.02333
+     - -0.02430
+     - -0.05152
+     - -0.01204
+     - -0.01367
    * - IIP3, model (dBm)
-     - 4.122
-     - 3.352
-     - 1.902
-     - 5.199
-     - 4.831
+     - 4.101
+     - 3.341
+     - 1.829
+     - 5.197
+     - 4.806
    * - IIP3, transistors (dBm)
-     - 3.897
-     - 3.266
-     - 1.680
-     - 5.189
-     - 4.567
+     - 3.893
+     - 3.264
+     - 1.612
+     - 5.202
+     - 4.561
    * - error (dB)
-     - 0.2243
-     - 0.08577
-     - 0.2216
-     - 0.01021
-     - 0.2639
+     - 0.2084
+     - 0.07648
+     - 0.2174
+     - 0.004824
+     - 0.2454
    * - model bench time (s)
-     - 161
-     - 164
-     - 165
-     - 158
-     - 163
+     - 124
+     - 114
+     - 110
+     - 132
+     - 133
 
-The model bench's time includes its own production trim.
+The model bench's time (wall seconds, with signoff's runs sharing eight cores) includes its
+own production trim.
 
 Tone spacing
 ------------
@@ -564,6 +863,6 @@ Layout
 
 .. image:: lna_core.png
 
-The drawn core, 199,630 um2, rendered by ``layout/render.py`` from the GDS that ``make
-layout`` writes. The plots in this note are generated by ``doc/plots.py`` from the
+The drawn core with its power-down devices, 208,368 um2, rendered by ``layout/render.py``
+from the GDS that ``make layout`` writes. The plots in this note are generated by ``doc/plots.py`` from the
 folders of the runs named beside each.

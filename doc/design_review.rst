@@ -327,7 +327,9 @@ drawn macro and are not built yet. No requirement was eased.
      - The bounds record, section "Auxiliary device driven from its source": the drawn
        Maux reads 6.6 V^-1 against 8.0 V^-1, and 448 um clears it by about 1 V^-1 only
        (``benches/attempts/probe_source_driven.py`` at commit a655d38). The row is
-       printed unmet in every CI run, and RELEASE_LNA.
+       printed unmet in every CI run. ``signoff run signoff/lna.toml --release`` at commit
+       5ad5447 ends SIGNOFF OPEN with only this row open, and
+       ``signoff run signoff/lna_core.toml --release`` ends SIGNOFF PASS.
    * - R30
      - major
      - CI took 200 CPU-minutes and 38 minutes on 8 cores at commit ad20616. The half-diode
@@ -336,9 +338,13 @@ drawn macro and are not built yet. No requirement was eased.
        sets its codes on the pin sources without resets, sweeps the pair without
        resets, reads the model's core terms in the auxiliary sweep's run and takes S11
        from the final run.
-     - CI_TIME. The trim at tt, core extracted, side by side in one run: 124 s of CPU
+     - ``time bash .ci/run`` in a fresh clone with an empty HOME at commit 5ad5447:
+       66.0 CPU-minutes (user time) and 10 min 52 s on 8 cores. The trim at tt, core extracted, side by side in one run: 124 s of CPU
        at commit 894e020 and 73 s after, a ratio of 0.59, with the same codes, gain,
-       S11 and NF and the IIP3 within 0.01 dB. FAULT_TIMES.
+       S11 and NF and the IIP3 within 0.01 dB. Each fault's build and bench, run alone
+       on a patched copy with the old and the new side by side: aux_diode_half took 202 s
+       and 832 CPU-seconds at ad20616 and 42 s and 54 CPU-seconds now, and the other
+       faults are within 3 s of their old times (README, CI time).
    * - R32
      - minor
      - ``bench.py`` and ``stages.py`` imported each other.
@@ -367,7 +373,8 @@ drawn macro and are not built yet. No requirement was eased.
        a corner.
      - The wake bench holds the bounding codes, runs its bias transient on long steps
        and reads the tone in 12 ns windows.
-     - WAKE_CPU.
+     - The wake bench took 41 to 51 s of CPU a corner (``signoff sim`` alone at each
+       corner at commit 5ad5447, core extracted), against 60 s.
    * - R37
      - major
      - A plain deck cannot read Maux's current on the extracted core, and ss_hot at gain
@@ -375,7 +382,8 @@ drawn macro and are not built yet. No requirement was eased.
      - A short command bench sums Maux's fingers by their nets at auxiliary code 7 and
        gain codes 0 and 15, and carries the half-diode fault. The DAC's LSB needs no
        change, because ss_hot at code 15 reads under 100 uA.
-     - The ``aux_current`` row at every corner (AUX_SS_HOT at ss_hot), and the
+     - The ``aux_current`` row at every corner (91.8 uA at ss_hot, gain code 15, core
+       extracted), and the
        ``aux_diode_half`` fault caught by it.
    * - R38
      - minor

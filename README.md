@@ -45,7 +45,7 @@ macro's gain, input match and IIP3 to an SoC's top-level simulation.
 ## Results
 
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
-HOME on 2026-12-24 at commit RUNHASH, which took CI_WALL and CI_CPU CPU-minutes (user time)
+HOME on 2026-12-24 at commit 5ad5447, which took 10 min 52 s and 66.0 CPU-minutes (user time)
 on 8 cores, and whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN and `signoff run
 signoff/lna_core.toml` SIGNOFF PASS. The core (lna_cg and its three bias blocks) is
 simulated from its extracted layout (C only) and the buffer from its schematic, so every
@@ -79,7 +79,7 @@ figure of the whole LNA is marked "core extracted". The trim picks its codes in 
 | power-down current, 2 us after pd rises (uA, core extracted) | at most 1 at tt | 0.067 | | | | |
 | power-down current at 85 C (uA, core extracted) | at most 10 | 0.61 | 0.099 | 0.099 | 5.96 | 5.76 |
 | wake-up, tone within 0.5 dB, gain codes 0 and 15 (us, core extracted) | at most 1 | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |
-| settled gain, second wake-up against the first (dB, core extracted) | at most 0.1 at tt | 0.0012 | | | | |
+| settled gain, second wake-up against the first (dB, core extracted) | at most 0.1 at tt | 0.0007 | | | | |
 | power-down entry, supply under 10 uA (ns, core extracted) | | 121 | 101 | 97 | 132 | 166 |
 | excursion at out during wake-up (mV, core extracted) | | 264 | 265 | 243 | 284 | 252 |
 
@@ -104,7 +104,7 @@ ss_hot, where the output's prediction peaks at code 5 and the two-tone there rea
 code zero. The seven crossings of `doc/crossings.rst`, run on the design at commit
 e5d75ec with the core extracted, meet every row, with NF at most 5.88 dB (ss, 85 C, low
 R and C) and S11 at most -9.91 dB. On this design the crossings were run with the
-power-down, wake and auxiliary current benches only (commit 39031f6), and meet those
+power-down, wake and auxiliary current benches only (`doc/crossings.rst`), and meet those
 rows; the trim and the other benches were not run there again.
 
 The gain lands more than 1 dB above 12 dB at ss_cold, ss_hot and ff_cold_rhigh, and
@@ -307,7 +307,10 @@ simulation behind each parameter and the values at each corner.
 
 One binding row is missed with the core extracted: the IIP3 improvement of the mismatch
 run, worst 0.19 dB against 3 dB in the CI run above. The lock records it as out of reach,
-naming attempts 4 and 6 and the bounds record, so it may stand open at a release. It was
+naming attempts 4 and 6 and the bounds record, so it may stand open at a release. At
+commit 5ad5447, `signoff run signoff/lna.toml --release` ended SIGNOFF OPEN with this row
+the only one open, and `signoff run signoff/lna_core.toml --release` ended SIGNOFF PASS,
+both with the lock compared. It was
 judged again at the ss_cold point that the gain
 DAC's floor sets (2.5 mA, 22 uA/um), with the auxiliary code picked for the output, and
 is out of reach within this architecture and its rows. The auxiliary device's own g2,
@@ -432,8 +435,8 @@ A run takes about 2 s of CPU on the schematic.
 ## CI time
 
 CI must fit 150 CPU-minutes (user time of `bash .ci/run`) and 30 minutes on 8 cores, so
-that a 2-core machine finishes within CI's 120 minutes. The run at commit RUNHASH took
-CI_CPU CPU-minutes and CI_WALL on 8 cores, against 200 CPU-minutes and 38 minutes at
+that a 2-core machine finishes within CI's 120 minutes. The run at commit 5ad5447 took
+66.0 CPU-minutes and 10 min 52 s on 8 cores, against 200 CPU-minutes and 38 minutes at
 commit ad20616. Each planted fault reruns its row on a short bench. Side by side in one
 run on 8 cores, with each fault's build and bench run alone on a patched copy, the faults
 took, in wall and CPU seconds:
@@ -442,12 +445,12 @@ took, in wall and CPU seconds:
 |---|---|---|---|
 | buffer_supply_ratio | power (function bench, tt) | 36, 34 | 38, 34 |
 | aux_diode_half | aux_current | 202, 832 (model bench, five corners) | 42, 54 (its own bench, five corners) |
-| pair_finger | LVS of lna_core | 57, 31 | 59, 33 |
+| pair_finger | LVS of lna_core (`signoff run --only faults` on a copy of its configuration with this fault alone) | 57, 31 | 59, 33 |
 | pd_shift_reference | pd_current (tt) | | 8, 10 |
 
-In the CI run itself the faults took 44 s in signoff/lna.toml and 27 s in
-signoff/lna_core.toml. The wake bench takes WAKE_CPU s of CPU a corner (`signoff sim`
-alone, core extracted).
+In the CI run itself the faults took 47 s in signoff/lna.toml and 28 s in
+signoff/lna_core.toml. The wake bench takes 41 to 51 s of CPU a corner (`signoff sim` alone at each corner,
+core extracted, signoff's own share included).
 
 ## Use
 
