@@ -377,8 +377,9 @@ ff_cold_rhigh. Its bounds are given in the README's open items. The stretch rows
 .. image:: gain_s11.png
 
 Gain and S11 at the trimmed codes at the five corners, core extracted, from the trim
-with ``--noise`` (``make noise``) at each corner at commit 3d1e63e, with the circuits of
-the CI run.
+with ``--noise`` (``make noise``) at each corner at commit 3d1e63e, before the power-down
+devices. It was not run again on this design, whose CI run reads the same gain and S11
+within 0.01 dB at every corner.
 
 Power-down
 ----------

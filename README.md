@@ -155,7 +155,8 @@ extracted, the trim with `--noise` at commit a7574a2). Three changes hold both:
 
 RL stays at 183 ohm (tt), sized at ff_cold, where the trim stops at code 15 with 10.94
 dB over the band. These runs, the trim with `--noise` (`make noise`) at each corner at
-commit 3d1e63e, with the circuits of the CI run, record Mmain at the trimmed codes:
+commit 3d1e63e, before the power-down devices (not run again on this design), record
+Mmain at the trimmed codes:
 
 | Corner | Gain code | Mmain (mA) | k = (gm + gmb)/Id (S/A) | x | D at code 15 (V) | NF (dB) | Trimmed gain (dB) |
 |---|---|---|---|---|---|---|---|
@@ -194,10 +195,11 @@ The gain at 1.5 GHz at ss_hot against the gain code (CI run, `trim.gain_code0_db
 
 ## Records outside CI
 
-The chain record was made on the extracted core at commit e5d75ec, whose circuits are
-those of the CI run above. The level and spacing records were made at commit 1814b94,
-whose circuits differ only in two comments and whose trim picked the same codes (0, 7)
-at tt. Each `make` target runs the production trim first.
+The chain record was made on the extracted core at commit e5d75ec, and the level and
+spacing records at commit 1814b94, whose circuits differ from it only in two comments.
+Both are older than the power-down devices and were not run again on this design, whose
+trim picks the same codes (0, 7) at tt and reads the same IIP3 within 0.01 dB. Each
+`make` target runs the production trim first.
 
 ### Linearity chain
 
@@ -376,9 +378,9 @@ board needs about 200 Newton iterations. One sweep at tt took 8711 iterations as
 sweep and 813 as a ramp. In one run with both side by
 side on the extracted core at tt, the trim took 262 s of CPU with the DC sweep (commit
 60672f3) and 128 s with the ramp (commit a7574a2), a ratio of 2.05. The model's terms
-add a 14 ns two-tone run on the board. In the CI run above, with signoff's runs sharing
-the eight cores, a trim took 141 to 159 s at the corners and 115 to 164 s in the
-mismatch samples, and the model bench 158 to 165 s with its own trim.
+add a 14 ns two-tone run on the board. In the CI run at commit b31c283, with signoff's
+runs sharing the eight cores, a trim took 141 to 159 s at the corners and 115 to 164 s in
+the mismatch samples, and the model bench 158 to 165 s with its own trim.
 
 The trim was later cut to four ngspice runs, without a change in what it measures:
 
