@@ -5,6 +5,7 @@ noolin-cg-lna whole circuit from a supply ramp
 .include ../circuits/lna_cas_bias.spice
 .include ../circuits/lna_buffer.spice
 .include ../circuits/lna_core.spice
+.include ../circuits/lna_macro.spice
 .include ../circuits/lna.spice
 
 * SUPPLY RAMP

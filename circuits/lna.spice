@@ -6,6 +6,7 @@
 
 xcore vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf lna_core
 xbuffer vdd vss out_cg ibias_buf pd out lna_buffer
+xwires out_cg ibias_buf pd vss lna_macro_wires
 
 * INPUT INDUCTOR
 llin src lin_mid {lin_l}

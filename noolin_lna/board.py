@@ -8,7 +8,7 @@ from noolin_lna.spice import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ["lna_cg", "lna_main_bias", "lna_aux_bias", "lna_cas_bias", "lna_core", "lna_buffer"]
-HIERARCHY = ["circuits/lna.spice"]
+HIERARCHY = ["circuits/lna_macro.spice", "circuits/lna.spice"]
 CORE_NETS = "vdd 0 rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf"
 BUFFER_NETS = "vdd 0 out_cg ibias_buf pd out"
 
@@ -72,6 +72,7 @@ rsource rf_emf rf_in 50 dtemp={rs_dtemp:.4f}
 
 xboard_core {CORE_NETS} lna_core
 xboard_buffer {BUFFER_NETS} lna_buffer
+xboard_wires out_cg ibias_buf pd 0 lna_macro_wires
 llin src lin_mid {{lin_l}}
 rlin lin_mid lin_return {{2*3.14159265*ind_fq*lin_l/ind_q}}
 rrelay_lin lin_return 0 {{relay_lin}}

@@ -32,7 +32,7 @@ TOY_AUX = [("xboard_core.xcg.xaux1", MODEL), ("xboard_core.xcg.xaux2", MODEL)]
 
 def toy_text(toy=TOY):
     lines, corner = spice.local_header("tt")
-    lines.append(f".include {board.ROOT / 'circuits' / 'lna.spice'}")
+    lines += [f".include {board.ROOT / path}" for path in board.HIERARCHY]
     return "* toy board\n" + "\n".join(lines) + toy + board.circuit(corner["temp"])
 
 

@@ -39,7 +39,7 @@ TOY_AUX = [("xboard_core.xcg.xaux", "sky130_fd_pr__nfet_01v8")]
 
 def toy_text():
     lines, corner = spice.local_header("tt")
-    lines.append(f".include {board.ROOT / 'circuits' / 'lna.spice'}")
+    lines += [f".include {board.ROOT / path}" for path in board.HIERARCHY]
     return "* toy board\n" + "\n".join(lines) + TOY + board.circuit(corner["temp"])
 
 
