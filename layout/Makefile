@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all
-all: build/layout/lna_core.gds build/extracted/lna_core.spice
+all: build/layout/lna_core.gds build/extracted/lna_core.spice build/layout/lna_buffer.gds
 
 # Magic keeps going after a Tcl error, so the old GDS is removed first and the closing line is checked
 build/layout/lna_core.gds: layout/lna_core.tcl
@@ -13,3 +13,10 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 
 build/extracted/lna_core.spice: build/layout/lna_core.gds signoff/lna_core.toml circuits/lna_core.spice circuits/lna_cg.spice circuits/lna_main_bias.spice circuits/lna_aux_bias.spice circuits/lna_cas_bias.spice
 	signoff extract signoff/lna_core.toml lna_core
+
+build/layout/lna_buffer.gds: layout/lna_buffer.tcl layout/devices.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/lna_buffer.tcl < /dev/null > build/layout/lna_buffer.log 2>&1
+	grep -q "^lna_buffer drawn" build/layout/lna_buffer.log
+	test -s $@
