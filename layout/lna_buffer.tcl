@@ -66,6 +66,11 @@ set west_ports {out_cg ibias_buf pd vdd vss}
 set east_ports {out}
 # trunk widths that differ from the plain wire
 set trunk_widths {vdd 1.2 vss 1.2 out_cg 1.2 source 0.8 drain 0.8}
+# supply ports leave their trunks on wide metal4, which is free west of the rows
+set power_ports {vdd vss}
+set power_stub 2.0
+# port tracks widened upward, which only the top track of a channel can be
+set track_widths {out_cg 1.0}
 
 # ISOLATED P-WELL
 # One nfet in a p-tap ring tied to its source, over deep n-well whose n-well ring is on vdd.
@@ -143,7 +148,8 @@ proc outer_source_items {table} {
 # the rows. Supply and signal trunks are wider, and every port runs on metal2 out to the
 # west or east edge of the cell, where it is labelled.
 proc buffer_trunks {} {
-    global channels ports west_ports east_ports pitch wire trunk_widths row_boxes
+    global channels ports west_ports east_ports pitch wire trunk_widths track_widths row_boxes
+    global power_ports power_stub
     set order {}
     set seen [dict create]
     foreach tracks $channels {
@@ -220,9 +226,23 @@ proc buffer_trunks {} {
         if {[lsearch -exact $west_ports $net] >= 0} { set side west }
         if {[lsearch -exact $east_ports $net] >= 0} { set side east }
         if {$side eq ""} continue
+        if {[lsearch -exact $power_ports $net] >= 0} {
+            lassign [lindex $tracks 0] name track_y low high
+            lassign [dict get $trunk_x $net] x width
+            set half [expr {$power_stub / 2.0}]
+            rect m4 $west [expr {$track_y - $half}] [expr {$x + $width / 2}] [expr {$track_y + $half}]
+            foreach offset {-0.5 0.5} { stack $x [expr {$track_y + $offset}] 3 4 }
+            set label_x [expr {$west + 0.3}]
+            box [on_grid $label_x]um [on_grid $track_y]um [on_grid $label_x]um [on_grid $track_y]um
+            label $net c metal4
+            puts "port $net $side [on_grid $label_x] [on_grid $track_y] metal4"
+            continue
+        }
         if {$side eq "west"} {
             lassign [lindex $tracks 0] name track_y low high
-            rect m2 $west [expr {$track_y - $wire / 2}] $low [expr {$track_y + $wire / 2}]
+            set width [expr {[dict exists $track_widths $net] ? [dict get $track_widths $net] : $wire}]
+            set reach [expr {$width > $wire ? $high + 0.2 : $low}]
+            rect m2 $west [expr {$track_y - $wire / 2}] $reach [expr {$track_y - $wire / 2 + $width}]
             set label_x [expr {$west + 0.3}]
         } else {
             lassign [lindex $tracks end] name track_y low high
