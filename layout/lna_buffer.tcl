@@ -50,13 +50,13 @@ set resistors {
     xrmatch 0.35 4 vbp_drain vbp_ref
 }
 
-# MIM rows of two units, name, top plate, bottom plate; the input coupling sits nearest the follower
+# MIM rows of two units, name, top plate, bottom plate; the output coupling sits nearest the follower
 set cap_rows {
-    {xcc1 gate out_cg xcc2 gate out_cg}
-    {xcc3 gate out_cg xcc4 gate out_cg}
-    {xcc5 gate out_cg xcout1 out source}
-    {xcout2 out source xcout3 out source}
-    {xcout4 out source xcout5 out source}
+    {xcout1 out source xcout2 out source}
+    {xcout3 out source xcout4 out source}
+    {xcout5 out source xcc1 gate out_cg}
+    {xcc2 gate out_cg xcc3 gate out_cg}
+    {xcc4 gate out_cg xcc5 gate out_cg}
     {xcshift1 drain shifted xcshift2 drain shifted}
     {xcshift3 drain shifted xcfilter vbp vdd}
 }
