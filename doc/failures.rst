@@ -518,3 +518,85 @@ unexplained. At ss_cold the window 0.25 us after pd falls left 2.1 %, because th
 still rises by about 3 dB a microsecond there and the fit of a fixed amplitude cannot
 follow it. A quadratic drift term did not lower it. The limit is now 5 %, which still
 refuses a window with no tone or with a foreign tone in it (tests/test_wake.py).
+
+Deep n-well junction not extracted
+----------------------------------
+
+The buffer's follower and its replica sit in isolated p-wells over deep n-well, and the
+schematic holds each p-well junction as a D element on the kit's
+``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor`` card (``dwell`` and
+``dwell_replica``). We settled how the tools treat it on a test cell before drawing the
+buffer. ``layout/tests/dwell.tcl`` draws one nfet_01v8 (w 6, l 0.16) with its p-tap
+ring tied to its source, inside a deep n-well whose n-well ring is on vdd, and a
+substrate tap on vss. Its schematic, ``layout/tests/dwell_test.spice``, holds the nfet
+and one such D element.
+
+.. code-block:: sh
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+       layout/tests/dwell.tcl < /dev/null
+   signoff extract layout/tests/dwell.toml dwell_test
+
+By hand we flattened the cell in Magic, ran ``extract all`` and ``ext2spice`` (once with
+``ext2spice lvs``, once with ``cthresh 0``), and ran ``netgen -batch lvs`` with the kit's
+``sky130A_setup.tcl``. What we saw:
+
+- Magic's sky130A technology defines no device for this junction. The extracted netlist
+  holds no diode under any name. The junction appears only as a linear capacitor from
+  the isolated p-well's net (source) to vdd, taken from the technology's overlap of
+  p-well over deep n-well (120 aF/um2). It was 12.5 fF for the test cell's 92.7 um2
+  well, where the D element gives 35 fF at 1.26 V of reverse bias at tt.
+- netgen by hand counts one ``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor``
+  in the schematic and none in the layout, and ends with "Netlists do not match".
+- signoff's LVS fails with "model__parasitic__diode_pw2dn_noresistor: 0 in the layout,
+  1 in the schematic (parallel ones as one); in the layout, port vdd lacks 1
+  model__parasitic__diode_pw2dn_noresistor pin 2; in the layout, port source lacks 1
+  model__parasitic__diode_pw2dn_noresistor pin 1".
+- A netlist of our own (Magic's, with the D element added) given as ``extracted``
+  passes pex, but LVS still compares the GDS with the schematic and fails the same way.
+
+signoff therefore cannot match the D elements. On lna_buffer, with the estimated wire
+capacitors left out of a scratch copy of the schematic, LVS fails on exactly the two D
+elements, and the nets source and rep_source stay unmatched. With the D elements left
+out as well, every device and net matches. When LVS fails, pex and the rows still run,
+but on Magic's own net and device names (the follower's source is ``well_4_43_49_63``
+and the devices are ``X0`` to ``X175``), so benches that find nets or devices by name
+cannot run on it.
+
+The kit's rs = 0 card stays in the schematic, so the two-tone floor of the kit's pw2dn
+subcircuit cannot come back. The extraction holds no diode and no series resistance
+either. Its linear well capacitance is about a third of the junction's, and the
+junction's nonlinearity is missing from it. The buffer's IIP3 at tt rose from 11.41 to
+11.68 dBm with the D elements removed from a copy of the schematic (buffer_tone bench,
+``signoff sim``, commit 920c067).
+
+Until signoff can match the junction, ``layout/wells.py`` compares every isolated p-well
+in the buffer's GDS (deep n-well less n-well) with the pw2dn elements of the schematic,
+by area and perimeter within 2 %, which stands in for the part of LVS that the D
+elements cannot pass. The nfets' body terminals, which LVS does compare, tie each well to
+its net.
+
+.. code-block:: sh
+
+   klayout -zz -r layout/wells.py
+
+The wells as drawn are 167.4 um2 with a 54.9 um perimeter for the follower and 48.6 um2
+with 28.9 um for the replica, against the schematic's 116.6 and 43.9, and 27 and 24. The
+follower's 28 fingers of 0.5 um pitch need about 19 um of well, not the 13 um first
+estimated.
+
+Drawn buffer wiring above its estimates
+---------------------------------------
+
+The buffer's wire loads were first estimated at 20 to 87 fF a net. The extraction of the
+drawn buffer (Magic, C only) holds 1.5 to 7 times as much, mostly because every MIM
+bottom plate carries about 15 fF to the substrate with its share of channel, and because
+the source, drain and shifted nets run on metal3 trunks beside each other. The buffer's
+gain at 1.5 GHz moved by under 0.02 dB at every corner. Its IIP3 at tt fell further,
+from 11.41 dBm on the schematic to 9.62 dBm on the extracted buffer (buffer_tone bench,
+``signoff sim`` on a scratch copy of signoff/lna.toml that lists the buffer's layout,
+commit 920c067). Removing the extracted capacitance of one net at a time gave 11.78 dBm
+for the source, 10.82 dBm for the drain and 10.67 dBm for shifted. The output coupling
+rows were then moved next to the follower, which shortens the source trunk, and the
+IIP3 rose to 9.80 dBm (commit e56f6c3). The rows that depend on the buffer's linearity
+must be rerun on the drawn buffer.
