@@ -9,7 +9,7 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# drawn core and its C-only extraction from layout/lna_core.tcl
+# drawn core and buffer, and the core's C-only extraction
 layout:
 	$(MAKE) -f layout/Makefile
 
