@@ -307,7 +307,7 @@ proc item_draw {item x y} {
     }
 }
 
-# item lists from the tables above
+# item lists from device tables
 proc mos_items {table} {
     set items {}
     foreach {name type w l fingers drain gate source} $table {

@@ -50,7 +50,7 @@ set resistors {
     xrmatch 0.35 4 vbp_drain vbp_ref
 }
 
-# MIM rows of two units, name, top plate, bottom plate; the output coupling sits nearest the follower
+# MIM rows of two units: name, top plate, bottom plate. The output coupling sits nearest the follower.
 set cap_rows {
     {xcout1 out source xcout2 out source}
     {xcout3 out source xcout4 out source}
@@ -74,7 +74,6 @@ set track_widths {out_cg 1.0}
 
 # ISOLATED P-WELL
 # One nfet in a p-tap ring tied to its source, over deep n-well whose n-well ring is on vdd.
-set ring_gap 1.6
 set well_gap 1.6
 set nwell_outside 0.4
 set nwell_inside 1.03
@@ -145,8 +144,8 @@ proc outer_source_items {table} {
 
 # TRUNKS AND PORTS
 # As in lna_core, nets that reach more than one channel climb metal3 trunks to the left of
-# the rows. Supply and signal trunks are wider, and every port runs on metal2 out to the
-# west or east edge of the cell, where it is labelled.
+# the rows. Supply and signal trunks are wider, and every port runs out to the west or
+# east edge of the cell, on metal2 or for the supplies on metal4, where it is labelled.
 proc buffer_trunks {} {
     global channels ports west_ports east_ports pitch wire trunk_widths track_widths row_boxes
     global power_ports power_stub
@@ -253,7 +252,6 @@ proc buffer_trunks {} {
         label $net c metal2
         puts "port $net $side [on_grid $label_x] [on_grid $track_y] metal2"
     }
-    return [list $west $east]
 }
 
 # TOP CELL
@@ -272,9 +270,7 @@ foreach cap_row $cap_rows {
     foreach {name top bottom} $cap_row { lappend items [list cap $name 30 30 $top $bottom] }
     row $items -pad 0.7
 }
-foreach box $row_boxes { puts "row [lmap v $box {format %.1f $v}]" }
-foreach tracks $channels { puts "channel [llength $tracks] [lmap t $tracks {lindex $t 0}]" }
-lassign [buffer_trunks] west east
+buffer_trunks
 
 foreach junction $junctions {
     lassign $junction name net area perimeter
