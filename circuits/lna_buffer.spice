@@ -23,8 +23,8 @@ xrgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, half the 
 * through the follower's Vgs. 6 um fingers stay inside one model bin.
 xfollower drain gate source source sky130_fd_pr__nfet_01v8 l=0.16 w=168 nf=28
 + ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 3.7 mA, gm 38 mS; 0.15 um cost 0.35 dB of gain at ff, wider or longer adds noise through the 215 ohm gate drive
-* isolated p-well to deep n-well, 13 x 9 um well with its tap ring
-dwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=116.6 pj=43.9
+* isolated p-well to deep n-well, the drawn 18.3 x 9.1 um well inside its tap ring
+dwell source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=167.4 pj=54.9
 
 * DRAIN CURRENT SOURCE
 xsupply_pfet drain vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=190 nf=38
@@ -79,8 +79,8 @@ xsource_replica vbias vrep_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=144 nf=2
 + ad=20.88 as=22.62 pd=150.96 ps=163.54 $ same as its diode; it has only 0.2 V at ss_hot
 xreplica vbias vbias rep_source rep_source sky130_fd_pr__nfet_01v8 l=0.16 w=6 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one follower finger
-* isolated p-well to deep n-well, 3 x 9 um
-dwell_replica rep_source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27 pj=24
+* isolated p-well to deep n-well, the drawn 5.3 x 9.1 um well
+dwell_replica rep_source vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=48.6 pj=28.9
 xrlevel rep_source level_foot vss sky130_fd_pr__res_high_po w=0.35 l=13.5 $ 14.4 kohm sets the output level
 xms_level level_foot pd_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the level resistor in power-down, 0.5 % of it
 
@@ -99,18 +99,5 @@ xcout2 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout3 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout4 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcout5 out source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* PARASITIC ESTIMATES
-* The kit MIM model has no bottom-plate capacitance. Metal3 to substrate is taken
-* as 0.0126 fF/um2, so 900 um2 per plate adds about 11 fF on the bottom-plate net.
-cbottom_input out_cg vss 57f
-cbottom_output source vss 57f
-cbottom_shift shifted vss 34f
-* estimated wire loads
-cwire_gate gate vss 20f
-cwire_source source vss 30f
-cwire_drain drain vss 20f
-cwire_shifted shifted vss 10f
-cwire_out out vss 20f
 
 .ends lna_buffer

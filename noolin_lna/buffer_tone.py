@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUFFER = "lna_buffer"
 PORTS = {"vdd": "vdd", "vss": "0", "out_cg": "out_cg", "ibias_buf": "ibias_buf", "pd": "pd", "out": "out"}
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-POWER_DOWN = ("xms_", "xmn_pd_", "xmp_pd_", "xmn_park_", "xmp_park_")
+POWER_DOWN_GATES = ("pd", "pd_bar")
 TONES = (1.9e9, 2.1e9)
 SETTLE = 4e-9
 WINDOW = 10e-9
@@ -53,13 +53,14 @@ def level_label(level_db):
 
 # BUFFER DEVICES
 # The power-down switches and their inverter sit in triode or off by design, so they
-# are left out of the saturation margin.
+# are left out of the saturation margin. They are found by their gates, because the
+# extraction renames every device.
 def mos_devices(text):
     devices = []
     for line in text.splitlines():
         words = line.split()
         if (len(words) >= 6 and words[0].lower().startswith("x") and words[5] in MODELS
-                and not words[0].lower().startswith(POWER_DOWN)):
+                and words[2] not in POWER_DOWN_GATES):
             devices.append((words[0].lower(), words[1], words[3], words[5]))
     if not devices:
         raise MeasurementError(f"no MOS devices in the {BUFFER} subcircuit")

@@ -78,16 +78,18 @@ def run(deck_text, folder, name, timeout_s=300, may_fail=()):
         (folder / ".spiceinit").write_text(SPICEINIT)
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
 
+    # Warnings go to stderr unbuffered and could land inside an echoed line, so the two
+    # streams are read apart and the warnings follow the output in the log.
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace",
+                              stderr=subprocess.PIPE, text=True, errors="replace",
                               timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise MeasurementError(f"deck {name}: ngspice timed out after {timeout_s} s") from None
     except OSError as error:
         raise MeasurementError(f"deck {name}: cannot start ngspice ({error})") from None
-    log = done.stdout
+    log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise MeasurementError(f"deck {name}: ngspice exited with code {done.returncode}\n{tail(log)}")

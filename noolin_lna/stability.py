@@ -16,7 +16,9 @@ LOOP_SWEEP = "dec 40 1meg 100g"
 LOOP_GAIN_HZ = 2e9
 BUFFER = "lna_buffer"
 PROBE = "lna_buffer_probe"
-SINK = "xsink"
+SINK_GATE = "shifted"
+SINK_CHANNEL = ("source", "vss")
+SINK_MODEL = "sky130_fd_pr__nfet_01v8"
 
 
 # LOOP GAIN
@@ -119,21 +121,30 @@ def subckt_text(path, name, seen=None):
     return None
 
 
+# The sink is found by its nets, since the extraction splits it into one device a finger.
+def sink_lines(lines):
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if (len(words) >= 6 and words[0].lower().startswith("x") and words[5] == SINK_MODEL
+                and words[2] == SINK_GATE and {words[1], words[3]} == set(SINK_CHANNEL)):
+            found.append(index)
+    return found
+
+
 def probe_copy(text):
     lines = text.splitlines()
     header = lines[0].split()
     if len(header) < 3 or header[0].lower() != ".subckt" or header[1].lower() != BUFFER:
         raise MeasurementError(f"not the {BUFFER} subcircuit")
-    sinks = [index for index, line in enumerate(lines) if line.split()[:1] == [SINK]]
-    if len(sinks) != 1:
-        raise MeasurementError(f"{BUFFER} holds {len(sinks)} instances named {SINK}, need exactly one")
-    words = lines[sinks[0]].split()
-    if len(words) < 6:
-        raise MeasurementError(f"{SINK} line has no gate node: {lines[sinks[0]]}")
-    gate = words[2]
-    words[2] = "probe_gate"
-    lines[sinks[0]] = " ".join(words)
-    lines[0] = " ".join([".subckt", PROBE] + header[2:] + [gate, "probe_gate"])
+    sinks = sink_lines(lines)
+    if not sinks:
+        raise MeasurementError(f"{BUFFER} holds no sink device (gate {SINK_GATE}, channel {' '.join(SINK_CHANNEL)})")
+    for index in sinks:
+        words = lines[index].split()
+        words[2] = "probe_gate"
+        lines[index] = " ".join(words)
+    lines[0] = " ".join([".subckt", PROBE] + header[2:] + [SINK_GATE, "probe_gate"])
     return "\n".join(lines)
 
 

@@ -178,11 +178,18 @@ def test_probe_copy_breaks_the_sink_gate():
     assert copy[3] == "+ ad=1 as=1 pd=1 ps=1"
 
 
-@pytest.mark.parametrize("text", [BUFFER.replace("xsink", "xother"),
-                                  BUFFER.replace("xfollower", "xsink"),
+def test_probe_copy_breaks_every_sink_finger():
+    fingers = BUFFER.replace("xsink source shifted vss vss", "X7 vss shifted source vss")
+    fingers = fingers.replace(".ends", "X8 source shifted vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15\n.ends")
+    copy = probe_copy(fingers).splitlines()
+    assert copy[2].startswith("X7 vss probe_gate source vss ")
+    assert copy[4].startswith("X8 source probe_gate vss vss ")
+
+
+@pytest.mark.parametrize("text", [BUFFER.replace("source shifted vss", "source other vss"),
                                   BUFFER.replace("lna_buffer vdd", "lna_core vdd"),
                                   BUFFER.replace("vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1\n+", "\n+")])
-def test_probe_copy_needs_one_sink(text):
+def test_probe_copy_needs_a_sink(text):
     with pytest.raises(MeasurementError):
         probe_copy(text)
 
