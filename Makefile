@@ -20,7 +20,7 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# production trim outside signoff, on the extracted core (make layout first)
+# production trim outside signoff, on the extracted core and buffer (make layout first)
 trim:
 	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/trim/$(CORNER) --extracted
 
@@ -28,7 +28,7 @@ trim:
 noise:
 	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/noise/$(CORNER) --noise --extracted
 
-# Outside signoff these run on the extracted core, so make layout must come first.
+# Outside signoff these run on the extracted core and buffer, so make layout must come first.
 # IIP3 at three input levels at both auxiliary codes, which must agree within 0.3 dB
 levels:
 	$(PYTHON) -m noolin_lna.bench --corner $(CORNER) --folder build/levels/$(CORNER) --levels -31 -28 -25 --extracted

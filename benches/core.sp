@@ -42,8 +42,8 @@ rpk pk_mid pk {2*3.14159265*ind_fq*lpk_l/ind_q}
 
 * BUFFER INPUT
 * The 9 pF coupling capacitor in series with the follower gate (about 75 fF), its
-* 21 kohm gate feed and the 57 fF bottom-plate estimate on out_cg
-cbuffer_plate out_cg 0 57f
+* 21 kohm gate feed and the 110 fF that the drawn buffer's extraction holds on out_cg
+cbuffer_plate out_cg 0 110f
 cbuffer_couple out_cg buffer_gate 9p
 cbuffer_gate buffer_gate 0 75f
 rbuffer_feed vdd buffer_gate 21k

@@ -91,17 +91,19 @@ cload out 0 250f
 """
 
 
-# Outside signoff the blocks are simulated from their schematics, or with --extracted the
-# core from the C-only extraction that make layout leaves.
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "lna_core.spice"
+# Outside signoff the blocks are simulated from their schematics, or with --extracted
+# from the extractions that make layout leaves (the buffer's with its well junctions).
+EXTRACTED = [ROOT / "build" / "extracted" / "lna_core.spice",
+             ROOT / "build" / "extracted" / "lna_buffer_junctions.spice"]
 local_leaves = [ROOT / "circuits" / f"{leaf}.spice" for leaf in SCHEMATIC]
 
 
 def use_extracted_core():
     global local_leaves
-    if not EXTRACTED_CORE.is_file():
-        raise MeasurementError(f"{EXTRACTED_CORE} not found (make layout)")
-    local_leaves = [EXTRACTED_CORE, ROOT / "circuits" / "lna_buffer.spice"]
+    for path in EXTRACTED:
+        if not path.is_file():
+            raise MeasurementError(f"{path} not found (make layout)")
+    local_leaves = list(EXTRACTED)
 
 
 def netlist(temp_c, corner):
@@ -192,5 +194,5 @@ def command_line(description, folder):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
                         help="corner of signoff/lna.limits.toml, for runs outside signoff")
     parser.add_argument("--extracted", action="store_true",
-                        help="outside signoff, simulate the core from build/extracted/lna_core.spice")
+                        help="outside signoff, simulate the drawn core and buffer from their extractions")
     return parser
