@@ -570,20 +570,31 @@ junction's nonlinearity is missing from it. The buffer's IIP3 at tt rose from 11
 11.68 dBm with the D elements removed from a copy of the schematic (buffer_tone bench,
 ``signoff sim``, commit 920c067).
 
-Until signoff can match the junction, ``layout/wells.py`` compares every isolated p-well
-in the buffer's GDS (deep n-well less n-well) with the pw2dn elements of the schematic,
-by area and perimeter within 2 %, which stands in for the part of LVS that the D
-elements cannot pass. The nfets' body terminals, which LVS does compare, tie each well to
-its net.
+We keep the two D elements in the schematic, since they are the circuit as built, and
+lna_buffer's LVS stays open in signoff/pending with a reason that starts with 'tool:'.
+Two own checks stand in, and ``make layout`` runs both:
+
+- ``layout/lna_buffer_lvs.toml`` matches the drawn buffer against its schematic less the
+  two D elements (``build/layout/lna_buffer_lvs.spice``, made by grep). Every other device
+  and net must match, or ``signoff extract`` fails the build.
+- ``layout/wells.py`` compares every isolated p-well in the buffer's GDS (deep n-well less
+  n-well) with the pw2dn elements of the schematic, by area and perimeter within 2 %.
+  The nfets' body terminals, which LVS does compare, tie each well to its net.
+
+The matched extraction carries the schematic's net names. ``layout/junctions.py`` adds
+the two D elements and their card back into it, and signoff/lna.toml simulates that file
+(``build/extracted/lna_buffer_junctions.spice``) as the buffer's netlist. The junction is
+then counted twice in part, as the D element and as Magic's linear well capacitance
+(about a third of it), which errs on the slow side.
 
 .. code-block:: sh
 
    klayout -zz -r layout/wells.py
 
 The wells as drawn are 167.4 um2 with a 54.9 um perimeter for the follower and 48.6 um2
-with 28.9 um for the replica, against the schematic's 116.6 and 43.9, and 27 and 24. The
-follower's 28 fingers of 0.5 um pitch need about 19 um of well, not the 13 um first
-estimated.
+with 28.9 um for the replica, against the schematic's first 116.6 and 43.9, and 27 and
+24. The follower's 28 fingers of 0.5 um pitch need about 19 um of well, not the 13 um
+first estimated. The schematic now holds the drawn values.
 
 Drawn buffer wiring above its estimates
 ---------------------------------------
