@@ -167,16 +167,17 @@ set gate_caps {}
 foreach gate {main aux} {
     foreach index {1 2 3} { lappend gate_caps xcbyp_${gate}$index 30 28 gate_$gate vss }
 }
-set cas_caps {}
-foreach index {1 2 3} { lappend cas_caps xcbyp_cas$index 30 28 gate_cas vss }
-lappend cas_caps xc_ref 20 20 mirror_gate vdd
+foreach index {1 2 3} { lappend gate_caps xcbyp_cas$index 30 28 gate_cas vss }
+set reference_cap {xc_ref 20 20 mirror_gate vdd}
 
 set ports {vdd vss rf_in src pk out_cg iref g3 g2 g1 g0 a2 a1 a0 pd ibias_buf}
+set east_ports {out_cg ibias_buf pd vdd vss}
+set south_ports {g3 g2 g1 g0 a2 a1 a0 pd iref}
 
 # DRAWING RULES
-# Metal3 risers and metal2 tracks keep a 0.9 um pitch, which clears the 0.4 um spacing
-# that metal3 needs next to the MIM bottom plates.
-set pitch 0.9
+# Metal3 risers and metal2 tracks keep a 0.7 um pitch. The MIM bottom plates need 0.4 um
+# of metal3 spacing, so the cap column keeps its links a micron away from them.
+set pitch 0.7
 set wire 0.4
 set margin 0.8
 set row_x0 4.0
@@ -595,7 +596,9 @@ proc pair_half {name sequence x y mirrored} {
     return [list $feet $down [expr {$first - 0.115}] [expr {$first + $fingers * $p + 0.115}]]
 }
 
-proc pair_row {} {
+# The items to the right of the ring (the cascode and the load) share its centre line and
+# its channel.
+proc pair_row {extra} {
     global pair_finger_w pair_l diode_fingers cursor_y pitch margin row_x0 row_boxes
     set w $pair_finger_w
     set sequence [pair_sequence]
@@ -649,8 +652,19 @@ proc pair_row {} {
     set ring_right [expr {$right_edge + 3.2}]
     box [on_grid $ring_left]um [on_grid [expr {$y - $below + 0.4}]]um [on_grid $ring_right]um [on_grid [expr {$y + $above - 0.2}]]um
     sky130::subconn_guard_draw
-    lappend row_boxes [list $ring_left [expr {$y - $below}] $ring_right [expr {$y + $above}]]
-    channel $feet [expr {$y + $above}]
+
+    # cascode and load
+    set x [expr {$ring_right + 0.5}]
+    set top $above
+    foreach item $extra {
+        set size [item_size $item]
+        set x [expr {$x + [lindex $size 0]}]
+        lappend feet {*}[item_draw $item $x $y]
+        set x [expr {$x + [lindex $size 1] + 0.5}]
+        set top [expr {max($top, [lindex $size 3])}]
+    }
+    lappend row_boxes [list $ring_left [expr {$y - $below}] $x [expr {$y + $top}]]
+    channel $feet [expr {$y + $top}]
 }
 
 # COMMON-CENTROID ARRAY
@@ -743,57 +757,191 @@ proc dac_array {prefix w l fingers groups columns gate} {
     set ring_left [expr {$row_x0 - 1.2}]
     box [on_grid $ring_left]um [on_grid $bottom]um [on_grid [expr {$right + 0.8}]]um [on_grid $top]um
     sky130::nwell_draw
-    foreach track [lindex $channels $first_channel] {
-        if {[lindex $track 0] eq "vdd"} { stack $ring_left [lindex $track 1] 0 2 }
+    set tracks [lindex $channels $first_channel]
+    foreach track $tracks index [lsearch -all $tracks *] {
+        if {[lindex $track 0] ne "vdd"} continue
+        stack $ring_left [lindex $track 1] 0 2
+        lset channels $first_channel $index 2 [expr {$ring_left + 1.0}]
     }
     set cursor_y [expr {$cursor_y + 1.6}]
     return $grid
 }
 
-# TRUNKS AND PORTS
-# Nets that reach more than one channel climb metal3 trunks to the left of the rows.
-proc trunks {} {
-    global channels ports pitch wire
-    set order {}
+# WRAPPED ROWS
+# Items go left to right from row_x0 and start a new row where the next would pass row_limit.
+proc rows {items args} {
+    global row_x0 row_limit
+    set line {}
+    set x $row_x0
+    foreach item $items {
+        set size [item_size $item]
+        set width [expr {[lindex $size 0] + [lindex $size 1] + 0.5}]
+        if {$x + $width > $row_limit - 3.0 && [llength $line]} {
+            row $line {*}$args
+            set line {}
+            set x $row_x0
+        }
+        lappend line $item
+        set x [expr {$x + $width + 1.0}]
+    }
+    row $line {*}$args
+}
+
+# CAP BLOCKS
+# Units sit on a 33.5 x 30 um grid. The bottom plates of one block are one metal3 plate, and
+# the top plates of a grid row are joined by a metal4 bar in the gap above it. A block's
+# terminals are returned as {net x y}, each on metal4 at the east side of the block.
+set cap_pitch_x 33.5
+set cap_pitch_y 30.0
+
+proc cap_block {units columns x0 y0 merged} {
+    global cap_pitch_x cap_pitch_y
+    set rows [expr {([llength $units] + $columns - 1) / $columns}]
+    set east [expr {$x0 + $columns * $cap_pitch_x}]
+    set terminals {}
+    set bars [dict create]
+    set index 0
+    foreach unit $units {
+        lassign $unit name w l top bottom
+        set r [expr {$rows - 1 - $index / $columns}]
+        set c [expr {$index % $columns}]
+        set cx [expr {$x0 + $cap_pitch_x / 2.0 + $c * $cap_pitch_x}]
+        set cy [expr {$y0 + $cap_pitch_y / 2.0 + $r * $cap_pitch_y}]
+        cap $name $w $l $top $bottom $cx $cy
+        set bar_y [expr {$y0 + ($r + 1) * $cap_pitch_y}]
+        rect m4 [expr {$cx - $w / 2.0 - 0.2}] [expr {$cy + $l / 2.0 - 0.7}] [expr {$cx - $w / 2.0 + 0.2}] $bar_y
+        dict lappend bars $bar_y [list $top [expr {$cx - $w / 2.0 - 0.2}]]
+        if {!$merged || $index == [llength $units] - 1} {
+            lappend terminals [list $bottom [expr {$cx + $w / 2.0 + 0.67}] $cy]
+        }
+        incr index
+    }
+    dict for {bar_y stubs} $bars {
+        set net [lindex $stubs 0 0]
+        set low [tcl::mathfunc::min {*}[lmap stub $stubs {lindex $stub 1}]]
+        rect m4 $low [expr {$bar_y - 0.3}] $east [expr {$bar_y + 0.3}]
+        lappend terminals [list $net $east $bar_y]
+    }
+    if {$merged} {
+        rect m3 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$east - 0.8}] [expr {$y0 + $rows * $cap_pitch_y - 0.8}]
+    }
+    return $terminals
+}
+
+# LINKS
+# A cap terminal reaches the nearest track of its net through a metal3 jog in the strip
+# between the cap column and the rows. The track is drawn out west to the jog.
+set links {}
+
+proc link {net x y} {
+    global links
+    lappend links [list $net $x $y]
+}
+
+proc draw_links {first_channel jog_x} {
+    global links channels pitch
+    foreach entry $links {
+        lassign $entry net x y
+        set best ""
+        set distance 1e9
+        for {set channel $first_channel} {$channel < [llength $channels]} {incr channel} {
+            set tracks [lindex $channels $channel]
+            foreach track $tracks index [lsearch -all $tracks *] {
+                if {[lindex $track 0] ne $net} continue
+                set gap [expr {abs([lindex $track 1] - $y)}]
+                if {$gap < $distance} {
+                    set distance $gap
+                    set best [list $channel $index]
+                }
+            }
+        }
+        if {$best eq ""} { error "no track of $net for its cap" }
+        lassign $best channel index
+        set track_y [lindex $channels $channel $index 1]
+        rect m4 $x [expr {$y - 0.3}] $jog_x [expr {$y + 0.3}]
+        stack $jog_x $y 3 4
+        rect m3 [expr {$jog_x - 0.2}] $y [expr {$jog_x + 0.2}] $track_y
+        stack $jog_x $track_y 2 3
+        lset channels $channel $index 2 [expr {$jog_x + 1.0}]
+        set jog_x [expr {$jog_x + $pitch}]
+    }
+}
+
+# TRUNKS
+# Nets that reach more than one channel, and the ports of the south edge, run on metal3
+# trunks east of the rows. Trunks whose spans do not meet share a column.
+proc trunks {trunk_x0 south} {
+    global channels ports south_ports pitch wire
     set seen [dict create]
     foreach tracks $channels {
-        foreach track $tracks {
-            set net [lindex $track 0]
-            dict lappend seen $net $track
-            if {[lsearch -exact $order $net] < 0} { lappend order $net }
-        }
-    }
-    set trunk_x -1.0
-    foreach net $order {
-        set tracks [dict get $seen $net]
-        set is_trunk [expr {[llength $tracks] > 1}]
-        set ys {}
-        foreach track $tracks {
-            lassign $track name track_y low high
-            set start [expr {$is_trunk ? $trunk_x : $low - 1.0}]
-            rect m2 [expr {$start - 0.2}] [expr {$track_y - $wire / 2}] [expr {$high + 0.2}] [expr {$track_y + $wire / 2}]
-            if {$is_trunk} { stack $trunk_x $track_y 2 3 }
-            lappend ys $track_y
-        }
-        set label_y [tcl::mathfunc::min {*}$ys]
-        if {$is_trunk} {
-            rect m3 [expr {$trunk_x - $wire / 2}] $label_y [expr {$trunk_x + $wire / 2}] [tcl::mathfunc::max {*}$ys]
-            set label_x $trunk_x
-            set label_y [expr {$label_y + 0.55}]
-            set label_layer metal3
-            set trunk_x [expr {$trunk_x - $pitch}]
-        } else {
-            set label_x [expr {[lindex $tracks 0 2] - 0.7}]
-            set label_layer metal2
-        }
-        if {[lsearch -exact $ports $net] >= 0} {
-            box [on_grid $label_x]um [on_grid $label_y]um [on_grid $label_x]um [on_grid $label_y]um
-            label $net c $label_layer
-        }
+        foreach track $tracks { dict lappend seen [lindex $track 0] [lindex $track 1] }
     }
     foreach net $ports {
-        if {![dict exists $seen $net]} { error "port $net has no wire" }
+        if {![dict exists $seen $net] && $net ni {rf_in src pk}} { error "port $net has no wire" }
     }
+
+    set spans {}
+    dict for {net ys} $seen {
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net in $south_ports} {
+            set low $south
+        } elseif {[llength $ys] < 2} {
+            continue
+        }
+        lappend spans [list $net $low $high]
+    }
+    set ends {}
+    set trunk_x [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 1.6 > $low} { incr slot }
+        if {$slot == [llength $ends]} { lappend ends $high } else { lset ends $slot $high }
+        set x [expr {$trunk_x0 + $slot * $pitch}]
+        dict set trunk_x $net $x
+        rect m3 [expr {$x - $wire / 2}] [expr {$low - ($net in $south_ports ? 0 : 0.31)}] [expr {$x + $wire / 2}] [expr {$high + 0.31}]
+        if {$net in $south_ports} {
+            box [on_grid $x]um [on_grid [expr {$low + 0.2}]]um [on_grid $x]um [on_grid [expr {$low + 0.2}]]um
+            label $net s metal3
+        }
+    }
+    return [list $trunk_x [expr {$trunk_x0 + [llength $ends] * $pitch}]]
+}
+
+# Tracks are drawn last, once the links and trunks are known. The east ports run out to
+# the east edge on their own tracks.
+proc tracks {trunk_x east} {
+    global channels east_ports wire
+    set labelled {}
+    foreach tracks $channels {
+        foreach track $tracks {
+            lassign $track net track_y low high
+            set start [expr {$low - 1.0}]
+            set end [expr {$high + 0.2}]
+            if {[dict exists $trunk_x $net]} {
+                set end [expr {[dict get $trunk_x $net] + 0.2}]
+                stack [dict get $trunk_x $net] $track_y 2 3
+            }
+            if {$net in $east_ports} { set end $east }
+            rect m2 [expr {$start - 0.2}] [expr {$track_y - $wire / 2}] $end [expr {$track_y + $wire / 2}]
+            if {$net in $east_ports && $net ni $labelled} {
+                box [on_grid [expr {$east - 0.2}]]um [on_grid $track_y]um [on_grid [expr {$east - 0.2}]]um [on_grid $track_y]um
+                label $net e metal2
+                lappend labelled $net
+            }
+        }
+    }
+}
+
+proc track_of {net} {
+    global channels
+    foreach tracks $channels {
+        foreach track $tracks {
+            if {[lindex $track 0] eq $net} { return $track }
+        }
+    }
+    error "no track of $net"
 }
 
 # TOP CELL
@@ -801,19 +949,16 @@ cellname create lna_core
 load lna_core
 drc off
 
-row [cap_items $input_caps] -pad 0.7
-pair_row
-row [list [list mos xcas nfet $cas_finger_w $cas_l $cas_fingers gate_cas out_cg x]] -tap p
-# The resistor row has no taps of its own, so the power-down nfets bring theirs.
-row [concat [res_items $resistors] [list {tap p vss}] [mos_items $power_switches] [list {tap p vss}]]
-row [cap_items $gate_caps] -pad 0.7
-row [cap_items $cas_caps] -pad 0.7
-row [mos_items $analog_n] -tap p
-row [mos_items $logic_n] -tap p
-row [mos_items $logic_p] -tap n -well 1
-row [mos_items $switches] -tap n -well 1
-row [mos_items [concat $bias_switches $aux_switches]] -tap n -well 1
-dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac $gain_dac_columns mirror_gate
+set row_limit 200.0
+set full_x0 4.0
+set narrow_x0 111.0
+set cap_x0 1.5
+set cursor_y 1.0
+
+# SOUTH: REFERENCE DACS AND MIRRORS
+set row_x0 $full_x0
+dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac 22 ibias_aux
+rows [mos_items [concat $aux_switches $bias_switches]] -tap n -well 1
 
 # mirror devices, split into devices of at most mirror_chunk fingers
 # The link's pfet leads the first line, whose channel already carries iref and mirror_gate.
@@ -827,23 +972,73 @@ foreach {name drain fingers} $mirrors {
         incr part
     }
 }
-set line {}
-set width 0
-foreach item $items {
-    set size [item_size $item]
-    set item_width [expr {[lindex $size 0] + [lindex $size 1]}]
-    if {$width + $item_width > 110 && [llength $line]} {
-        row $line -tap n -well 1
-        set line {}
-        set width 0
-    }
-    lappend line $item
-    set width [expr {$width + $item_width}]
-}
-row $line -tap n -well 1
+rows $items -tap n -well 1
 
-dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac $aux_dac_columns ibias_aux
-trunks
+# NORTH: GAIN DAC, LOGIC, BIAS RESISTORS AND THE SIGNAL ROW, BESIDE THE CAP COLUMN
+set cap_bottom $cursor_y
+set first_narrow [llength $channels]
+set row_x0 $narrow_x0
+dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac 13 mirror_gate
+rows [mos_items [concat $switches $logic_p]] -tap n -well 1
+rows [mos_items $logic_n] -tap p
+rows [concat [mos_items $analog_n] [mos_items $power_switches]] -tap p
+rows [res_items [lrange $resistors 10 end]] -tap p
+set load {}
+foreach {name w l first second} [lrange $resistors 0 9] { lappend load [list res $name $w $l $first $second] }
+pair_row [concat [list {tap p vss}] \
+    [list [list mos xcas nfet $cas_finger_w $cas_l $cas_fingers gate_cas x out_cg]] \
+    [list {tap p vss}] $load]
+set rows_top $cursor_y
+
+# CAP COLUMN
+# Cin on top beside the signal row with rf_in on the west edge, the gate bypass below it
+# and the mirror gate's cap nearest the mirrors.
+set input_units {}
+foreach {name w l top bottom} $input_caps { lappend input_units [list $name $w $l $top $bottom] }
+set bypass_units {}
+foreach {name w l top bottom} $gate_caps { lappend bypass_units [list $name $w $l $top $bottom] }
+set cap_top [expr {max($rows_top, $cap_bottom + 8 * $cap_pitch_y)}]
+set input_y [expr {$cap_top - 4 * $cap_pitch_y}]
+set bypass_y [expr {$input_y - 3 * $cap_pitch_y}]
+set reference_y [expr {$bypass_y - $cap_pitch_y}]
+
+set rf_bars {}
+foreach terminal [cap_block $input_units 3 $cap_x0 $input_y 1] {
+    lassign $terminal net x y
+    if {$net eq "rf_in"} { lappend rf_bars $y } else { link $net $x $y }
+}
+foreach terminal [cap_block $bypass_units 3 $cap_x0 $bypass_y 1] { link {*}$terminal }
+foreach terminal [cap_block [list $reference_cap] 1 $cap_x0 $reference_y 0] { link {*}$terminal }
+draw_links $first_narrow [expr {$cap_x0 + 3 * $cap_pitch_x + 1.1}]
+
+# WEST PORTS
+set west 0.2
+foreach y $rf_bars { rect m4 $west [expr {$y - 0.3}] [expr {$cap_x0 + 2.0}] [expr {$y + 0.3}] }
+rect m4 $west [tcl::mathfunc::min {*}$rf_bars] [expr {$west + 0.6}] [tcl::mathfunc::max {*}$rf_bars]
+box [on_grid [expr {$west + 0.1}]]um [on_grid [lindex $rf_bars end]]um [on_grid [expr {$west + 0.1}]]um [on_grid [lindex $rf_bars end]]um
+label rf_in w metal4
+
+set src_y [expr {$input_y + $cap_pitch_y / 2.0}]
+rect m3 $west [expr {$src_y - 0.3}] [expr {$cap_x0 + 1.5}] [expr {$src_y + 0.3}]
+box [on_grid [expr {$west + 0.1}]]um [on_grid $src_y]um [on_grid [expr {$west + 0.1}]]um [on_grid $src_y]um
+label src w metal3
+
+# pk runs over the top of the cap column
+lassign [track_of pk] net pk_y pk_low pk_high
+set bus_y [expr {max($cap_top, $rows_top) + 1.0}]
+stack $pk_high $pk_y 2 4
+rect m4 [expr {$pk_high - 0.2}] $pk_y [expr {$pk_high + 0.2}] $bus_y
+rect m4 $west [expr {$bus_y - 0.3}] [expr {$pk_high + 0.2}] [expr {$bus_y + 0.3}]
+box [on_grid [expr {$west + 0.1}]]um [on_grid $bus_y]um [on_grid [expr {$west + 0.1}]]um [on_grid $bus_y]um
+label pk w metal4
+
+# TRUNKS, TRACKS AND THE EAST AND SOUTH PORTS
+set right 0
+foreach row_box $row_boxes { set right [expr {max($right, [lindex $row_box 2])}] }
+lassign [trunks [expr {$right + 2.0}] 0.0] trunk_x trunk_end
+set east [expr {$trunk_end + 1.0}]
+tracks $trunk_x $east
+puts "lna_core box 0.2 0.0 [format %.2f $east] [format %.2f [expr {$bus_y + 0.3}]]"
 
 # OUTPUT
 select top cell
