@@ -913,7 +913,6 @@ proc trunks {trunk_x0 south} {
 # the east edge on their own tracks.
 proc tracks {trunk_x east} {
     global channels east_ports wire
-    set labelled {}
     foreach tracks $channels {
         foreach track $tracks {
             lassign $track net track_y low high
@@ -925,10 +924,9 @@ proc tracks {trunk_x east} {
             }
             if {$net in $east_ports} { set end $east }
             rect m2 [expr {$start - 0.2}] [expr {$track_y - $wire / 2}] $end [expr {$track_y + $wire / 2}]
-            if {$net in $east_ports && $net ni $labelled} {
+            if {$net in $east_ports} {
                 box [on_grid [expr {$east - 0.2}]]um [on_grid $track_y]um [on_grid [expr {$east - 0.2}]]um [on_grid $track_y]um
                 label $net e metal2
-                lappend labelled $net
             }
         }
     }
@@ -958,7 +956,6 @@ set cursor_y 1.0
 # SOUTH: REFERENCE DACS AND MIRRORS
 set row_x0 $full_x0
 dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac 22 ibias_aux
-rows [mos_items [concat $aux_switches $bias_switches]] -tap n -well 1
 
 # mirror devices, split into devices of at most mirror_chunk fingers
 # The link's pfet leads the first line, whose channel already carries iref and mirror_gate.
@@ -979,10 +976,10 @@ set cap_bottom $cursor_y
 set first_narrow [llength $channels]
 set row_x0 $narrow_x0
 dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac 13 mirror_gate
-rows [mos_items [concat $switches $logic_p]] -tap n -well 1
+rows [mos_items [concat $switches $bias_switches $aux_switches $logic_p]] -tap n -well 1
 rows [mos_items $logic_n] -tap p
 rows [concat [mos_items $analog_n] [mos_items $power_switches]] -tap p
-rows [res_items [lrange $resistors 10 end]] -tap p
+rows [concat [res_items [lrange $resistors 10 end]] [cap_items $reference_cap]] -tap p
 set load {}
 foreach {name w l first second} [lrange $resistors 0 9] { lappend load [list res $name $w $l $first $second] }
 pair_row [concat [list {tap p vss}] \
@@ -991,16 +988,15 @@ pair_row [concat [list {tap p vss}] \
 set rows_top $cursor_y
 
 # CAP COLUMN
-# Cin on top beside the signal row with rf_in on the west edge, the gate bypass below it
-# and the mirror gate's cap nearest the mirrors.
+# Cin on top beside the signal row with rf_in on the west edge, and the gate bypass below
+# it. The mirror gate's cap stands in the row of the gate feeds.
 set input_units {}
 foreach {name w l top bottom} $input_caps { lappend input_units [list $name $w $l $top $bottom] }
 set bypass_units {}
 foreach {name w l top bottom} $gate_caps { lappend bypass_units [list $name $w $l $top $bottom] }
-set cap_top [expr {max($rows_top, $cap_bottom + 8 * $cap_pitch_y)}]
+set cap_top [expr {max($rows_top, $cap_bottom + 7 * $cap_pitch_y)}]
 set input_y [expr {$cap_top - 4 * $cap_pitch_y}]
 set bypass_y [expr {$input_y - 3 * $cap_pitch_y}]
-set reference_y [expr {$bypass_y - $cap_pitch_y}]
 
 set rf_bars {}
 foreach terminal [cap_block $input_units 3 $cap_x0 $input_y 1] {
@@ -1008,7 +1004,6 @@ foreach terminal [cap_block $input_units 3 $cap_x0 $input_y 1] {
     if {$net eq "rf_in"} { lappend rf_bars $y } else { link $net $x $y }
 }
 foreach terminal [cap_block $bypass_units 3 $cap_x0 $bypass_y 1] { link {*}$terminal }
-foreach terminal [cap_block [list $reference_cap] 1 $cap_x0 $reference_y 0] { link {*}$terminal }
 draw_links $first_narrow [expr {$cap_x0 + 3 * $cap_pitch_x + 1.1}]
 
 # WEST PORTS
