@@ -13,3 +13,14 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 
 build/extracted/lna_core.spice: build/layout/lna_core.gds signoff/lna_core.toml circuits/lna_core.spice circuits/lna_cg.spice circuits/lna_main_bias.spice circuits/lna_aux_bias.spice circuits/lna_cas_bias.spice
 	signoff extract signoff/lna_core.toml lna_core
+
+# The macro reads both cells' pins from their GDS labels. lna_buffer.gds comes from its own rule.
+build/layout/lna_macro.gds: layout/lna_macro.tcl layout/pins.py build/layout/lna_core.gds build/layout/lna_buffer.gds
+	python3 layout/pins.py build/layout/lna_core.gds > build/layout/lna_core.pins
+	python3 layout/pins.py build/layout/lna_buffer.gds > build/layout/lna_buffer.pins
+	rm -f $@ build/layout/lna_macro.lef
+	$(MAGIC) layout/lna_macro.tcl < /dev/null > build/layout/lna_macro.log 2>&1
+	grep -q "^lna_macro drawn" build/layout/lna_macro.log
+	test -s $@ -a -s build/layout/lna_macro.lef
+
+build/layout/lna_macro.lef: build/layout/lna_macro.gds

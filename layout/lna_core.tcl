@@ -776,7 +776,7 @@ proc rows {items args} {
     foreach item $items {
         set size [item_size $item]
         set width [expr {[lindex $size 0] + [lindex $size 1] + 0.5}]
-        if {$x + $width > $row_limit - 3.0 && [llength $line]} {
+        if {$x + $width > $row_limit - 6.0 && [llength $line]} {
             row $line {*}$args
             set line {}
             set x $row_x0
@@ -947,7 +947,7 @@ cellname create lna_core
 load lna_core
 drc off
 
-set row_limit 200.0
+set row_limit 186.0
 set full_x0 4.0
 set narrow_x0 111.0
 set cap_x0 1.5
@@ -955,7 +955,7 @@ set cursor_y 1.0
 
 # SOUTH: REFERENCE DACS AND MIRRORS
 set row_x0 $full_x0
-dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac 22 ibias_aux
+dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac 17 ibias_aux
 
 # mirror devices, split into devices of at most mirror_chunk fingers
 # The link's pfet leads the first line, whose channel already carries iref and mirror_gate.
@@ -975,7 +975,7 @@ rows $items -tap n -well 1
 set cap_bottom $cursor_y
 set first_narrow [llength $channels]
 set row_x0 $narrow_x0
-dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac 13 mirror_gate
+dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac 11 mirror_gate
 rows [mos_items [concat $switches $bias_switches $aux_switches $logic_p]] -tap n -well 1
 rows [mos_items $logic_n] -tap p
 rows [concat [mos_items $analog_n] [mos_items $power_switches]] -tap p
