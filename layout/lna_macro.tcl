@@ -115,9 +115,28 @@ box [on_grid $core_dx]um [on_grid $core_dy]um [on_grid $core_dx]um [on_grid $cor
 getcell lna_core child 0 0
 identify xcore
 select clear
+# The buffer is flipped upside down when that brings its out_cg pin nearer the core's.
+# Magic flips an instance in place, within its box.
+proc buffer_y {pin} {
+    global buffer_box ring_zone buffer_height buffer_flip
+    set y [expr {[lindex $pin 2] - [lindex $buffer_box 1]}]
+    if {$buffer_flip} { set y [expr {$buffer_height - $y}] }
+    return [expr {$ring_zone + $y}]
+}
+
+set core_out [expr {[lindex [pins_of $core_pins out_cg east] 0 2] + $core_dy}]
+set buffer_out [lindex [pins_of $buffer_pins out_cg west] 0]
+set buffer_flip 0
+set upright [expr {abs([buffer_y $buffer_out] - $core_out)}]
+set buffer_flip 1
+set flipped [expr {abs([buffer_y $buffer_out] - $core_out)}]
+set buffer_flip [expr {$flipped < $upright}]
+puts "buffer flipped $buffer_flip, out_cg jog [format %.1f [expr {min($upright, $flipped)}]] um"
+
 box [on_grid $buffer_dx]um [on_grid $buffer_dy]um [on_grid $buffer_dx]um [on_grid $buffer_dy]um
 getcell lna_buffer child 0 0
 identify xbuffer
+if {$buffer_flip} { upsidedown }
 select clear
 
 # RINGS
@@ -156,7 +175,7 @@ foreach net {vss vdd} {
         stack $x $y 2 3
     }
     foreach pin [pins_of $buffer_pins $net west] {
-        set y [expr {[lindex $pin 2] + $buffer_dy}]
+        set y [buffer_y $pin]
         set level [layer_level [lindex $pin 4]]
         rect [short_name [lindex $pin 4]] $x [expr {$y - 0.2}] [expr {$buffer_west + 0.6}] [expr {$y + 0.2}]
         if {$level > 3} { stack $x $y 3 $level } else { stack $x $y $level 3 }
@@ -169,7 +188,7 @@ foreach net {vss vdd} {
 set jog_x [expr {$strap_x(vdd) + $strap_width / 2.0 + 1.0}]
 foreach net $joined {
     set target [lindex [pins_of $buffer_pins $net west] 0]
-    set buffer_y [expr {[lindex $target 2] + $buffer_dy}]
+    set buffer_y [buffer_y $target]
     set core_y ""
     foreach pin [pins_of $core_pins $net east] {
         set y [expr {[lindex $pin 2] + $core_dy}]
@@ -202,7 +221,7 @@ foreach net {g3 g2 g1 g0 a2 a1 a0 pd iref} {
     label_rect $net $layer [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
 }
 set pin [lindex [pins_of $buffer_pins out east] 0]
-set y [expr {[lindex $pin 2] + $buffer_dy}]
+set y [buffer_y $pin]
 set layer [lindex $pin 4]
 rect [short_name $layer] [expr {$width - $ring_zone - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 label_rect out $layer [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
