@@ -1018,9 +1018,10 @@ rect m3 $west [expr {$src_y - 0.3}] [expr {$cap_x0 + 1.5}] [expr {$src_y + 0.3}]
 box [on_grid [expr {$west + 0.1}]]um [on_grid $src_y]um [on_grid [expr {$west + 0.1}]]um [on_grid $src_y]um
 label src w metal3
 
-# pk runs over the top of the cap column
+# pk runs over the top of the cap column. It keeps 6 um from the rf_in bar below it,
+# because at 1 um the two coupled by 10 fF, a path from the output back to the input.
 lassign [track_of pk] net pk_y pk_low pk_high
-set bus_y [expr {max($cap_top, $rows_top) + 1.0}]
+set bus_y [expr {max($cap_top + 6.3, $rows_top + 1.0)}]
 stack $pk_high $pk_y 2 4
 rect m4 [expr {$pk_high - 0.2}] $pk_y [expr {$pk_high + 0.2}] $bus_y
 rect m4 $west [expr {$bus_y - 0.3}] [expr {$pk_high + 0.2}] [expr {$bus_y + 0.3}]
