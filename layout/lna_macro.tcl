@@ -234,8 +234,8 @@ foreach net {vss vdd} {
     set inner [expr {$inset + $ring_width}]
     label_rect $net metal5 $outer $outer [expr {$width - $outer}] $inner
     label_rect $net metal5 $outer [expr {$height - $inner}] [expr {$width - $outer}] [expr {$height - $outer}]
-    label_rect $net metal5 $outer $outer $inner [expr {$height - $outer}]
-    label_rect $net metal5 [expr {$width - $inner}] $outer [expr {$width - $outer}] [expr {$height - $outer}]
+    label_rect $net metal5 $outer [expr {$inner + 0.5}] $inner [expr {$height - $inner - 0.5}]
+    label_rect $net metal5 [expr {$width - $inner}] [expr {$inner + 0.5}] [expr {$width - $outer}] [expr {$height - $inner - 0.5}]
 }
 set tab_x [expr {$width / 2.0}]
 set tab_y [expr {$height - $vdd_ring - $ring_width / 2.0}]

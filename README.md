@@ -289,10 +289,18 @@ the entry time and the excursion at out.
 `layout/lna_core.tcl` draws the core in Magic from the kit's device generators. Mmain,
 Maux and the auxiliary diode share one interdigitated, common-centroid row of
 3.5 um x 0.15 um fingers with dummies at both ends, the gain DAC units form a
-common-centroid array, and guard rings surround the pair and the DACs. Every port is
-labelled on metal. The core covers 208,368 um2 with its power-down devices (199,630 um2
-before them). `make layout` writes the GDS and the C-only extraction to `build/`, and
-neither is committed. `layout/render.py` draws the picture above from the GDS.
+common-centroid array, and guard rings surround the pair and the DACs. The MIM units
+stand in a column on the west side, Cin beside the signal row, and the bias rows and
+DACs lie to the south. Every port is labelled on metal at the core's edge. The core
+covers 61,576 um2 (208,368 um2 before the floorplan of commit d24d211). `make layout`
+writes the GDS and the C-only extraction to `build/`, and neither is committed.
+`layout/render.py` draws the picture above from the GDS.
+
+`layout/lna_macro.tcl` places the core and the buffer inside metal5 supply rings and
+writes the LEF abstract (`make -f layout/Makefile build/layout/lna_macro.gds`, once the
+buffer's GDS is built). The macro is 324 x 344 um, 0.112 mm2. `circuits/lna_macro.v` is
+its black box for the SoC's netlist, and `doc/layout.rst` gives the floorplan, the pins
+and the extracted capacitance of the RF nets.
 
 ## Model
 
