@@ -518,3 +518,13 @@ unexplained. At ss_cold the window 0.25 us after pd falls left 2.1 %, because th
 still rises by about 3 dB a microsecond there and the fit of a fixed amplitude cannot
 follow it. A quadratic drift term did not lower it. The limit is now 5 %, which still
 refuses a window with no tone or with a foreign tone in it (tests/test_wake.py).
+
+pk coupled to rf_in in the compact core
+---------------------------------------
+
+The first cut of the compact core ran pk on metal4 over the top of the cap column, 1 um
+above the metal4 bar that joins the top row of Cin's top plates. Magic's extraction gave
+10 fF between pk and rf_in, a path from the output back to the input, where the layout
+at a430b8b had none (``signoff extract signoff/lna_core.toml lna_core`` and
+``layout/net_caps.py``). The bus now keeps 6 um from that bar, and the coupling is 1.5 fF
+at commit d24d211.
