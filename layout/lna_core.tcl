@@ -969,6 +969,8 @@ foreach {name drain fingers} $mirrors {
         incr part
     }
 }
+# The mirror gate's cap closes the last line. Its bottom plate is vdd, as the well under it.
+lappend items {*}[cap_items $reference_cap]
 rows $items -tap n -well 1
 
 # NORTH: GAIN DAC, LOGIC, BIAS RESISTORS AND THE SIGNAL ROW, BESIDE THE CAP COLUMN
@@ -979,7 +981,7 @@ dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac 1
 rows [mos_items [concat $switches $bias_switches $aux_switches $logic_p]] -tap n -well 1
 rows [mos_items $logic_n] -tap p
 rows [concat [mos_items $analog_n] [mos_items $power_switches]] -tap p
-rows [concat [res_items [lrange $resistors 10 end]] [cap_items $reference_cap]] -tap p
+rows [res_items [lrange $resistors 10 end]] -tap p
 set load {}
 foreach {name w l first second} [lrange $resistors 0 9] { lappend load [list res $name $w $l $first $second] }
 pair_row [concat [list {tap p vss}] \
@@ -988,8 +990,7 @@ pair_row [concat [list {tap p vss}] \
 set rows_top $cursor_y
 
 # CAP COLUMN
-# Cin on top beside the signal row with rf_in on the west edge, and the gate bypass below
-# it. The mirror gate's cap stands in the row of the gate feeds.
+# Cin on top beside the signal row with rf_in on the west edge, and the gate bypass below it
 set input_units {}
 foreach {name w l top bottom} $input_caps { lappend input_units [list $name $w $l $top $bottom] }
 set bypass_units {}
