@@ -20,15 +20,16 @@ is where the rows go and how their nets meet.
   the top, beside the signal row, with its top plates joined by metal4 bars to a spine on
   the west edge (rf_in) and its bottom plates merged into one metal3 plate (src). The
   nine gate bypass units form a block of three by three below it, one grid row per gate
-  net, with one merged vss plate.
+  net, with one merged vss plate. xc_ref closes the last mirror row, over the mirrors'
+  n-well, which is vdd as its bottom plate is.
 - Each cap terminal reaches the nearest channel track of its net through a metal3 jog in
   a 9 um strip between the cap column and the rows.
 - The signal row holds the pair with the auxiliary diode in its guard ring, then Mcas
   and the two RL legs, all on one centre line and one channel. x never leaves that
   channel. Mcas has x on its outer stripes, on the pair's side.
 - The rows beside the cap column hold the gain DAC, the switches and code logic, the
-  replica and stack devices with the power-down nfets, and the feed resistors with
-  xc_ref. The auxiliary DAC and the mirrors run the full width below the cap column.
+  replica and stack devices with the power-down nfets, and the feed resistors. The
+  auxiliary DAC and the mirrors run the full width below the cap column.
 - Nets that reach more than one channel run on metal3 trunks east of the rows. Trunks
   whose spans do not overlap share a column, so the trunks take 27 um of width instead
   of 58 um. Tracks and trunks keep a 0.7 um pitch.
@@ -65,7 +66,8 @@ pd, ibias_buf and out_cg. Every vdd and vss pin of the core's east edge and of t
 buffer's west edge is tied to its strap, and each strap drops onto its ring through a
 via stack at both ends. The buffer is placed upside down when that brings its out_cg
 pin nearer the core's. With the buffer's pins as drawn today it stays upright, and the
-out_cg jog is 92 um long.
+out_cg jog is 108 um long, from the core's signal row near the top of the core down to
+the buffer's out_cg pin 188 um above its foot.
 
 The rings are 2.5 um of metal5 with 1.6 um between them, vss outside. Every port wire
 passes under them on metal2, metal3 or metal4. Magic writes the LEF abstract with
@@ -82,17 +84,17 @@ is obstruction.
      - Layer
    * - rf_in
      - 0.50
-     - 199.29
+     - 215.39
      - west
      - metal4
    * - src
      - 0.50
-     - 184.29
+     - 200.39
      - west
      - metal3
    * - pk
      - 0.50
-     - 295.59
+     - 311.69
      - west
      - metal4
    * - out
@@ -149,8 +151,8 @@ Sizes
      - 0.208
      -
    * - lna_core
-     - 214.04 x 287.69
-     - 0.0616
+     - 214.04 x 303.79
+     - 0.0650
      - 0.075
    * - lna_buffer as copied
      - 84.82 x 327.71
@@ -161,11 +163,11 @@ Sizes
      - 0.1117
      - 0.12
 
-The core's figure is signoff's lna_core.area_um2 (61,576 um2) from
-``signoff run signoff/lna_core.toml`` at commit d24d211. The macro's is the box that
+The core's figure is signoff's lna_core.area_um2 (65,022 um2) from
+``signoff run signoff/lna_core.toml`` at commit 1729ca5. The macro's is the box that
 ``layout/lna_macro.tcl`` prints, at the same commit, with the buffer GDS built by the
-buffer's own script at its branch's commit a674afc. The macro is about as tall as the
-buffer, which leaves 40 um of height unused above the core.
+buffer's own script at its branch's commit a674afc. The macro is as tall as the buffer,
+which leaves 24 um of height unused above the core.
 
 Capacitance of the RF nets
 --------------------------
@@ -179,7 +181,7 @@ for rf_in and src includes about 0.95 pF between the Cin plates.
 
    * - Net
      - a430b8b (fF)
-     - d24d211 (fF)
+     - 1729ca5 (fF)
    * - rf_in
      - 47.1 / 973.8
      - 10.6 / 975.0
@@ -191,7 +193,7 @@ for rf_in and src includes about 0.95 pF between the Cin plates.
      - 7.8 / 68.0
    * - out_cg
      - 7.6 / 37.5
-     - 6.5 / 34.1
+     - 6.4 / 34.1
    * - pk
      - 4.1 / 6.6
      - 16.5 / 20.9
@@ -211,7 +213,7 @@ as follows.
 
 The wires that join the cells add the following, read as the flat macro's extraction
 (``build/signoff/lna_macro/netlists/lna_macro.spice``) less the two cells' own, at commit
-d24d211 with the buffer above.
+1729ca5 with the buffer above.
 
 .. list-table::
    :header-rows: 1
@@ -220,19 +222,19 @@ d24d211 with the buffer above.
      - To vss (fF)
      - In all (fF)
    * - out_cg
-     - 5.1
-     - 10.4
+     - 6.0
+     - 11.7
    * - ibias_buf
-     - 1.0
-     - 1.4
+     - 0.9
+     - 1.5
    * - pd
      - 2.6
-     - 5.9
+     - 5.8
 
 Checks
 ------
 
-``signoff run signoff/lna_core.toml`` at commit d24d211 ends SIGNOFF PASS. Magic's DRC and
+``signoff run signoff/lna_core.toml`` at commit 1729ca5 ends SIGNOFF PASS. Magic's DRC and
 the kit's KLayout deck find no violation, LVS matches 147 devices and 16 ports, the
 s11_core row reads -10.77 dB at its worst corner (ff_cold_rhigh), and the planted
 pair_finger fault is caught by LVS.
