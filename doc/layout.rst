@@ -64,10 +64,11 @@ them, and places both cells 1.2 um inside the rings. The 9.2 um gap between the 
 holds a metal3 strap per supply, running from ring to ring, and a metal3 jog for each of
 pd, ibias_buf and out_cg. Every vdd and vss pin of the core's east edge and of the
 buffer's west edge is tied to its strap, and each strap drops onto its ring through a
-via stack at both ends. The buffer is placed upside down when that brings its out_cg
-pin nearer the core's. With the buffer's pins as drawn today it stays upright, and the
-out_cg jog is 108 um long, from the core's signal row near the top of the core down to
-the buffer's out_cg pin 188 um above its foot.
+via stack at both ends. The buffer is placed upside down, and the shorter cell lifted
+within the taller one's height, where that shortens the out_cg jog. With the buffer's
+pins as drawn today neither helps. The buffer stays upright and the out_cg jog is 108 um
+long, from the core's signal row, 296 um above the core's foot, down to the buffer's
+out_cg pin, 188 um above its own.
 
 The rings are 2.5 um of metal5 with 1.6 um between them, vss outside. Every port wire
 passes under them on metal2, metal3 or metal4. Magic writes the LEF abstract with

@@ -111,12 +111,9 @@ set buffer_dy [expr {$ring_zone - [lindex $buffer_box 1]}]
 set width [expr {$buffer_west + $buffer_width + $ring_zone}]
 set height [expr {$ring_zone + max($core_height, $buffer_height) + $ring_zone}]
 
-box [on_grid $core_dx]um [on_grid $core_dy]um [on_grid $core_dx]um [on_grid $core_dy]um
-getcell lna_core child 0 0
-identify xcore
-select clear
-# The buffer is flipped upside down when that brings its out_cg pin nearer the core's.
-# Magic flips an instance in place, within its box.
+# ORIENTATION AND HEIGHT
+# The buffer is flipped upside down, and the shorter cell slid up within the taller one's
+# height, where that shortens the out_cg jog. Magic flips an instance in place, within its box.
 proc buffer_y {pin} {
     global buffer_box ring_zone buffer_height buffer_flip
     set y [expr {[lindex $pin 2] - [lindex $buffer_box 1]}]
@@ -124,15 +121,24 @@ proc buffer_y {pin} {
     return [expr {$ring_zone + $y}]
 }
 
-set core_out [expr {[lindex [pins_of $core_pins out_cg east] 0 2] + $core_dy}]
+set core_out [expr {[lindex [pins_of $core_pins out_cg east] 0 2] - [lindex $core_box 1]}]
 set buffer_out [lindex [pins_of $buffer_pins out_cg west] 0]
-set buffer_flip 0
-set upright [expr {abs([buffer_y $buffer_out] - $core_out)}]
-set buffer_flip 1
-set flipped [expr {abs([buffer_y $buffer_out] - $core_out)}]
-set buffer_flip [expr {$flipped < $upright}]
-puts "buffer flipped $buffer_flip, out_cg jog [format %.1f [expr {min($upright, $flipped)}]] um"
+set slack [expr {max(0.0, $buffer_height - $core_height)}]
+set best ""
+foreach flip {0 1} {
+    set buffer_flip $flip
+    set lift [expr {min($slack, max(0.0, [buffer_y $buffer_out] - $ring_zone - $core_out))}]
+    set jog [expr {abs([buffer_y $buffer_out] - $ring_zone - $lift - $core_out)}]
+    if {$best eq "" || $jog < [lindex $best 2]} { set best [list $flip $lift $jog] }
+}
+lassign $best buffer_flip lift jog
+set core_dy [expr {$core_dy + $lift}]
+puts "buffer flipped $buffer_flip, core lifted [format %.1f $lift] um, out_cg jog [format %.1f $jog] um"
 
+box [on_grid $core_dx]um [on_grid $core_dy]um [on_grid $core_dx]um [on_grid $core_dy]um
+getcell lna_core child 0 0
+identify xcore
+select clear
 box [on_grid $buffer_dx]um [on_grid $buffer_dy]um [on_grid $buffer_dx]um [on_grid $buffer_dy]um
 getcell lna_buffer child 0 0
 identify xbuffer
