@@ -64,8 +64,8 @@ them, and places both cells 1.2 um inside the rings. The 9.2 um gap between the 
 holds a metal3 strap per supply, running from ring to ring, and a metal3 jog for each of
 pd, ibias_buf and out_cg. Every vdd and vss pin of the core's east edge and of the
 buffer's west edge is tied to its strap, and each strap drops onto its ring through a
-via stack at both ends. The buffer is placed upside down, and the shorter cell lifted
-within the taller one's height, where that shortens the out_cg jog. With the buffer's
+via stack at both ends. The buffer is placed upside down, and the core lifted within
+the buffer's height, where that shortens the out_cg jog. With the buffer's
 pins as drawn today neither helps. The buffer stays upright and the out_cg jog is 108 um
 long, from the core's signal row, 296 um above the core's foot, down to the buffer's
 out_cg pin, 188 um above its own.

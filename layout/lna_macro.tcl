@@ -112,7 +112,7 @@ set width [expr {$buffer_west + $buffer_width + $ring_zone}]
 set height [expr {$ring_zone + max($core_height, $buffer_height) + $ring_zone}]
 
 # ORIENTATION AND HEIGHT
-# The buffer is flipped upside down, and the shorter cell slid up within the taller one's
+# The buffer is flipped upside down, and the core slid up within the buffer's
 # height, where that shortens the out_cg jog. Magic flips an instance in place, within its box.
 proc buffer_y {pin} {
     global buffer_box ring_zone buffer_height buffer_flip
