@@ -19,7 +19,7 @@ set gain_dac {main_base 60 main_bit0 1 main_bit1 2 main_bit2 4 main_bit3 8}
 
 set aux_finger_w 1
 set aux_l 4
-set aux_dac_columns 8
+set aux_dac_columns 17
 # drain net and number of single-finger units, the reference diode among them
 set aux_dac {ibias_aux 22 dac_base 2 dac_bit0 6 dac_bit1 12 dac_bit2 24}
 
@@ -790,11 +790,12 @@ proc rows {items args} {
 # CAP BLOCKS
 # Units sit on a 33.5 x 30 um grid. The bottom plates of one block are one metal3 plate, and
 # the top plates of a grid row are joined by a metal4 bar in the gap above it. A block's
-# terminals are returned as {net x y}, each on metal4 at the east side of the block.
+# terminals are returned as {net x y}, each on metal4 at the east side of the block, the
+# bottom plate's on the strip of the last unit.
 set cap_pitch_x 33.5
 set cap_pitch_y 30.0
 
-proc cap_block {units columns x0 y0 merged} {
+proc cap_block {units columns x0 y0} {
     global cap_pitch_x cap_pitch_y
     set rows [expr {([llength $units] + $columns - 1) / $columns}]
     set east [expr {$x0 + $columns * $cap_pitch_x}]
@@ -811,7 +812,7 @@ proc cap_block {units columns x0 y0 merged} {
         set bar_y [expr {$y0 + ($r + 1) * $cap_pitch_y}]
         rect m4 [expr {$cx - $w / 2.0 - 0.2}] [expr {$cy + $l / 2.0 - 0.7}] [expr {$cx - $w / 2.0 + 0.2}] $bar_y
         dict lappend bars $bar_y [list $top [expr {$cx - $w / 2.0 - 0.2}]]
-        if {!$merged || $index == [llength $units] - 1} {
+        if {$index == [llength $units] - 1} {
             lappend terminals [list $bottom [expr {$cx + $w / 2.0 + 0.67}] $cy]
         }
         incr index
@@ -822,9 +823,7 @@ proc cap_block {units columns x0 y0 merged} {
         rect m4 $low [expr {$bar_y - 0.3}] $east [expr {$bar_y + 0.3}]
         lappend terminals [list $net $east $bar_y]
     }
-    if {$merged} {
-        rect m3 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$east - 0.8}] [expr {$y0 + $rows * $cap_pitch_y - 0.8}]
-    }
+    rect m3 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$east - 0.8}] [expr {$y0 + $rows * $cap_pitch_y - 0.8}]
     return $terminals
 }
 
@@ -955,7 +954,7 @@ set cursor_y 1.0
 
 # SOUTH: REFERENCE DACS AND MIRRORS
 set row_x0 $full_x0
-dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac 17 ibias_aux
+dac_array xmp_aux $aux_finger_w $aux_l 1 $aux_dac $aux_dac_columns ibias_aux
 
 # mirror devices, split into devices of at most mirror_chunk fingers
 # The link's pfet leads the first line, whose channel already carries iref and mirror_gate.
@@ -977,7 +976,7 @@ rows $items -tap n -well 1
 set cap_bottom $cursor_y
 set first_narrow [llength $channels]
 set row_x0 $narrow_x0
-dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac 11 mirror_gate
+dac_array xmp_gain $mirror_finger_w $mirror_l $gain_dac_unit_fingers $gain_dac $gain_dac_columns mirror_gate
 rows [mos_items [concat $switches $bias_switches $aux_switches $logic_p]] -tap n -well 1
 rows [mos_items $logic_n] -tap p
 rows [concat [mos_items $analog_n] [mos_items $power_switches]] -tap p
@@ -1000,11 +999,11 @@ set input_y [expr {$cap_top - 4 * $cap_pitch_y}]
 set bypass_y [expr {$input_y - 3 * $cap_pitch_y}]
 
 set rf_bars {}
-foreach terminal [cap_block $input_units 3 $cap_x0 $input_y 1] {
+foreach terminal [cap_block $input_units 3 $cap_x0 $input_y] {
     lassign $terminal net x y
     if {$net eq "rf_in"} { lappend rf_bars $y } else { link $net $x $y }
 }
-foreach terminal [cap_block $bypass_units 3 $cap_x0 $bypass_y 1] { link {*}$terminal }
+foreach terminal [cap_block $bypass_units 3 $cap_x0 $bypass_y] { link {*}$terminal }
 draw_links $first_narrow [expr {$cap_x0 + 3 * $cap_pitch_x + 1.1}]
 
 # WEST PORTS
