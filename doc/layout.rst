@@ -135,7 +135,8 @@ is obstruction.
      - metal5, metal4 (tab)
 
 Places are the centres of the pins' label areas, each 1 um deep from the edge, in the
-macro's own coordinates from the run below. They move with the buffer's pins.
+macro's own coordinates, as ``klayout -zz -rd gds=build/layout/lna_macro.gds -r
+layout/pins.py`` lists them for the run below. They move with the buffer's pins.
 
 Sizes
 -----

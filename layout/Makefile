@@ -16,8 +16,8 @@ build/extracted/lna_core.spice: build/layout/lna_core.gds signoff/lna_core.toml 
 
 # The macro reads both cells' pins from their GDS labels. lna_buffer.gds comes from its own rule.
 build/layout/lna_macro.gds: layout/lna_macro.tcl layout/pins.py build/layout/lna_core.gds build/layout/lna_buffer.gds
-	python3 layout/pins.py build/layout/lna_core.gds > build/layout/lna_core.pins
-	python3 layout/pins.py build/layout/lna_buffer.gds > build/layout/lna_buffer.pins
+	klayout -zz -rd gds=build/layout/lna_core.gds -r layout/pins.py > build/layout/lna_core.pins
+	klayout -zz -rd gds=build/layout/lna_buffer.gds -r layout/pins.py > build/layout/lna_buffer.pins
 	rm -f $@ build/layout/lna_macro.lef
 	$(MAGIC) layout/lna_macro.tcl < /dev/null > build/layout/lna_macro.log 2>&1
 	grep -q "^lna_macro drawn" build/layout/lna_macro.log
