@@ -16,6 +16,8 @@ Core floorplan
 placed from south to north, each with a metal2 channel above it, as before. What changed
 is where the rows go and how their nets meet.
 
+.. image:: lna_core.png
+
 - The MIM units form a column on the west side. Cin is a block of three by four units at
   the top, beside the signal row, with its top plates joined by metal4 bars to a spine on
   the west edge (rf_in) and its bottom plates merged into one metal3 plate (src). The
@@ -166,7 +168,7 @@ Sizes
      - 0.12
 
 The core's figure is signoff's lna_core.area_um2 (65,022 um2) from
-``signoff run signoff/lna_core.toml`` at commit 1729ca5. The macro's is the box that
+``signoff run signoff/lna_core.toml`` at commit a1afaac. The macro's is the box that
 ``layout/lna_macro.tcl`` prints, at the same commit, with the buffer GDS built by the
 buffer's own script at its branch's commit a674afc. The macro is as tall as the buffer,
 which leaves 24 um of height unused above the core.
@@ -183,7 +185,7 @@ for rf_in and src includes about 0.95 pF between the Cin plates.
 
    * - Net
      - a430b8b (fF)
-     - 1729ca5 (fF)
+     - a1afaac (fF)
    * - rf_in
      - 47.1 / 973.8
      - 10.6 / 975.0
@@ -215,7 +217,7 @@ as follows.
 
 The wires that join the cells add the following, read as the flat macro's extraction
 (``build/signoff/lna_macro/netlists/lna_macro.spice``) less the two cells' own, at commit
-1729ca5 with the buffer above.
+a1afaac with the buffer above.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +238,7 @@ The wires that join the cells add the following, read as the flat macro's extrac
 Checks
 ------
 
-``signoff run signoff/lna_core.toml`` at commit 1729ca5 ends SIGNOFF PASS. Magic's DRC and
+``signoff run signoff/lna_core.toml`` at commit a1afaac ends SIGNOFF PASS. Magic's DRC and
 the kit's KLayout deck find no violation, LVS matches 147 devices and 16 ports, the
 s11_core row reads -10.77 dB at its worst corner (ff_cold_rhigh), and the planted
 pair_finger fault is caught by LVS.
@@ -248,3 +250,14 @@ and KLayout) and the LEF checks pass. LVS of the flat macro against
 loses its eight wire-load capacitors and its two pw2dn junctions. With the junctions
 kept, the two isolated p-wells of the buffer are the only nets left unmatched, which is
 the limitation of the buffer's own LVS.
+
+Open points
+-----------
+
+- ``make layout`` still builds the core alone, because the rule for the buffer's GDS
+  lives on the buffer's branch. Once both are merged, the macro can join the ``all``
+  target of ``layout/Makefile``.
+- The out_cg jog of 108 um would shrink to a few microns if the buffer's out_cg pin sat
+  near 296 um above its foot, level with the core's signal row.
+- The macro's LVS needs the buffer's wire-load capacitors gone and its pw2dn junctions
+  matched, as the buffer's own LVS does.

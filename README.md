@@ -292,7 +292,7 @@ Maux and the auxiliary diode share one interdigitated, common-centroid row of
 common-centroid array, and guard rings surround the pair and the DACs. The MIM units
 stand in a column on the west side, Cin beside the signal row, and the bias rows and
 DACs lie to the south. Every port is labelled on metal at the core's edge. The core
-covers 65,022 um2 (208,368 um2 before the floorplan of commit 1729ca5). `make layout`
+covers 65,022 um2 at commit a1afaac, against 208,368 um2 at a430b8b. `make layout`
 writes the GDS and the C-only extraction to `build/`, and neither is committed.
 `layout/render.py` draws the picture above from the GDS.
 
