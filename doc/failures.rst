@@ -611,3 +611,13 @@ for the source, 10.82 dBm for the drain and 10.67 dBm for shifted. The output co
 rows were then moved next to the follower, which shortens the source trunk, and the
 IIP3 rose to 9.80 dBm (commit e56f6c3). The rows that depend on the buffer's linearity
 must be rerun on the drawn buffer.
+
+pk coupled to rf_in in the compact core
+---------------------------------------
+
+The first cut of the compact core ran pk on metal4 over the top of the cap column, 1 um
+above the metal4 bar that joins the top row of Cin's top plates. Magic's extraction gave
+10 fF between pk and rf_in, a path from the output back to the input, where the layout
+at a430b8b had none (``signoff extract signoff/lna_core.toml lna_core`` and
+``layout/net_caps.py``). The bus now keeps 6 um from that bar, and the coupling is 1.5 fF
+at commit d24d211.

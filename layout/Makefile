@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 .PHONY: all wells
 all: build/layout/lna_core.gds build/extracted/lna_core.spice build/layout/lna_buffer.gds \
-	build/extracted/lna_buffer_junctions.spice wells
+	build/extracted/lna_buffer_junctions.spice wells build/layout/lna_macro.lef build/extracted/lna_macro.spice
 
 # Magic keeps going after a Tcl error, so the old GDS is removed first and the closing line is checked
 build/layout/lna_core.gds: layout/lna_core.tcl
@@ -35,3 +35,17 @@ build/extracted/lna_buffer_junctions.spice: build/layout/lna_buffer.gds build/la
 # drawn isolated p-wells against the schematic's junction elements, in place of LVS there
 wells: build/layout/lna_buffer.gds
 	klayout -zz -r layout/wells.py
+
+# The macro reads both cells' pins from their GDS labels. lna_buffer.gds comes from its own rule.
+build/layout/lna_macro.gds: layout/lna_macro.tcl layout/pins.py build/layout/lna_core.gds build/layout/lna_buffer.gds
+	klayout -zz -rd gds=build/layout/lna_core.gds -r layout/pins.py > build/layout/lna_core.pins
+	klayout -zz -rd gds=build/layout/lna_buffer.gds -r layout/pins.py > build/layout/lna_buffer.pins
+	rm -f $@ build/layout/lna_macro.lef
+	$(MAGIC) layout/lna_macro.tcl < /dev/null > build/layout/lna_macro.log 2>&1
+	grep -q "^lna_macro drawn" build/layout/lna_macro.log
+	test -s $@ -a -s build/layout/lna_macro.lef
+
+build/layout/lna_macro.lef: build/layout/lna_macro.gds
+
+build/extracted/lna_macro.spice: build/layout/lna_macro.gds build/layout/lna_buffer_lvs.spice layout/lna_macro_lvs.toml circuits/lna_macro.spice
+	signoff extract layout/lna_macro_lvs.toml lna_macro --out build/signoff/lna_macro_lvs

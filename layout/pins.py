@@ -1,64 +1,20 @@
-# Prints the pin map of a macro from its LEF abstract: python3 layout/pins.py build/layout/lna_macro.lef
-import sys
+# Lists the box of a GDS top cell and its port labels, each with the edge it sits on:
+# klayout -zz -rd gds=build/layout/lna_core.gds -r layout/pins.py
+import pya
 
-
-def read_lef(path):
-    macro = {"pins": {}}
-    pin = None
-    layer = None
-    for line in open(path):
-        words = line.replace(";", " ").split()
-        if not words:
-            continue
-        if words[0] == "MACRO":
-            macro["name"] = words[1]
-        elif words[0] == "SIZE":
-            macro["size"] = (float(words[1]), float(words[3]))
-        elif words[0] == "PIN":
-            pin = {"name": words[1], "rects": []}
-            macro["pins"][words[1]] = pin
-        elif pin and words[0] == "DIRECTION":
-            pin["direction"] = words[1].lower()
-        elif pin and words[0] == "USE":
-            pin["use"] = words[1].lower()
-        elif pin and words[0] == "LAYER":
-            layer = words[1]
-        elif pin and words[0] == "RECT":
-            pin["rects"].append((layer, *map(float, words[1:5])))
-        elif pin and words[0] == "END" and len(words) > 1 and words[1] == pin["name"]:
-            pin = None
-    if "size" not in macro or not macro["pins"]:
-        raise ValueError(f"{path}: no SIZE or no PIN")
-    return macro
-
-
-# the edge that a pin's shapes touch, and the centre of its shape on that edge
-def edge(pin, width, height):
-    for layer, x1, y1, x2, y2 in pin["rects"]:
-        for name, touches, centre in (("west", x1 <= 0.01, (x1, (y1 + y2) / 2)),
-                                      ("east", x2 >= width - 0.01, (x2, (y1 + y2) / 2)),
-                                      ("south", y1 <= 0.01, ((x1 + x2) / 2, y1)),
-                                      ("north", y2 >= height - 0.01, ((x1 + x2) / 2, y2))):
-            if touches:
-                return name, centre, layer
-    return None, None, None
-
-
-def main(path):
-    macro = read_lef(path)
-    width, height = macro["size"]
-    print(f"{macro['name']}: {width:.2f} x {height:.2f} um, {width * height:,.0f} um2")
-    print()
-    print(".. list-table::\n   :header-rows: 1\n")
-    rows = [("Pin", "Direction", "Edge", "x (um)", "y (um)", "Layer")]
-    for name, pin in macro["pins"].items():
-        side, centre, layer = edge(pin, width, height)
-        if side is None:
-            raise ValueError(f"pin {name} does not reach the macro's edge")
-        rows.append((name, pin.get("direction", ""), side, f"{centre[0]:.2f}", f"{centre[1]:.2f}", layer))
-    for row in rows:
-        print("\n".join(f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(row)))
-
-
-if __name__ == "__main__":
-    main(sys.argv[1])
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+box = top.dbbox()
+print(f"bbox {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")
+names = {68: "metal1", 69: "metal2", 70: "metal3", 71: "metal4", 72: "metal5"}
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    if info.layer not in names:
+        continue
+    for shape in top.shapes(index).each(pya.Shapes.STexts):
+        text = shape.dtext
+        x, y = text.x, text.y
+        gaps = {"west": x - box.left, "east": box.right - x, "south": y - box.bottom, "north": box.top - y}
+        edge = min(gaps, key=gaps.get)
+        print(f"{text.string} {x:.3f} {y:.3f} {edge} {names[info.layer]} {gaps[edge]:.3f}")
