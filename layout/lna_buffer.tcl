@@ -50,15 +50,17 @@ set resistors {
     xrmatch 0.35 4 vbp_drain vbp_ref
 }
 
-# MIM rows of two units: name, top plate, bottom plate. The output coupling sits nearest the follower.
+# MIM rows of two units: name, top plate, bottom plate. The output coupling sits nearest
+# the follower and the shift next, and the input coupling on top, level with the core's
+# out_cg in the macro.
 set cap_rows {
     {xcout1 out source xcout2 out source}
     {xcout3 out source xcout4 out source}
-    {xcout5 out source xcc1 gate out_cg}
+    {xcout5 out source xcshift1 drain shifted}
+    {xcshift2 drain shifted xcshift3 drain shifted}
+    {xcfilter vbp vdd xcc1 gate out_cg}
     {xcc2 gate out_cg xcc3 gate out_cg}
     {xcc4 gate out_cg xcc5 gate out_cg}
-    {xcshift1 drain shifted xcshift2 drain shifted}
-    {xcshift3 drain shifted xcfilter vbp vdd}
 }
 
 set ports {vdd vss out_cg ibias_buf pd out}
@@ -71,6 +73,9 @@ set power_ports {vdd vss}
 set power_stub 2.0
 # port tracks widened upward, which only the top track of a channel can be
 set track_widths {out_cg 1.0}
+# West ports leave on their net's first track, out_cg on the one above the middle row
+# of Cc, which is level with the core's out_cg in the macro.
+set upper_track_ports {out_cg}
 
 # ISOLATED P-WELL
 # One nfet in a p-tap ring tied to its source, over deep n-well whose n-well ring is on vdd.
@@ -148,7 +153,7 @@ proc outer_source_items {table} {
 # east edge of the cell, on metal2 or for the supplies on metal4, where it is labelled.
 proc buffer_trunks {} {
     global channels ports west_ports east_ports pitch wire trunk_widths track_widths row_boxes
-    global power_ports power_stub
+    global power_ports power_stub upper_track_ports
     set order {}
     set seen [dict create]
     foreach tracks $channels {
@@ -220,7 +225,7 @@ proc buffer_trunks {} {
                 [expr {$x + $width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.31}]
         }
 
-        # port stubs on the first track, or for the east edge the last
+        # port stubs
         set side ""
         if {[lsearch -exact $west_ports $net] >= 0} { set side west }
         if {[lsearch -exact $east_ports $net] >= 0} { set side east }
@@ -238,7 +243,8 @@ proc buffer_trunks {} {
             continue
         }
         if {$side eq "west"} {
-            lassign [lindex $tracks 0] name track_y low high
+            set which [expr {[lsearch -exact $upper_track_ports $net] >= 0 ? "end-1" : 0}]
+            lassign [lindex $tracks $which] name track_y low high
             set width [expr {[dict exists $track_widths $net] ? [dict get $track_widths $net] : $wire}]
             set reach [expr {$width > $wire ? $high + 0.2 : $low}]
             rect m2 $west [expr {$track_y - $wire / 2}] $reach [expr {$track_y - $wire / 2 + $width}]
