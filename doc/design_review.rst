@@ -305,7 +305,7 @@ Review of the built specification
 
 The built design was read on its netlists, its layout and its CI run at commit ad20616,
 and the plan was extended with power-down and the drawn macro. R31 and R34 belong to the
-drawn macro and are not built yet. No requirement was eased.
+drawn macro. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +345,19 @@ drawn macro and are not built yet. No requirement was eased.
        on a patched copy with the old and the new side by side: aux_diode_half took 202 s
        and 832 CPU-seconds at ad20616 and 42 s and 54 CPU-seconds now, and the other
        faults are within 3 s of their old times (README, CI time).
+   * - R31
+     - major
+     - lna_core's box was 0.20 mm2, mostly empty: a row of twelve Cin units about 400 um
+       long under a tall stack of device rows, with 58 um of trunks beside them.
+     - The core is redrawn to follow the signal. The MIM units form a column on the west
+       side, Cin beside the signal row that holds the pair, Mcas and RL, the bypass units
+       below it, and the bias rows and DACs south of the signal row. Trunks share columns.
+       The buffer's Cc rows sit on top, so out_cg crosses to it nearly straight.
+     - ``lna_macro.area_um2`` from ``signoff run signoff/lna_macro.toml``: 111,650 um2
+       against 120,000 (lna_core 65,022 and lna_buffer 27,796 um2 from their own
+       configurations). The RF nets' extracted capacitance against the old core's
+       (``doc/layout.rst``): src 1178 fF against 1173, x 68 against 72, out_cg 34 against
+       38.
    * - R32
      - minor
      - ``bench.py`` and ``stages.py`` imported each other.
@@ -356,6 +369,20 @@ drawn macro and are not built yet. No requirement was eased.
      - The gain codes span 0.36 dB at tt, and the trim lands at code 0 at four corners.
      - No change to the circuit. The gain after trim is the datasheet's gain accuracy.
      - ``trim.gain_trimmed_db`` and ``trim.gain_code`` at every corner (README).
+   * - R34
+     - blocker
+     - A list of lna_macro alone in lna.toml would leave no lna_buffer in
+       $SIGNOFF_NETLIST, and the trim, the model and the buffer benches build the buffer
+       alone from it.
+     - lna.toml lists the two drawn leaves, lna_core and lna_buffer, each with its
+       layout. ``circuits/lna_macro.spice`` holds the level above with the joining wires
+       read from the macro's extraction, beside lna_macro so that the macro's LVS can
+       match it. lna_macro.toml judges the flat macro with its own rows.
+     - Every row of lna.toml at the five corners on the two extracted leaves
+       (README, results). lna_macro.toml's DRC and LEF pass and its gain and S11 rows are
+       met at the five corners. Its LVS and the buffer's stand open on the buffer's two
+       well junctions, which Magic does not extract (signoff/pending, 'tool:'), with the
+       two own checks that ``make layout`` runs (Design failures).
    * - R35
      - major
      - A follower gate pulled to vss in power-down would hold 1.8 V across Cc and need

@@ -57,6 +57,28 @@ The core's ports sit on its edges. The macro reads their places from the GDS lab
      - g3, g2, g1, g0, a2, a1, a0, pd, iref
      - metal3
 
+Buffer floorplan
+----------------
+
+``layout/lna_buffer.tcl`` draws the buffer with the same procedures (``layout/devices.tcl``).
+Rows run from south to north:
+
+.. image:: lna_buffer.png
+
+- the supply pfet (38 fingers) with its diode beside it, then the replica pfets;
+- the nfets, the sink first with the shift and reference mirrors beside it;
+- the follower and the replica, each in its own isolated p-well over deep n-well with
+  its p-tap ring, the resistors between them keeping the two deep n-wells 6.3 um apart;
+- seven rows of two MIM units: Cout nearest the follower, then the shift capacitors and
+  the filter, and Cc on top. Every bottom plate is on the driven side.
+
+Trunks run on metal3 west of the rows. The ports leave on the west edge, where the core
+is, and out leaves on the east edge. out_cg leaves on the track above the middle row of
+Cc, 292.9 um above the buffer's foot, which puts it level with the core's out_cg in the
+macro. With Cc on top and the shift capacitors next to Cout, the buffer alone reads an
+IIP3 of 9.63 dBm at tt against 9.32 dBm with Cc in the middle (buffer_tone bench,
+``signoff sim`` at tt, the layouts of commits 54a962c and 4ee10fb).
+
 Macro
 -----
 
@@ -66,79 +88,14 @@ them, and places both cells 1.2 um inside the rings. The 9.2 um gap between the 
 holds a metal3 strap per supply, running from ring to ring, and a metal3 jog for each of
 pd, ibias_buf and out_cg. Every vdd and vss pin of the core's east edge and of the
 buffer's west edge is tied to its strap, and each strap drops onto its ring through a
-via stack at both ends. The buffer is placed upside down, and the core lifted within
-the buffer's height, where that shortens the out_cg jog. With the buffer's
-pins as drawn today neither helps. The buffer stays upright and the out_cg jog is 108 um
-long, from the core's signal row, 296 um above the core's foot, down to the buffer's
-out_cg pin, 188 um above its own.
+via stack at both ends. The script can place the buffer upside down, or lift the shorter
+cell within the other's height, where either shortens the out_cg jog. Neither is needed:
+out_cg runs from the core's signal row into the buffer's Cc rows with a jog of 2.8 um.
 
 The rings are 2.5 um of metal5 with 1.6 um between them, vss outside. Every port wire
 passes under them on metal2, metal3 or metal4. Magic writes the LEF abstract with
 ``lef write -pinonly``, so each pin is the area of its label and the rest of the metal
-is obstruction.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - x (um)
-     - y (um)
-     - Edge
-     - Layer
-   * - rf_in
-     - 0.50
-     - 215.39
-     - west
-     - metal4
-   * - src
-     - 0.50
-     - 200.39
-     - west
-     - metal3
-   * - pk
-     - 0.50
-     - 311.69
-     - west
-     - metal4
-   * - out
-     - 323.96
-     - 193.10
-     - east
-     - metal2
-   * - pd
-     - 193.94
-     - 0.50
-     - south
-     - metal3
-   * - iref
-     - 194.64
-     - 0.50
-     - south
-     - metal3
-   * - g0, g1, g2, g3
-     - 195.34, 196.04, 196.74, 197.44
-     - 0.50
-     - south
-     - metal3
-   * - a0, a1, a2
-     - 198.14, 198.84, 199.54
-     - 0.50
-     - south
-     - metal3
-   * - vss
-     - outer ring, 0.4 to 2.9 um in from each edge
-     -
-     - all four
-     - metal5
-   * - vdd
-     - inner ring, 4.5 to 7.0 um in from each edge, and a tab at x 162.23
-     - 343.61 (tab)
-     - north (tab)
-     - metal5, metal4 (tab)
-
-Places are the centres of the pins' label areas, each 1 um deep from the edge, in the
-macro's own coordinates, as ``klayout -zz -rd gds=build/layout/lna_macro.gds -r
-layout/pins.py`` lists them for the run below. They move with the buffer's pins.
+is obstruction. The pin map is in the datasheet (Pins and outline).
 
 Sizes
 -----
@@ -157,8 +114,8 @@ Sizes
    * - lna_core
      - 214.04 x 303.79
      - 0.0650
-     - 0.075
-   * - lna_buffer as copied
+     -
+   * - lna_buffer
      - 84.82 x 327.71
      - 0.0278
      -
@@ -167,11 +124,10 @@ Sizes
      - 0.1117
      - 0.12
 
-The core's figure is signoff's lna_core.area_um2 (65,022 um2) from
-``signoff run signoff/lna_core.toml`` at commit a1afaac. The macro's is the box that
-``layout/lna_macro.tcl`` prints, at the same commit, with the buffer GDS built by the
-buffer's own script at its branch's commit a674afc. The macro is as tall as the buffer,
-which leaves 24 um of height unused above the core.
+The areas are signoff's figures (lna_core.area_um2, lna_buffer.area_um2 and
+lna_macro.area_um2: 65,022, 27,796 and 111,650 um2) from ``signoff run`` of each cell's
+configuration at commit eb5cd06. The macro is as tall as the buffer, which leaves 24 um
+of height unused above the core.
 
 Capacitance of the RF nets
 --------------------------
@@ -185,7 +141,7 @@ for rf_in and src includes about 0.95 pF between the Cin plates.
 
    * - Net
      - a430b8b (fF)
-     - a1afaac (fF)
+     - eb5cd06 (fF)
    * - rf_in
      - 47.1 / 973.8
      - 10.6 / 975.0
@@ -216,8 +172,10 @@ as follows.
    python3 layout/net_caps.py build/extracted/lna_core.spice rf_in src xcg_x out_cg pk
 
 The wires that join the cells add the following, read as the flat macro's extraction
-(``build/signoff/lna_macro/netlists/lna_macro.spice``) less the two cells' own, at commit
-a1afaac with the buffer above.
+(``build/extracted/lna_macro.spice``, from ``layout/lna_macro_lvs.toml``) less the two
+cells' own, with ``layout/net_caps.py`` at commit 54a962c. ``circuits/lna_macro.spice``
+holds the totals as the joining wires that the simulated top level places beside the two
+leaves.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +184,8 @@ a1afaac with the buffer above.
      - To vss (fF)
      - In all (fF)
    * - out_cg
-     - 6.0
-     - 11.7
+     - 1.3
+     - 4.1
    * - ibias_buf
      - 0.9
      - 1.5
@@ -238,26 +196,30 @@ a1afaac with the buffer above.
 Checks
 ------
 
-``signoff run signoff/lna_core.toml`` at commit a1afaac ends SIGNOFF PASS. Magic's DRC and
-the kit's KLayout deck find no violation, LVS matches 147 devices and 16 ports, the
-s11_core row reads -10.77 dB at its worst corner (ff_cold_rhigh), and the planted
-pair_finger fault is caught by LVS.
+Each drawn cell has its own configuration of kind analog, and ``make layout`` runs two
+own checks of the buffer's well junctions (Design failures, Deep n-well junction not
+extracted).
 
-The macro was checked with a scratch configuration of kind analog that lists
-``build/layout/lna_macro.lef`` and a copy of ``circuits/lna_buffer.spice``. The DRC (Magic
-and KLayout) and the LEF checks pass. LVS of the flat macro against
-``circuits/lna_macro.spice`` matches 186 devices and 15 ports once the buffer's copy
-loses its eight wire-load capacitors and its two pw2dn junctions. With the junctions
-kept, the two isolated p-wells of the buffer are the only nets left unmatched, which is
-the limitation of the buffer's own LVS.
+.. list-table::
+   :header-rows: 1
 
-Open points
------------
+   * - Configuration
+     - DRC (Magic and KLayout)
+     - LVS
+     - Own row
+   * - signoff/lna_core.toml
+     - clean
+     - matched
+     - s11_core
+   * - signoff/lna_buffer.toml
+     - clean
+     - open ('tool:'), every device and net but the two well junctions matched by
+       ``layout/lna_buffer_lvs.toml``
+     - buffer_gain
+   * - signoff/lna_macro.toml
+     - clean, LEF checked
+     - open ('tool:'), every device and net but the two well junctions matched by
+       ``layout/lna_macro_lvs.toml``
+     - gain_macro, s11_macro
 
-- ``make layout`` still builds the core alone, because the rule for the buffer's GDS
-  lives on the buffer's branch. Once both are merged, the macro can join the ``all``
-  target of ``layout/Makefile``.
-- The out_cg jog of 108 um would shrink to a few microns if the buffer's out_cg pin sat
-  near 296 um above its foot, level with the core's signal row.
-- The macro's LVS needs the buffer's wire-load capacitors gone and its pw2dn junctions
-  matched, as the buffer's own LVS does.
+The verdicts and figures of each configuration are in the README (Results).

@@ -44,18 +44,34 @@ def edge(pin, width, height):
     return None, None, None
 
 
+# A supply ring runs along every edge, so its place is its inset from the edges.
+def ring(pin, width, height):
+    for layer, x1, y1, x2, y2 in pin["rects"]:
+        if x2 - x1 > width / 2 and y1 < height / 2:
+            return layer, y1, y2
+    return None
+
+
 def main(path):
     macro = read_lef(path)
     width, height = macro["size"]
     print(f"{macro['name']}: {width:.2f} x {height:.2f} um, {width * height:,.0f} um2")
     print()
     print(".. list-table::\n   :header-rows: 1\n")
-    rows = [("Pin", "Direction", "Edge", "x (um)", "y (um)", "Layer")]
+    rows = [("Pin", "Direction", "Edge", "Place (um)", "Layer")]
     for name, pin in macro["pins"].items():
         side, centre, layer = edge(pin, width, height)
-        if side is None:
-            raise ValueError(f"pin {name} does not reach the macro's edge")
-        rows.append((name, pin.get("direction", ""), side, f"{centre[0]:.2f}", f"{centre[1]:.2f}", layer))
+        found = ring(pin, width, height)
+        if found is not None:
+            ring_layer, inner, outer = found
+            place = f"{inner:.2f} to {outer:.2f} in from each edge"
+            if side is not None:
+                place += f", and a {layer} tab on the {side} edge at {centre[0]:.2f}, {centre[1]:.2f}"
+            rows.append((name, pin.get("direction", ""), "ring", place, ring_layer))
+        elif side is not None:
+            rows.append((name, pin.get("direction", ""), side, f"{centre[0]:.2f}, {centre[1]:.2f}", layer))
+        else:
+            raise ValueError(f"pin {name} reaches no edge and is no ring")
     for row in rows:
         print("\n".join(f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(row)))
 

@@ -21,6 +21,7 @@ module noolin_lna(rf_in, out);
 
     // cascode and x node, current against the pair's current
     parameter real k3 = 0;
+    parameter real k3q = 0;                 // cubic in quadrature at fq, rising with frequency
 
     // load at out_cg
     parameter real rl = 180 from (0:inf);
@@ -32,6 +33,8 @@ module noolin_lna(rf_in, out);
     parameter real b1 = 0.9;
     parameter real b2 = 0;
     parameter real b3 = 0;
+    parameter real b3q = 0;                 // cubic in quadrature at fq
+    parameter real fq = 1.7e9 from (0:inf);
 
     real u, pair_current, cascode_current, v_cg;
 
@@ -49,7 +52,8 @@ module noolin_lna(rf_in, out);
         I(src) <+ -pair_current;
 
         // CASCODE AND LOAD
-        cascode_current = pair_current + k3 * pair_current * pair_current * pair_current;
+        cascode_current = pair_current + k3 * pair_current * pair_current * pair_current
+                          + k3q / (`M_TWO_PI * fq) * ddt(pair_current * pair_current * pair_current);
         I(out_cg) <+ cascode_current;
         I(out_cg, pk_mid) <+ V(out_cg, pk_mid) / rl;
         I(pk_mid) <+ V(lpk_current);
@@ -58,6 +62,7 @@ module noolin_lna(rf_in, out);
 
         // BUFFER
         v_cg = V(out_cg);
-        V(out) <+ b1 * v_cg + b2 * v_cg * v_cg + b3 * v_cg * v_cg * v_cg;
+        V(out) <+ b1 * v_cg + b2 * v_cg * v_cg + b3 * v_cg * v_cg * v_cg
+                  + b3q / (`M_TWO_PI * fq) * ddt(v_cg * v_cg * v_cg);
     end
 endmodule

@@ -7,8 +7,8 @@ from noolin_lna.spice import MeasurementError
 MINIMUM_POINTS = 15
 
 # parameters of model/lna.va, in the order the model card lists them
-MODEL_PARAMETERS = ("cin", "lin", "rlin", "csrc", "g1", "g2", "g3", "k3", "rl", "lpk", "rpk", "cl",
-                    "b1", "b2", "b3")
+MODEL_PARAMETERS = ("cin", "lin", "rlin", "csrc", "g1", "g2", "g3", "k3", "k3q", "rl", "lpk", "rpk", "cl",
+                    "b1", "b2", "b3", "b3q", "fq")
 
 
 def cubic(x, y, half_window):
@@ -76,8 +76,16 @@ def in_phase(product, fundamental):
     return math.copysign(abs(product), (product / fundamental).real)
 
 
+def rotate(product, fundamental):
+    # a product in the fundamental's frame: its real part in phase, its imaginary part in quadrature
+    return complex(product / (fundamental / abs(fundamental)))
+
+
 def cascode_cubic(source, out_cg, g1, g3, load_w1, load_w3):
     """k3 of the cascode's current against the pair's, from src forced with two tones.
+
+    The result is complex, its imaginary part in quadrature with the fundamental at
+    2 f1 - f2, because the buffer's input also distorts out_cg.
 
     source holds the src phasors at f1 and f2, out_cg those at f1 and 2 f1 - f2, and the
     loads are the out_cg impedances at f1 and 2 f1 - f2.
@@ -87,4 +95,4 @@ def cascode_cubic(source, out_cg, g1, g3, load_w1, load_w3):
     pair_im3 = 0.75 * g3 * u1 ** 2 * u2.conjugate()
     cascode_im3 = -out_cg[1] / load_w3 - pair_im3
     cubic_term = cascode_im3 / (0.75 * fundamental ** 2 * (g1 * u2).conjugate())
-    return in_phase(cubic_term, -out_cg[0] / (load_w1 * fundamental))
+    return rotate(cubic_term, -out_cg[0] / (load_w1 * fundamental))

@@ -72,13 +72,15 @@ def core_parameters(result, folder, pair_file, src_op):
     out_cg, _ = iip3.phasors(data[:, 0], data[:, 3], (f1, 2 * f1 - f2), *window)
     k3 = fit.cascode_cubic(source, out_cg, g1, g3, fit.load_impedance(rl, rpk, lpk, cl, f1),
                            fit.load_impedance(rl, rpk, lpk, cl, 2 * f1 - f2))
-    return {"cin": cin, "lin": lin, "rlin": rlin, "csrc": csrc, "g1": g1, "g2": g2, "g3": g3, "k3": k3,
-            "rl": rl, "lpk": lpk, "rpk": rpk, "cl": cl}, abs(out / cg)
+    return {"cin": cin, "lin": lin, "rlin": rlin, "csrc": csrc, "g1": g1, "g2": g2, "g3": g3,
+            "k3": k3.real, "k3q": k3.imag, "rl": rl, "lpk": lpk, "rpk": rpk, "cl": cl}, abs(out / cg)
 
 
 def buffer_parameters(corner, folder, cg_op, gain_2ghz):
-    # Two tones at out_cg at the level the core gives them; the buffer's IM2 and IM3 over its
-    # gain set b2 and b3 with the sign of their part in phase with the fundamental.
+    # Two tones at out_cg at the level the core gives them. The buffer's IM2 over its gain
+    # sets b2 with the sign of its part in phase with the fundamental. Its IM3 lags the
+    # fundamental by 100 to 140 degrees on the drawn buffer, so b3 takes the part in phase
+    # and b3q the part in quadrature at 2 f1 - f2 (fq).
     lines = spice.header_and_netlist(board.local_leaves, corner)
     stop = board.SETTLE + board.WINDOW
     f1, f2 = board.TONES
@@ -110,11 +112,13 @@ wrdata model_buffer.txt v(out_cg) v(out)
     (y1, _, y3, y2), _ = iip3.phasors(window[0], data[:, 3], (f1, f2, 2 * f1 - f2, f2 - f1), *window[1:])
     gain = y1 / x1
     second = y2 / (x2 * x1.conjugate())
-    third = y3 / (x1 ** 2 * x2.conjugate())
+    third = fit.rotate(y3 / (x1 ** 2 * x2.conjugate()), gain)
     scale = gain_2ghz / abs(gain)
     return {"b1": gain_2ghz,
             "b2": scale * fit.in_phase(second, gain),
-            "b3": scale * 4 / 3 * fit.in_phase(third, gain)}
+            "b3": scale * 4 / 3 * third.real,
+            "b3q": scale * 4 / 3 * third.imag,
+            "fq": 2 * f1 - f2}
 
 
 def terms_from_run(result, folder, corner, pair_file, src_op, cg_op):

@@ -54,7 +54,7 @@ def fit_pair(v, i, half_window=0.036, *, v0):
 # the input network, the cascode's cubic on the pair current, the load and the buffer's
 # cubic on out_cg. Second-order terms at 2 w1 and w1 - w2 mix back in the pair and in
 # the buffer. Amplitudes are per volt of source EMF.
-STAGE_TERMS = ("cin", "lin", "rlin", "csrc", "k3", "rl", "lpk", "rpk", "cl", "b1", "b2", "b3")
+STAGE_TERMS = ("cin", "lin", "rlin", "csrc", "k3", "k3q", "rl", "lpk", "rpk", "cl", "b1", "b2", "b3", "b3q", "fq")
 
 
 def chain_phasors(g1, g2, g3, terms, wa, wb, rs=50.0):
@@ -83,14 +83,18 @@ def chain_phasors(g1, g2, g3, terms, wa, wb, rs=50.0):
     w3 = 2 * wa - wb
     u3 = -(g2 * (u_sum * ub.conjugate() + u_beat * ua) + 0.75 * g3 * ua ** 2 * ub.conjugate()) / y(w3)
     pair_a, pair_b = g1 * ua, g1 * ub
-    cascode3 = -y_ext(w3) * u3 + 0.75 * terms["k3"] * pair_a ** 2 * pair_b.conjugate()
+    # The cascode's and the buffer's cubics have parts in quadrature that grow with
+    # frequency, k3q and b3q at fq.
+    rise = 1j * w3 / (2 * math.pi * terms["fq"])
+    cascode3 = -y_ext(w3) * u3 + 0.75 * (terms["k3"] + rise * terms["k3q"]) * pair_a ** 2 * pair_b.conjugate()
 
     va, vb = out_cg(pair_a, wa), out_cg(pair_b, wb)
     v_sum = out_cg(-y_ext(2 * wa) * u_sum, 2 * wa)
     v_beat = out_cg(-y_ext(wa - wb) * u_beat, wa - wb)
     v3 = out_cg(cascode3, w3)
+    buffer3 = terms["b3"] + rise * terms["b3q"]
     out = (terms["b1"] * v3 + terms["b2"] * (v_sum * vb.conjugate() + v_beat * va)
-           + 0.75 * terms["b3"] * va ** 2 * vb.conjugate())
+           + 0.75 * buffer3 * va ** 2 * vb.conjugate())
 
     # fundamental at wa and product at 2 wa - wb on each node
     return {"src": (-ua, -u3), "out_cg": (va, v3), "out": (terms["b1"] * va, out)}

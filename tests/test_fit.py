@@ -17,8 +17,8 @@ def block(coefficients, half_window=0.04, count=41):
 
 def parameters():
     return {"cin": 13.4e-12, "lin": 15e-9, "rlin": 18.85, "csrc": 1.1e-12, "g1": 0.031, "g2": -0.42,
-            "g3": -6.5, "k3": -120.0, "rl": 177.0, "lpk": 5e-9, "rpk": 6.283, "cl": 0.31e-12, "b1": 0.93,
-            "b2": -0.05, "b3": -0.8}
+            "g3": -6.5, "k3": -120.0, "k3q": 40.0, "rl": 177.0, "lpk": 5e-9, "rpk": 6.283, "cl": 0.31e-12, "b1": 0.93,
+            "b2": -0.05, "b3": -0.8, "b3q": 0.3, "fq": 1.7e9}
 
 
 # FITS
@@ -121,4 +121,15 @@ def test_cascode_cubic_comes_back():
     current1, current2 = g1 * u1, g1 * u2
     im3 = 0.75 * g3 * u1 ** 2 * u2.conjugate() + 0.75 * k3 * current1 ** 2 * current2.conjugate()
     out_cg = (-load_w1 * current1, -load_w3 * im3)
-    assert fit.cascode_cubic(source, out_cg, g1, g3, load_w1, load_w3) == pytest.approx(k3, rel=1e-6)
+    assert fit.cascode_cubic(source, out_cg, g1, g3, load_w1, load_w3) == pytest.approx(complex(k3), rel=1e-6)
+
+
+def test_cascode_cubic_in_quadrature_comes_back():
+    g1, g3, k3 = 0.027, 0.2, -1500.0 + 900.0j
+    load = 150 - 40j
+    source = (0.018 * np.exp(0.3j), 0.018 * np.exp(-0.2j))
+    u1, u2 = -source[0], -source[1]
+    current1, current2 = g1 * u1, g1 * u2
+    im3 = 0.75 * g3 * u1 ** 2 * u2.conjugate() + 0.75 * k3 * current1 ** 2 * current2.conjugate()
+    out_cg = (-load * current1, -load * im3)
+    assert fit.cascode_cubic(source, out_cg, g1, g3, load, load) == pytest.approx(k3, rel=1e-6)

@@ -9,10 +9,10 @@ from noolin_lna.trim import choose_aux_code, choose_gain_code, fit_pair, predict
 
 # Coupling capacitor and shunt inductor far out of the way, no capacitance at src, a flat
 # 100 ohm load and a linear buffer of unit gain
-BARE = dict(cin=1.0, lin=1.0, rlin=0.0, csrc=0.0, k3=0.0, rl=100.0, lpk=0.0, rpk=0.0, cl=0.0,
-            b1=1.0, b2=0.0, b3=0.0)
-DRAWN = dict(cin=20.4e-12, lin=24e-9, rlin=30.16, csrc=1e-12, k3=0.0, rl=180.0, lpk=5e-9, rpk=6.283,
-             cl=0.3e-12, b1=0.9, b2=0.0, b3=0.0)
+BARE = dict(cin=1.0, lin=1.0, rlin=0.0, csrc=0.0, k3=0.0, k3q=0.0, rl=100.0, lpk=0.0, rpk=0.0, cl=0.0,
+            b1=1.0, b2=0.0, b3=0.0, b3q=0.0, fq=1.7e9)
+DRAWN = dict(cin=20.4e-12, lin=24e-9, rlin=30.16, csrc=1e-12, k3=0.0, k3q=0.0, rl=180.0, lpk=5e-9, rpk=6.283,
+             cl=0.3e-12, b1=0.9, b2=0.0, b3=0.0, b3q=0.0, fq=1.7e9)
 
 
 # GAIN CODE
@@ -182,6 +182,16 @@ def test_buffer_cubic_hand_value():
     expected = 10 * math.log10(2 * b1 * rs / (3 * abs(b3) * load ** 2) / 1e-3)
     assert predict_iip3_dbm(1 / rs, 0.0, 0.0, terms) == pytest.approx(expected, abs=0.01)
     assert predict_iip3_dbm(1 / rs, 0.0, 0.0, terms, "out_cg") == trim.IIP3_CAP_DBM
+
+
+def test_buffer_quadrature_cubic_rises_with_frequency():
+    # b3q at fq = 2 f1 - f2 gives the lower product as b3 does, and the upper product at
+    # 2 f2 - f1 larger by the ratio of the two frequencies, which the reader then takes
+    f1, f2 = 1.9e9, 2.1e9
+    in_phase = predict_iip3_dbm(0.02, 0.0, 0.0, dict(BARE, b3=-2.0), f1=f1, f2=f2)
+    quadrature = predict_iip3_dbm(0.02, 0.0, 0.0, dict(BARE, b3q=-2.0, fq=2 * f1 - f2), f1=f1, f2=f2)
+    ratio = (2 * f2 - f1) / (2 * f1 - f2)
+    assert quadrature == pytest.approx(in_phase - 10 * math.log10(ratio), abs=0.01)
 
 
 def test_cascode_cubic_equals_buffer_cubic():
