@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout signoff trim noise levels chain spacing sim clean
+.PHONY: test unit layout signoff trim noise levels chain spacing compression isolation pad sim clean
 
 test: unit layout signoff
 
@@ -40,6 +40,19 @@ chain:
 # the model's IIP3 against tone spacing about 1.6 GHz, with the transistors at 100 and 400 MHz
 spacing:
 	$(PYTHON) -m noolin_lna.model --corner $(CORNER) --folder build/spacing/$(CORNER) --spacing --extracted
+
+# Datasheet figures at the trimmed codes, one corner per process, e.g. make pad CORNER=ss_hot.
+# input 1 dB compression at 1.5 GHz
+compression:
+	$(PYTHON) -m noolin_lna.datasheet compression --corner $(CORNER) --folder build/compression/$(CORNER) --extracted
+
+# S12 with 50 ohm at both ports over the band
+isolation:
+	$(PYTHON) -m noolin_lna.datasheet isolation --corner $(CORNER) --folder build/isolation/$(CORNER) --extracted
+
+# S11, gain and NF over the band with 150 fF at rf_in, trimmed with and without it
+pad:
+	$(PYTHON) -m noolin_lna.datasheet pad --corner $(CORNER) --folder build/pad/$(CORNER) --extracted
 
 # one bench at one corner while designing, e.g. make sim BENCH=function CORNER=tt
 sim:

@@ -203,8 +203,9 @@ def noise_listing(folder, rename=lambda device: device):
     return sorted(shares.items(), key=lambda item: -item[1])
 
 
-def trim_and_text(folder, corner):
-    text = board.netlist(board.corner_temperature(corner), corner)
+# fixture is board text added after the board, such as a pad capacitance at rf_in
+def trim_and_text(folder, corner, fixture=""):
+    text = board.netlist(board.corner_temperature(corner), corner) + fixture
     folder = Path(folder)
 
     table = gain_sweep(text, folder, MID_AUX)

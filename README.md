@@ -465,10 +465,14 @@ core extracted, signoff's own share included).
 | `make chain CORNER=tt` | the trim, then IIP3 at src, out_cg and out for every auxiliary code |
 | `make levels CORNER=tt` | the trim, then IIP3 at -31, -28 and -25 dBm at both auxiliary codes |
 | `make spacing CORNER=tt` | the trim and the model's fits, then the model's IIP3 against tone spacing, with the transistors at 100 and 400 MHz |
+| `make compression CORNER=tt` | the trim, then the input 1 dB compression point at 1.5 GHz |
+| `make isolation CORNER=tt` | the trim, then S12 over the band with 50 ohm at both ports |
+| `make pad CORNER=ss_hot` | the trim with and without 150 fF at rf_in, then gain, S11 and NF over the band with and without it |
 | `make sim BENCH=function CORNER=tt` | one bench at one corner through signoff |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
 
-`make trim`, `noise`, `chain`, `levels` and `spacing` need `make layout` first. The crossings of
+`make trim`, `noise`, `chain`, `levels`, `spacing`, `compression`, `isolation` and `pad` need
+`make layout` first. The crossings of
 device and passive corners run with the commands in `doc/crossings.rst`.
 
 The project needs ngspice 45, OpenVAF, Magic 8.3, Netgen 1.5 and KLayout 0.30, the
