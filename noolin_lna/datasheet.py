@@ -18,6 +18,7 @@ DROP_DB = 1.0
 WINDOW = 4e-9                       # six periods of 1.5 GHz on the 5 ps grid
 AC_AGREEMENT_DB = 0.1
 TONE_NODES = ["out", "rf_emf", "out_cg"]
+HOLD_STEP = 20e-12
 
 PAD_FARAD = 150e-15
 BOLTZMANN = 1.380649e-23
@@ -207,25 +208,34 @@ def record_compression(folder, corner, hold=0.0):
     write_csv(folder / "compression.csv", ("pin_dbm", "gain_db", "compression_db",
                                            "out_cg_compression_db", "out_mv"), table)
     if hold:
-        lines.append(hold_drift(text, folder, gain_code, aux_code, p1db, hold))
+        lines += hold_drift(text, folder, gain_code, aux_code, p1db, hold)
     return lines
 
 
 # The bias feeds behind the bypass and coupling capacitors (53 ns to 0.5 us) move little
-# within one level's transient. This reads how far the gain at the compression point
-# drifts over a longer one.
-def hold_drift(text, folder, gain_code, aux_code, p1db, hold):
+# within one level's transient. This holds the level nearest the compression point for
+# longer and reads the gain in windows along it. The held run takes steps of up to
+# HOLD_STEP to stay affordable, so its first window is also listed against the 5 ps
+# reading at the same level.
+def hold_drift(text, folder, gain_code, aux_code, p1db, hold, windows=10):
     level = round(2 * p1db) / 2
-    runs = [("hold", aux_code, level - 20 * math.log10(2))]
-    control = bench.tone_control(gain_code, runs, TONE_NODES, tones=(FREQUENCY, FREQUENCY),
-                                 window=hold - board.SETTLE)
-    spice.run(board.deck(text, "\n".join(control)), folder, "compression_hold", timeout_s=900)
+    control = [f"alterparam {item}" for item in board.code_params(gain_code, aux_code).split()]
+    control += [f"alterparam tone={board.tone_emf(level - 20 * math.log10(2)):.6g}", "alterparam acmag=0",
+                f"alterparam tone_f1={FREQUENCY:.6g}", f"alterparam tone_f2={FREQUENCY:.6g}", "reset",
+                f"save {' '.join(TONE_NODES)}",
+                f"tran {board.STEP:.6g} {hold:.6g} 0 {HOLD_STEP:.6g}",
+                "linearize",
+                f"wrdata tone_hold.txt {' '.join(f'v({node})' for node in TONE_NODES)}"]
+    spice.run(board.deck(text, "\n".join(control)), folder, "compression_hold", timeout_s=1800)
     table = spice.read_table(folder / "tone_hold.txt")
     t, out, emf = table[:, 0], table[:, 1], table[:, 3]
-    first = tone_gain_db(t, out, emf, FREQUENCY, board.SETTLE, board.SETTLE + WINDOW)
-    last = tone_gain_db(t, out, emf, FREQUENCY, hold - WINDOW, hold)
-    return (f"hold at {level:g} dBm: gain {first:.3f} dB at {board.SETTLE * 1e9:g} ns, "
-            f"{last:.3f} dB at {(hold - WINDOW) * 1e9:g} ns, drift {last - first:+.3f} dB")
+    lines = [f"hold at {level:g} dBm for {hold * 1e9:g} ns, steps up to {HOLD_STEP * 1e12:g} ps",
+             "start_ns  gain_db"]
+    starts = [board.SETTLE] + [hold * index / windows - WINDOW for index in range(1, windows + 1)]
+    for start in starts:
+        start = round(start / WINDOW) * WINDOW
+        lines.append(f"{start * 1e9:8.0f}  {tone_gain_db(t, out, emf, FREQUENCY, start, start + WINDOW):7.3f}")
+    return lines
 
 
 # ISOLATION
