@@ -160,7 +160,7 @@ def level_gains(folder, labels):
     return gains, cg_gains, out_mv
 
 
-def record_compression(folder, corner, hold=0.0):
+def record_compression(folder, corner, hold=0.0, hold_dbm=None):
     folder = Path(folder)
     figures, text, _ = bench.trim_and_text(folder, corner)
     gain_code, aux_code = figures["gain_code"], figures["aux_code"]
@@ -208,17 +208,17 @@ def record_compression(folder, corner, hold=0.0):
     write_csv(folder / "compression.csv", ("pin_dbm", "gain_db", "compression_db",
                                            "out_cg_compression_db", "out_mv"), table)
     if hold:
-        lines += hold_drift(text, folder, gain_code, aux_code, p1db, hold)
+        level = round(2 * p1db) / 2 if hold_dbm is None else hold_dbm
+        lines += hold_drift(text, folder, gain_code, aux_code, level, hold)
     return lines
 
 
 # The bias feeds behind the bypass and coupling capacitors (53 ns to 0.5 us) move little
-# within one level's transient. This holds the level nearest the compression point for
-# longer and reads the gain in windows along it. The held run takes steps of up to
+# within one level's transient. This holds one level, by default the one nearest the
+# compression point, for longer and reads the gain in windows along it. The held run takes steps of up to
 # HOLD_STEP to stay affordable, so its first window is also listed against the 5 ps
 # reading at the same level.
-def hold_drift(text, folder, gain_code, aux_code, p1db, hold, windows=10):
-    level = round(2 * p1db) / 2
+def hold_drift(text, folder, gain_code, aux_code, level, hold, windows=10):
     control = [f"alterparam {item}" for item in board.code_params(gain_code, aux_code).split()]
     control += [f"alterparam tone={board.tone_emf(level - 20 * math.log10(2)):.6g}", "alterparam acmag=0",
                 f"alterparam tone_f1={FREQUENCY:.6g}", f"alterparam tone_f2={FREQUENCY:.6g}", "reset",
@@ -265,7 +265,8 @@ def record_isolation(folder, corner):
 
 # PAD CAPACITANCE
 # One run at the given codes reads gain, S11 and NF over the band with the pad in place,
-# then with cpad set to zero. The text must hold the pad.
+# then with cpad set to zero. The text must hold the pad. After .noise the integrated plot
+# is the current one, so the spectra are read one plot back.
 def pad_control(gain_code, aux_code):
     control = board.code_control(gain_code, aux_code)
     for state in ("pad", "bare"):
@@ -341,13 +342,14 @@ def main():
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("--hold", type=float, default=0.0,
                         help="compression only: also hold the level nearest the point this long (s)")
+    parser.add_argument("--hold-dbm", type=float, help="the level to hold instead")
     arguments = parser.parse_args()
     started = time.time()
     try:
         if arguments.extracted:
             board.use_extracted_core()
         if arguments.hold and arguments.record == "compression":
-            lines = record_compression(arguments.folder, arguments.corner, arguments.hold)
+            lines = record_compression(arguments.folder, arguments.corner, arguments.hold, arguments.hold_dbm)
         else:
             lines = RECORDS[arguments.record](arguments.folder, arguments.corner)
     except MeasurementError as error:
