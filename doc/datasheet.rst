@@ -381,6 +381,321 @@ with ``--noise`` (``make noise``) at each corner at commit 3d1e63e, before the p
 devices. It was not run again on this design, whose CI run reads the same gain and S11
 within 0.01 dB at every corner.
 
+Compression, isolation and pad capacitance
+------------------------------------------
+
+These figures come from ``make compression``, ``make isolation`` and ``make pad`` at each
+of the five corners (``CORNER=tt`` and so on, two corners at a time), run outside CI at
+commit 46310bc. The core is simulated from its extracted layout (C only) and the buffer
+from its schematic with its estimated wire loads. The targets load whatever
+``board.use_extracted_core()`` loads, so they will be run again on the drawn buffer. Each
+run trims the LNA first and reads its figures at the codes that trim picks, which are the
+codes of the Results table.
+
+Input compression
+~~~~~~~~~~~~~~~~~
+
+A single tone at 1.5 GHz from the 50 ohm source is stepped in available power, one
+transient per level. The gain 2 Vout/Vs is read from the tone's DFT bin in a window of six
+periods (4 to 8 ns, samples every 5 ps), with the Hann window of the two-tone reader. The
+reference is the gain at -30 dBm in the same kind of transient, which agrees with the AC
+gain at the same codes within 0.003 dB at every corner. The levels are -30, -15, -12, -9,
+-6, -3 and 0 dBm, then 0.5 dB steps inside the 3 dB step that crosses 1 dB of compression,
+and the input P1dB is interpolated linearly between the two levels that bracket it. A
+parabola through the three nearest levels gives the same point within 0.02 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (gain, auxiliary)
+     - Gain on AC (dB)
+     - Gain at -30 dBm, transient (dB)
+     - Input P1dB (dBm)
+     - Amplitude at out at P1dB (mV)
+   * - tt
+     - 0, 7
+     - 12.836
+     - 12.834
+     - -7.57
+     - 517
+   * - ss_cold
+     - 0, 7
+     - 14.012
+     - 14.009
+     - -8.82
+     - 512
+   * - ss_hot
+     - 0, 5
+     - 13.677
+     - 13.674
+     - -8.42
+     - 516
+   * - ff_cold
+     - 15, 7
+     - 11.944
+     - 11.943
+     - -7.22
+     - 486
+   * - ff_cold_rhigh
+     - 0, 7
+     - 13.724
+     - 13.722
+     - -7.25
+     - 594
+
+The AC gain here is read at the trimmed auxiliary code, and the trimmed gain of the table
+above at auxiliary code 4, so the two differ by up to 0.11 dB. The input P1dB is -8.82 dBm
+at worst (ss_cold), where the gain is highest. The fundamental at out is 0.49 to 0.59 V
+peak at the compression point, and at 0 dBm it reaches 0.58 to 0.68 V. At the compression
+point the gain from the source to out_cg has
+fallen 0.49 to 0.69 dB, so the common-gate stage and the buffer share the compression,
+the stage taking the larger part at ss_hot. The compression run takes 207 to 233 s of CPU
+per corner, of which the trim is 70 to 100 s.
+
+A level's transient is 8 ns long, much shorter than the follower's gate feed behind its
+9 pF coupling capacitor (about 0.5 us), so the table reads a tone that has just been
+switched on. A CW measurement sees the settled bias, which we checked at tt and ss_cold by
+holding one level for 2 us with steps of up to 20 ps (``python -m noolin_lna.datasheet
+compression --corner tt --extracted --hold 2e-6``, which holds the 0.5 dB level nearest the
+point, and ``--hold-dbm -7`` for the second level). The gain at the level rises with a time constant near 0.4 us, close
+to that of the follower's gate feed (41 kohm with 9 pF), and settles within about 0.01 dB
+by 2 us. The 20 ps steps read the first window 0.006 to 0.009 dB
+above the 5 ps run, and the settled compression below is corrected by that offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level (dBm)
+     - Compression at 4 ns (dB)
+     - Compression at 2 us (dB)
+     - Run
+   * - tt
+     - -7.5
+     - 1.03
+     - 0.83
+     - commit 35923dc
+   * - tt
+     - -7.0
+     - 1.28
+     - 1.01
+     - commit 1183399
+   * - ss_cold
+     - -9.0
+     - 0.92
+     - 0.72
+     - commit 35923dc
+   * - ss_cold
+     - -8.0
+     - 1.41
+     - 1.10
+     - commit 1183399
+
+Interpolated between the two held levels, the settled input P1dB is -7.02 dBm at tt and
+-8.26 dBm at ss_cold, 0.55 and 0.56 dB above the 8 ns readings. The other three corners
+were not held. The table's figures are therefore the lower ones. A held run costs 835 to
+908 s of CPU, so it is not part of ``make compression``.
+
+Reverse isolation
+~~~~~~~~~~~~~~~~~
+
+S12 is given with 50 ohm at both ports. The specification's load is lifted, out is driven
+from a 50 ohm source of EMF E, rf_in is terminated by the board's own 50 ohm source, and
+S12 is 2 v(rf_in)/E, on AC over 0.7 to 2.5 GHz in 50 MHz steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.7 GHz (dB)
+     - 1.5 GHz (dB)
+     - 2.5 GHz (dB)
+     - Greatest in the band (dB)
+   * - tt
+     - -79.53
+     - -71.14
+     - -65.28
+     - -65.28
+   * - ss_cold
+     - -80.44
+     - -72.23
+     - -66.56
+     - -66.56
+   * - ss_hot
+     - -80.05
+     - -71.84
+     - -66.24
+     - -66.24
+   * - ff_cold
+     - -78.34
+     - -69.76
+     - -63.67
+     - -63.67
+   * - ff_cold_rhigh
+     - -76.46
+     - -68.63
+     - -63.64
+     - -63.64
+
+S12 rises with frequency by 7 to 8 dB per octave at every corner, so it is greatest at
+2.5 GHz, and it is no worse than -63.6 dB in the band. The isolation run takes 70 to
+102 s of CPU per corner.
+
+Pad and ESD capacitance at rf_in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The SoC's pad and ESD devices add about 150 fF to ground at rf_in, which the macro does not
+hold. ``make pad`` places 150 fF between the 50 ohm source and rf_in and trims the LNA
+twice at each corner, once without the pad (the trim of the Results table) and once with
+it, as a tester trims the packaged part. Gain, S11 and NF are then read at each trim's
+codes with the pad in place and with it removed. NF is the input-referred noise of .noise
+over the 50 ohm source's 4kTR at 290 K, and without the pad it repeats the trim's own NF
+and S11 to 0.0001 dB.
+
+With the pad the trim picks the same codes at four corners. At ss_hot it picks auxiliary
+code 4 instead of 5, because the pad moves the input network that the trim's prediction
+uses and that prediction is flat within 0.03 dB over codes 3 to 7 there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rf_in
+     - Codes
+     - S11 at 1.5 GHz (dB)
+     - S11, greatest in the band (dB)
+     - NF at 1.5 GHz (dB)
+     - NF, greatest in the band (dB)
+   * - tt
+     - no pad
+     - 0, 7
+     - -13.02
+     - -11.37
+     - 4.85
+     - 5.50
+   * - tt
+     - pad
+     - 0, 7
+     - -12.56
+     - -11.23
+     - 4.87
+     - 5.48
+   * - ss_cold
+     - no pad
+     - 0, 7
+     - -11.59
+     - -10.33
+     - 3.82
+     - 4.42
+   * - ss_cold
+     - pad
+     - 0, 7
+     - -11.26
+     - -10.22
+     - 3.84
+     - 4.40
+   * - ss_hot
+     - no pad
+     - 0, 5
+     - -14.60
+     - -12.59
+     - 5.58
+     - 6.16
+   * - ss_hot
+     - pad, trimmed without it
+     - 0, 5
+     - -14.00
+     - -12.21
+     - 5.61
+     - 6.14
+   * - ss_hot
+     - pad, trimmed with it
+     - 0, 4
+     - -14.21
+     - -12.33
+     - 5.64
+     - 6.17
+   * - ff_cold
+     - no pad
+     - 15, 7
+     - -10.55
+     - -9.36
+     - 3.84
+     - 4.60
+   * - ff_cold
+     - pad
+     - 15, 7
+     - -10.25
+     - -9.21
+     - 3.86
+     - 4.59
+   * - ff_cold_rhigh
+     - no pad
+     - 0, 7
+     - -11.08
+     - -9.93
+     - 3.54
+     - 4.22
+   * - ff_cold_rhigh
+     - pad
+     - 0, 7
+     - -10.79
+     - -9.83
+     - 3.56
+     - 4.21
+
+S11 is worst at ff_cold and NF at ss_hot, with or without the pad. Over the band at those
+corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - S11 at ff_cold, no pad (dB)
+     - S11 at ff_cold, pad (dB)
+     - NF at ss_hot, no pad (dB)
+     - NF at ss_hot, pad, trimmed without it (dB)
+     - NF at ss_hot, pad, trimmed with it (dB)
+   * - 0.7
+     - -9.36
+     - -9.21
+     - 6.16
+     - 6.14
+     - 6.17
+   * - 1.0
+     - -10.14
+     - -9.95
+     - 5.74
+     - 5.73
+     - 5.76
+   * - 1.5
+     - -10.55
+     - -10.25
+     - 5.58
+     - 5.61
+     - 5.64
+   * - 2.0
+     - -10.57
+     - -10.12
+     - 5.67
+     - 5.74
+     - 5.78
+   * - 2.5
+     - -10.42
+     - -9.81
+     - 5.88
+     - 6.01
+     - 6.05
+
+The pad costs most at the top of the band, 0.6 to 1.3 dB of S11 at 2.5 GHz, and S11 stays
+at or below -9.21 dB over the band at every corner. It adds 0.02 dB of NF at 1.5 GHz at
+the same codes (0.06 dB at ss_hot with the trim's move to code 4) and up to 0.17 dB at
+2.5 GHz. The NF row is set at 1.5 GHz only, and there ss_hot reads 5.64 dB
+with the pad. At the band's edges ss_hot reads more than 6 dB, with or without the pad:
+6.16 dB at 0.7 GHz without it, and 6.17 dB at 0.7 GHz and 6.05 dB at 2.5 GHz with it.
+The pad run takes 157 to 195 s of CPU per corner for its two trims.
+
 Power-down
 ----------
 

@@ -262,6 +262,18 @@ trimmed codes (0, 7), and the transistors at 100 and 400 MHz.
 
 The datasheet sets this beside the trend that the reference paper reports.
 
+### Compression, isolation and pad
+
+`make compression`, `make isolation` and `make pad` ran at the five corners at commit
+46310bc, with the core extracted and the buffer from its schematic, and
+`doc/datasheet.rst` gives their tables. The input 1 dB compression point at 1.5 GHz is
+-8.82 dBm at worst (ss_cold) and -7.22 dBm at best (ff_cold), read 4 to 8 ns after the
+tone starts. With the tone held for 2 us the bias settles and the point rises by 0.55 dB
+at tt and 0.56 dB at ss_cold. S12 with 50 ohm at both ports is -63.6 dB or lower over the band, greatest
+at 2.5 GHz. With 150 fF of pad capacitance at rf_in, S11 over the band is -9.21 dB at
+worst (ff_cold, 0.7 GHz) and NF at 1.5 GHz 5.64 dB at worst (ss_hot). At ss_hot the NF
+is over 6 dB at the band's edges (6.16 dB at 0.7 GHz without the pad).
+
 ## Power-down
 
 pd high stops every branch. The reference diode's link from drain to gate opens and the
