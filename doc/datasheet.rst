@@ -555,7 +555,8 @@ and S11 to 0.0001 dB.
 
 With the pad the trim picks the same codes at four corners. At ss_hot it picks auxiliary
 code 4 instead of 5, because the pad moves the input network that the trim's prediction
-uses and that prediction is flat within 0.03 dB over codes 3 to 7 there.
+uses, and without the pad that prediction is already flat within 0.02 dB over codes 3 to 7
+there (README).
 
 .. list-table::
    :header-rows: 1
