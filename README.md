@@ -262,6 +262,18 @@ trimmed codes (0, 7), and the transistors at 100 and 400 MHz.
 
 The datasheet sets this beside the trend that the reference paper reports.
 
+### Compression, isolation and pad
+
+`make compression`, `make isolation` and `make pad` ran at the five corners at commit
+46310bc, with the core extracted and the buffer from its schematic, and
+`doc/datasheet.rst` gives their tables. The input 1 dB compression point at 1.5 GHz is
+-8.82 dBm at worst (ss_cold) and -7.22 dBm at best (ff_cold), read 4 to 8 ns after the
+tone starts. With the tone held for 2 us the bias settles and the point rises by 0.55 dB
+at tt and 0.56 dB at ss_cold. S12 with 50 ohm at both ports is -63.6 dB or lower over the band, greatest
+at 2.5 GHz. With 150 fF of pad capacitance at rf_in, S11 over the band is -9.21 dB at
+worst (ff_cold, 0.7 GHz) and NF at 1.5 GHz 5.64 dB at worst (ss_hot). At ss_hot the NF
+is over 6 dB at the band's edges (6.16 dB at 0.7 GHz without the pad).
+
 ## Power-down
 
 pd high stops every branch. The reference diode's link from drain to gate opens and the
@@ -473,10 +485,14 @@ core extracted, signoff's own share included).
 | `make chain CORNER=tt` | the trim, then IIP3 at src, out_cg and out for every auxiliary code |
 | `make levels CORNER=tt` | the trim, then IIP3 at -31, -28 and -25 dBm at both auxiliary codes |
 | `make spacing CORNER=tt` | the trim and the model's fits, then the model's IIP3 against tone spacing, with the transistors at 100 and 400 MHz |
+| `make compression CORNER=tt` | the trim, then the input 1 dB compression point at 1.5 GHz |
+| `make isolation CORNER=tt` | the trim, then S12 over the band with 50 ohm at both ports |
+| `make pad CORNER=ss_hot` | the trim with and without 150 fF at rf_in, then gain, S11 and NF over the band with and without it |
 | `make sim BENCH=function CORNER=tt` | one bench at one corner through signoff |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
 
-`make trim`, `noise`, `chain`, `levels` and `spacing` need `make layout` first. The crossings of
+`make trim`, `noise`, `chain`, `levels`, `spacing`, `compression`, `isolation` and `pad` need
+`make layout` first. The crossings of
 device and passive corners run with the commands in `doc/crossings.rst`.
 
 The project needs ngspice 45, OpenVAF, Magic 8.3, Netgen 1.5 and KLayout 0.30, the
