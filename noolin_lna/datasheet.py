@@ -18,7 +18,9 @@ DROP_DB = 1.0
 WINDOW = 4e-9                       # six periods of 1.5 GHz on the 5 ps grid
 AC_AGREEMENT_DB = 0.1
 TONE_NODES = ["out", "rf_emf", "out_cg"]
+HOLD = 1.5e-6                       # nearly four time constants of the bias feeds
 HOLD_STEP = 20e-12
+MORE_HOLDS = 2
 
 PAD_FARAD = 150e-15
 BOLTZMANN = 1.380649e-23
@@ -160,7 +162,7 @@ def level_gains(folder, labels):
     return gains, cg_gains, out_mv
 
 
-def record_compression(folder, corner, hold=0.0, hold_dbm=None):
+def record_compression(folder, corner):
     folder = Path(folder)
     figures, text, _ = bench.trim_and_text(folder, corner)
     gain_code, aux_code = figures["gain_code"], figures["aux_code"]
@@ -207,34 +209,49 @@ def record_compression(folder, corner, hold=0.0, hold_dbm=None):
                      f"{cg_reference - cg_gain:21.3f}  {amplitude:6.1f}")
     write_csv(folder / "compression.csv", ("pin_dbm", "gain_db", "compression_db",
                                            "out_cg_compression_db", "out_mv"), table)
-    if hold:
-        level = round(2 * p1db) / 2 if hold_dbm is None else hold_dbm
-        lines += hold_drift(text, folder, gain_code, aux_code, level, hold)
+    lines += settled_compression(text, folder, gain_code, aux_code, p1db, reference)
     return lines
 
 
-# The bias feeds behind the bypass and coupling capacitors (53 ns to 0.5 us) move little
-# within one level's transient. This holds one level, by default the one nearest the
-# compression point, for longer and reads the gain in windows along it. The held run takes steps of up to
-# HOLD_STEP to stay affordable, so its first window is also listed against the 5 ps
-# reading at the same level.
-def hold_drift(text, folder, gain_code, aux_code, level, hold, windows=10):
+# SETTLED COMPRESSION
+# Under a large tone the bias feeds behind the bypass and coupling capacitors shift, and
+# the gain recovers with a time constant near 0.4 us, so a reading 8 ns into the tone is
+# about 0.5 dB pessimistic. Each level near the point is therefore held for HOLD with
+# steps of up to HOLD_STEP and read in its last window. The levels start on the 0.5 dB
+# grid above the early reading and step out until they bracket the crossing.
+def held_gain(text, folder, gain_code, aux_code, level, label):
     control = [f"alterparam {item}" for item in board.code_params(gain_code, aux_code).split()]
     control += [f"alterparam tone={board.tone_emf(level - 20 * math.log10(2)):.6g}", "alterparam acmag=0",
                 f"alterparam tone_f1={FREQUENCY:.6g}", f"alterparam tone_f2={FREQUENCY:.6g}", "reset",
                 f"save {' '.join(TONE_NODES)}",
-                f"tran {board.STEP:.6g} {hold:.6g} 0 {HOLD_STEP:.6g}",
+                f"tran {board.STEP:.6g} {HOLD:.6g} {HOLD - 2 * WINDOW:.6g} {HOLD_STEP:.6g}",
                 "linearize",
-                f"wrdata tone_hold.txt {' '.join(f'v({node})' for node in TONE_NODES)}"]
-    spice.run(board.deck(text, "\n".join(control)), folder, "compression_hold", timeout_s=1800)
-    table = spice.read_table(folder / "tone_hold.txt")
+                f"wrdata tone_{label}.txt {' '.join(f'v({node})' for node in TONE_NODES)}"]
+    spice.run(board.deck(text, "\n".join(control)), folder, f"compression_{label}", timeout_s=1800)
+    table = spice.read_table(folder / f"tone_{label}.txt")
     t, out, emf = table[:, 0], table[:, 1], table[:, 3]
-    lines = [f"hold at {level:g} dBm for {hold * 1e9:g} ns, steps up to {HOLD_STEP * 1e12:g} ps",
-             "start_ns  gain_db"]
-    starts = [board.SETTLE] + [hold * index / windows - WINDOW for index in range(1, windows + 1)]
-    for start in starts:
-        start = round(start / WINDOW) * WINDOW
-        lines.append(f"{start * 1e9:8.0f}  {tone_gain_db(t, out, emf, FREQUENCY, start, start + WINDOW):7.3f}")
+    start = round((HOLD - WINDOW) / WINDOW) * WINDOW
+    return tone_gain_db(t, out, emf, FREQUENCY, start, start + WINDOW)
+
+
+def settled_compression(text, folder, gain_code, aux_code, early_p1db, reference):
+    low = math.floor(2 * early_p1db) / 2 + FINE_STEP_DB
+    held = {}
+    for level in (low, low + FINE_STEP_DB):
+        held[level] = held_gain(text, folder, gain_code, aux_code, level, f"held{len(held)}")
+    for _ in range(MORE_HOLDS):
+        levels = sorted(held)
+        gains = [held[level] for level in levels]
+        if gains[0] > reference - DROP_DB >= gains[-1]:
+            break
+        level = levels[0] - FINE_STEP_DB if gains[0] <= reference - DROP_DB else levels[-1] + FINE_STEP_DB
+        held[level] = held_gain(text, folder, gain_code, aux_code, level, f"held{len(held)}")
+    levels = sorted(held)
+    settled, bracket = compression_point(levels, [held[level] for level in levels], reference)
+    lines = [f"settled_input_p1db_dbm = {settled:.2f} (between {bracket[0]:g} and {bracket[1]:g} dBm, "
+             f"each held {HOLD * 1e9:g} ns with steps of up to {HOLD_STEP * 1e12:g} ps)",
+             "held_pin_dbm  held_gain_db  compression_db"]
+    lines += [f"{level:12.1f}  {held[level]:12.3f}  {reference - held[level]:14.3f}" for level in levels]
     return lines
 
 
@@ -340,18 +357,12 @@ RECORDS = {"compression": record_compression, "isolation": record_isolation, "pa
 def main():
     parser = board.command_line("datasheet figures of noolin-cg-lna at the trimmed codes", "build/datasheet")
     parser.add_argument("record", choices=sorted(RECORDS))
-    parser.add_argument("--hold", type=float, default=0.0,
-                        help="compression only: also hold the level nearest the point this long (s)")
-    parser.add_argument("--hold-dbm", type=float, help="the level to hold instead")
     arguments = parser.parse_args()
     started = time.time()
     try:
         if arguments.extracted:
             board.use_extracted_core()
-        if arguments.hold and arguments.record == "compression":
-            lines = record_compression(arguments.folder, arguments.corner, arguments.hold, arguments.hold_dbm)
-        else:
-            lines = RECORDS[arguments.record](arguments.folder, arguments.corner)
+        lines = RECORDS[arguments.record](arguments.folder, arguments.corner)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

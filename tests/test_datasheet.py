@@ -136,3 +136,36 @@ def test_band_file(tmp_path):
     np.savetxt(path, np.column_stack([frequency, frequency * 0 + 12])[:-1])
     with pytest.raises(MeasurementError, match="rows"):
         datasheet.read_band(tmp_path, "band.txt")
+
+
+# SETTLED COMPRESSION
+def fake_holds(monkeypatch, gain_of_level):
+    held = []
+
+    def held_gain(text, folder, gain_code, aux_code, level, label):
+        held.append(level)
+        return gain_of_level(level)
+
+    monkeypatch.setattr(datasheet, "held_gain", held_gain)
+    return held
+
+
+def test_settled_point_steps_up_until_bracketed(monkeypatch):
+    # 1 dB of compression at -6.3 dBm, 0.55 dB above an early reading of -6.85 dBm
+    held = fake_holds(monkeypatch, lambda level: 12.0 - max(0.0, level + 7.3))
+    lines = datasheet.settled_compression("", ".", 0, 7, -6.85, 12.0)
+    assert held == [-6.5, -6.0]
+    assert lines[0].startswith("settled_input_p1db_dbm = -6.30")
+
+
+def test_settled_point_steps_down(monkeypatch):
+    held = fake_holds(monkeypatch, lambda level: 12.0 - max(0.0, level + 8.4))
+    lines = datasheet.settled_compression("", ".", 0, 7, -7.2, 12.0)
+    assert held == [-7.0, -6.5, -7.5]
+    assert lines[0].startswith("settled_input_p1db_dbm = -7.40")
+
+
+def test_settled_point_not_bracketed_fails(monkeypatch):
+    fake_holds(monkeypatch, lambda level: 12.0)
+    with pytest.raises(MeasurementError):
+        datasheet.settled_compression("", ".", 0, 7, -7.2, 12.0)
