@@ -1,10 +1,10 @@
 // Wideband common-gate LNA macro with its output buffer, placed as a black box.
 (* blackbox *)
 module lna_macro (
-    inout  wire rf_in,   // to Cin, from the off-macro input network
+    input  wire rf_in,   // to Cin, from the off-macro input network
     inout  wire src,     // to Lin
     inout  wire pk,      // to Lpk
-    inout  wire out,
+    output wire out,
     inout  wire iref,    // 50 uA sunk into the macro
     input  wire g3,
     input  wire g2,

@@ -609,8 +609,11 @@ from 11.41 dBm on the schematic to 9.62 dBm on the extracted buffer (buffer_tone
 commit 920c067). Removing the extracted capacitance of one net at a time gave 11.78 dBm
 for the source, 10.82 dBm for the drain and 10.67 dBm for shifted. The output coupling
 rows were then moved next to the follower, which shortens the source trunk, and the
-IIP3 rose to 9.80 dBm (commit e56f6c3). The rows that depend on the buffer's linearity
-must be rerun on the drawn buffer.
+IIP3 rose to 9.80 dBm (commit e56f6c3). With the D elements put back it read 9.32 dBm
+(commit 4ee10fb), and with Cc moved to the top rows and the shift capacitors next to
+Cout 9.63 dBm (commit 54a962c, buffer_tone at tt). The rows were rerun on the drawn
+buffer and are met (README, Results), with the model row taken back under its limit as
+the next note tells.
 
 pk coupled to rf_in in the compact core
 ---------------------------------------
@@ -621,3 +624,47 @@ above the metal4 bar that joins the top row of Cin's top plates. Magic's extract
 at a430b8b had none (``signoff extract signoff/lna_core.toml lna_core`` and
 ``layout/net_caps.py``). The bus now keeps 6 um from that bar, and the coupling is 1.5 fF
 at commit d24d211.
+
+Model off by 3 dB at ss_cold on the drawn buffer
+------------------------------------------------
+
+The first full run on the drawn buffer (``signoff run signoff/lna.toml``, commit
+eb5cd06) missed the model row at ss_cold: the Verilog-A model read 5.65 dBm against
+the transistors' 2.65 dBm (3.0 dB against 1.5). The model's chain fitted at that
+corner put out_cg at 8.3 dBm and src at 3.4 dBm, so the cascode's cubic k3 was
+cancelling the pair's. k3 is read from the IM3 at out_cg with src forced, and that IM3
+now holds what the drawn buffer's input draws from out_cg, which lags the fundamental by
+about 90 degrees. The fit took the product's magnitude signed by its part in phase, so a
+product nearly in quadrature became a large real k3 of the wrong sign. The buffer's own
+IM3 lags by 100 to 140 degrees at every corner and was read the same way.
+
+The fit now keeps both parts of k3 and b3, the imaginary ones as k3q and b3q at the
+lower product's frequency fq = 2 f1 - f2, and the model adds them as
+``k3q / (2 pi fq) ddt(i^3)`` and ``b3q / (2 pi fq) ddt(v^3)``, which rise with
+frequency as a charge does. At ss_cold the fit now gives k3 = 250 and k3q = -2831 per
+A2. The trim's prediction uses the same complex terms. The model row then
+read 0.41 to 0.84 dB at the five corners (``signoff sim signoff/lna.toml model`` at each
+corner, commit b5aaeb6). Driving the buffer's fit through RL and Lpk instead
+was tried first and left the error at 3.2 dB, because k3 still carried the wrong sign.
+
+Buffer faults no longer caught after the buffer was drawn
+---------------------------------------------------------
+
+The same run found neither buffer_supply_ratio nor pd_shift_reference. Both patches
+changed only ``circuits/lna_buffer.spice``, while signoff/lna.toml now simulates the
+buffer from its layout's extraction. Each patch now changes the layout script with the
+schematic, as a designer's error would be drawn, and the fault rebuilds the buffer's
+extraction (``make -f layout/Makefile build/extracted/lna_buffer_junctions.spice``)
+before its row is run.
+
+Compression read too early
+--------------------------
+
+The first compression target read the gain 4 to 8 ns into each tone. Holding one level
+for 2 us (at tt and ss_cold, steps of up to 20 ps) showed the gain rising with a time
+constant near 0.4 us, as the bias feeds behind the bypass and coupling capacitors settle
+under the large tone, and the compression point 0.55 dB higher than the early reading
+(-7.02 against -7.57 dBm at tt, commit 35923dc, buffer from its schematic). The target
+now holds each level near the point for 1.5 us and reads its last window. The early
+reading stays in the record.
+

@@ -47,7 +47,13 @@ proc label_rect {net layer x1 y1 x2 y2} {
     label $net c $layer
     select area labels
     port make
-    port class [expr {$net in {g3 g2 g1 g0 a2 a1 a0 pd} ? "input" : "bidirectional"}]
+    if {$net in {rf_in g3 g2 g1 g0 a2 a1 a0 pd}} {
+        port class input
+    } elseif {$net eq "out"} {
+        port class output
+    } else {
+        port class bidirectional
+    }
     if {$net in {vdd vss}} { port use [expr {$net eq "vdd" ? "power" : "ground"}] }
     select clear
 }

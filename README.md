@@ -10,37 +10,47 @@ bias, both chosen by a Python production trim. A power-down pin stops every bran
 wakes the LNA within 0.5 us.
 
 ```
-  vdd -- Lpk -- pk -- RL -- out_cg -- Cc -- follower -- Cout -- out -- 1 kohm || 250 fF
-                               |           (super source follower: supply pfet on the
-                     vcas -- Mcas           drain, sink driven from the drain through a
-                               | x          level shift)
-           vgm -- Mmain || Maux -- vga
-                               | src -- Lin -- vss
-  rf_in -- Cin ----------------+
-
-  iref, g3..g0, pd -- lna_main_bias (gain DAC, replica) -- vgm, vrep, pd_bar, bias currents
-  a2..a0, vrep, pd -- lna_aux_bias (DAC into a diode)   -- vga
-  pd_bar           -- lna_cas_bias (code-following stack) -- vcas
+ lna_macro, 324 x 344 um
+ +-----------------------------------------------------+-----------------------------------+
+ | lna_core                                            | lna_buffer                        |
+ pk ---- RL ---- out_cg ------------------------------------ Cc -- follower -- Cout ------- out
+ |                 |                                   |   (super source follower: supply  |
+ |   vcas ---- Mcas                                    |    pfet on the drain, sink driven |
+ |                 | x                                 |    from the drain through a shift)|
+ |   vgm -- Mmain || Maux -- vga                       |                                   |
+ |                 |                                   |                                   |
+ src --------------+                                   |                                   |
+ rf_in -- Cin -----+                                   |                                   |
+ |                                                     |                                   |
+ |   lna_main_bias, lna_aux_bias, lna_cas_bias, DACs ---- ibias_buf, pd                     |
+ +--- g3..g0  a2..a0  pd  iref ------------------------+-----------------------------------+
+   vdd and vss: metal5 rings around both cells
 ```
 
-Lin (24 nH) and Lpk (5 nH) are lumped models with a series resistance that gives Q = 8
-at 1.6 GHz. They sit outside the core. The core (lna_cg and the three bias blocks) is
-drawn in Magic by `layout/lna_core.tcl` and simulated from its C-only extraction. The
-buffer is simulated from its schematic. A Verilog-A model (`model/lna.va`), fitted at
-each corner from block simulations of the extracted core and the buffer, gives the
-macro's gain, input match and IIP3 to an SoC's top-level simulation.
+Lin (24 nH, from src to vss) and Lpk (5 nH, from vdd to pk) sit outside the macro, with
+a series resistance that gives Q = 8 at 1.6 GHz. The macro holds two drawn cells. The
+core (lna_cg and its three bias blocks) is drawn by `layout/lna_core.tcl`, the buffer by
+`layout/lna_buffer.tcl`, and `layout/lna_macro.tcl` places both and writes the LEF
+abstract. Every row is simulated on the two cells' C-only extractions. A Verilog-A model
+(`model/lna.va`), fitted at each corner from block simulations of the two extracted
+cells, gives the macro's gain, input match and IIP3 to an SoC's top-level simulation.
 
 ## Ports
 
-| Port | Direction | Use |
-|---|---|---|
-| rf_in | input | RF from a 50 ohm source |
-| out | output | AC-coupled output into 1 kohm in parallel with 250 fF |
-| iref | input | 50 uA sunk by the SoC bias generator (compliance down to 0.46 V) |
-| g3..g0 | input | gain code, CMOS levels, mid-scale 1000 |
-| a2..a0 | input | auxiliary code, 000 grounds the auxiliary gate, mid-scale 100 |
-| pd | input | power-down, CMOS levels, 1 stops every branch; 0 in operation |
-| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+| Port | Direction | Edge | Use |
+|---|---|---|---|
+| rf_in | input | west | RF from a 50 ohm source |
+| src | inout | west | to Lin, whose other end is on vss |
+| pk | inout | west | to Lpk, whose other end is on vdd |
+| out | output | east | AC-coupled output into 1 kohm in parallel with 250 fF |
+| iref | input | south | 50 uA sunk by the SoC bias generator (compliance down to 0.46 V) |
+| g3..g0 | input | south | gain code, CMOS levels, mid-scale 1000 |
+| a2..a0 | input | south | auxiliary code, 000 grounds the auxiliary gate, mid-scale 100 |
+| pd | input | south | power-down, CMOS levels, 1 stops every branch; 0 in operation |
+| vdd, vss | supply | rings | 1.62 to 1.98 V, -40 to 85 C; metal5 rings around the macro |
+
+The pin map with each pin's place and layer, from the LEF, is in the datasheet.
+`circuits/lna_macro.v` is the macro's black box for the SoC's netlist.
 
 ## Results
 
