@@ -1192,7 +1192,7 @@ passes on it (``signoff run signoff/lna_macro.toml``). The picture is rendered b
 cells is described in ``layout.rst``.
 
 The table is printed by ``python3 layout/pin_map.py build/layout/lna_macro.lef`` from the
-LEF of ``make layout`` at commit 3b1940c. Places are the centres of the pins' edges in
+LEF of ``make layout`` at commit be60f66. Places are the centres of the pins' edges in
 um.
 
 .. list-table::

@@ -306,23 +306,38 @@ the entry time and the excursion at out.
 
 ## Layout
 
-![lna_core](doc/lna_core.png)
+![lna_macro](doc/lna_macro.png)
 
-`layout/lna_core.tcl` draws the core in Magic from the kit's device generators. Mmain,
-Maux and the auxiliary diode share one interdigitated, common-centroid row of
-3.5 um x 0.15 um fingers with dummies at both ends, the gain DAC units form a
-common-centroid array, and guard rings surround the pair and the DACs. The MIM units
-stand in a column on the west side, Cin beside the signal row, and the bias rows and
-DACs lie to the south. Every port is labelled on metal at the core's edge. The core
-covers 65,022 um2 at commit a1afaac, against 208,368 um2 at a430b8b. `make layout`
-writes the GDS and the C-only extraction to `build/`, and neither is committed.
-`layout/render.py` draws the picture above from the GDS.
+`layout/lna_core.tcl` and `layout/lna_buffer.tcl` draw the two cells in Magic from the
+kit's device generators, and `layout/lna_macro.tcl` places them inside metal5 supply
+rings and writes the LEF abstract. The signal runs west to east: rf_in into the Cin
+block, src and the pair, Mcas and RL in one signal row, out_cg across a 2.8 um jog into
+the buffer's Cc rows, and out on the east edge. The MIM units stand in columns beside
+the nets they serve, and the bias rows and DACs lie south of the signal row. Mmain, Maux
+and the auxiliary diode share one interdigitated, common-centroid row with dummies at
+both ends, the gain DAC units form a common-centroid array, and the buffer's follower and
+replica sit in isolated p-wells over deep n-well.
 
-`layout/lna_macro.tcl` places the core and the buffer inside metal5 supply rings and
-writes the LEF abstract (`make -f layout/Makefile build/layout/lna_macro.gds`, once the
-buffer's GDS is built). The macro is 324 x 344 um, 0.112 mm2. `circuits/lna_macro.v` is
-its black box for the SoC's netlist, and `doc/layout.rst` gives the floorplan, the pins
-and the extracted capacitance of the RF nets.
+| Cell | Box (um) | Area (um2) |
+|---|---|---|
+| lna_core | 214.04 x 303.79 | 65,022 (208,368 at commit a430b8b) |
+| lna_buffer | 84.82 x 327.71 | 27,796 |
+| lna_macro | 324.46 x 344.11 | 111,650, against 120,000 |
+
+The areas are signoff's figures from the CI run that Results names. `make layout` writes
+the GDS files, the LEF and the C-only extractions to `build/`, and none is committed.
+`doc/layout.rst` gives the floorplans, the joining wires and the RF nets' extracted
+capacitance against the old core's, and the datasheet the pin map.
+
+Magic's sky130A technology extracts no device for the junction between the buffer's
+isolated p-wells and the deep n-well, which the schematic holds as two D elements on the
+kit's rs = 0 card. signoff's LVS of lna_buffer and lna_macro therefore stays open on
+those two elements, listed in `signoff/pending` with reasons that start with 'tool:'.
+`make layout` runs the two checks that stand in: LVS of each cell against its schematic
+less the two elements (`layout/lna_buffer_lvs.toml`, `layout/lna_macro_lvs.toml`), and
+`layout/wells.py`, which compares the drawn wells with the elements by area and
+perimeter. signoff/lna.toml simulates the buffer's matched extraction with the two
+elements put back (`layout/junctions.py`), as `doc/failures.rst` tells.
 
 ## Model
 
@@ -489,8 +504,8 @@ core extracted, signoff's own share included).
 | Command | What it does |
 |---|---|
 | `make test` | the Python tests, the layout and its extraction, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | lna_core's GDS and its C-only extraction in `build/` |
-| `make trim CORNER=tt` | the production trim on the extracted core at one corner, outside signoff |
+| `make layout` | the GDS of lna_core, lna_buffer and lna_macro, the macro's LEF, the C-only extractions and the two own checks of the buffer's well junctions, in `build/` |
+| `make trim CORNER=tt` | the production trim on the extracted core and buffer at one corner, outside signoff |
 | `make noise CORNER=ss_hot` | the trim, the noise contributions at 1.5 GHz and Mmain's k, x and drop |
 | `make chain CORNER=tt` | the trim, then IIP3 at src, out_cg and out for every auxiliary code |
 | `make levels CORNER=tt` | the trim, then IIP3 at -31, -28 and -25 dBm at both auxiliary codes |
@@ -517,6 +532,8 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 
 - `doc/datasheet.rst`: the macro for its user, with the trim, the results, power-down
   and wake-up, the model and its tone-spacing record.
+- `doc/layout.rst`: the floorplans of the core, the buffer and the macro, the joining
+  wires and the RF nets' extracted capacitance.
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/attempts/`: the six recorded attempts at the IIP3 improvement row made before
