@@ -9,7 +9,8 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# drawn core and buffer, and the core's C-only extraction
+# the drawn cells, the macro with its LEF, their C-only extractions and the own checks of
+# the buffer's well junctions
 layout:
 	$(MAKE) -f layout/Makefile
 
