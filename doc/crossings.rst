@@ -5,15 +5,17 @@ The locked corners pair slow devices with high resistance and fast devices with 
 resistance only where a row binds (ss_hot for NF, ff_cold and ff_cold_rhigh for S11),
 and they hold the supply at its low end for both slow corners. We ran the crossings that
 the specification's ranges allow and the lock does not hold once, outside CI, on the
-design at commit e5d75ec with the core extracted from its layout (C only). The corners
-are defined in ``benches/crossings.toml`` and ``benches/crossings_core.toml``, and the
-commands were::
+design at commit 46c9990 with both drawn cells extracted from their layouts (C only): the
+core, and the buffer with its two well junctions put back as signoff/lna.toml loads it.
+The corners are defined in ``benches/crossings.toml`` and ``benches/crossings_core.toml``,
+and the commands were::
 
     signoff sim benches/crossings.toml trim function buffer buffer_tone stability \
+        pd_current aux_current wake \
         --corner ss_cold_1v98,ff_hot_1v62,ff_hot_1v62_rc_low,ss_cold_rc_low,ss_hot_rc_low,tt_rc_low,tt_rc_high \
-        --samples 0 -j 4 --out build/runs/cross10
-    signoff sim benches/crossings_core.toml core --corner (the same seven) --samples 0 -j 4 \
-        --out build/runs/cross10_core
+        --samples 0 -j 2 --out build/runs/cross15
+    signoff sim benches/crossings_core.toml core --corner (the same seven) --samples 0 -j 1 \
+        --out build/runs/cross15_core
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +65,11 @@ Results
 -------
 
 Each figure comes from the runs above, at the codes that the trim picked there. Every
-row of the specification and every own row is met at every crossing. The mismatch rows
-were not run at the crossings.
+row of the specification and every own row is met at every crossing. Two rows that the
+lock sets at tt only read over their tt limits here and are not rows at these corners:
+the stretch NF of 4.5 dB (five crossings over it, 5.96 dB at most) and the power-down
+current of 1 uA at 27 C (3.19 uA at ff, 85 C; the 85 C row of 10 uA is met). The
+mismatch rows were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -80,102 +85,151 @@ were not run at the crossings.
      - Least mu, loop margin
      - Power (mW)
    * - ss_cold_1v98
-     - 13.42
-     - -9.91
-     - 3.70
-     - 4.47, 3.72
+     - 13.34
+     - -9.93
+     - 3.75
+     - 4.25, 3.59
      - 0, 7
-     - 278
-     - -10.70
-     - 1.009, 55.3 deg
-     - 14.13
+     - 280
+     - -10.75
+     - 1.0101, 57.0 deg
+     - 14.09
    * - ff_hot_1v62
-     - 12.65
-     - -12.48
-     - 5.30
-     - 2.45, 2.51
+     - 12.37
+     - -12.49
+     - 5.38
+     - 2.45, 2.46
      - 0, 5
-     - 112
-     - -13.40
-     - 1.018, 66.0 deg
-     - 12.53
+     - 121
+     - -13.46
+     - 1.0199, 68.2 deg
+     - 12.66
    * - ff_hot_1v62_rc_low
-     - 10.61
-     - -11.37
-     - 5.57
-     - 4.04, 3.84
+     - 10.56
+     - -11.41
+     - 5.63
+     - 3.65, 3.48
      - 15, 7
-     - 137
-     - -14.55
-     - 1.012, 64.5 deg
-     - 11.25
+     - 145
+     - -14.71
+     - 1.0137, 67.3 deg
+     - 11.37
    * - ss_cold_rc_low
-     - 10.97
-     - -10.18
-     - 4.21
-     - 3.27, 2.81
+     - 10.95
+     - -10.21
+     - 4.26
+     - 2.36, 2.09
      - 10, 7
-     - 117
-     - -12.12
-     - 1.007, 52.9 deg
-     - 9.09
+     - 123
+     - -12.23
+     - 1.0086, 55.5 deg
+     - 9.07
    * - ss_hot_rc_low
-     - 10.88
-     - -11.68
-     - 5.88
-     - 3.26, 3.09
+     - 10.86
+     - -11.73
+     - 5.96
+     - 2.52, 2.43
      - 15, 7
-     - 104
-     - -14.86
-     - 1.008, 52.4 deg
-     - 10.42
+     - 114
+     - -15.06
+     - 1.0096, 55.2 deg
+     - 10.40
    * - tt_rc_low
-     - 10.96
-     - -10.42
-     - 4.91
-     - 4.64, 4.17
+     - 10.92
+     - -10.45
+     - 4.96
+     - 4.16, 3.78
      - 15, 7
-     - 181
-     - -13.07
-     - 1.008, 57.7 deg
-     - 12.07
+     - 190
+     - -13.20
+     - 1.0096, 60.2 deg
+     - 12.14
    * - tt_rc_high
-     - 13.14
-     - -11.02
-     - 4.58
-     - 3.90, 3.42
+     - 13.05
+     - -11.04
+     - 4.65
+     - 3.73, 3.29
      - 0, 7
-     - 241
-     - -12.03
-     - 1.012, 58.5 deg
-     - 13.26
+     - 252
+     - -12.09
+     - 1.0140, 60.6 deg
+     - 13.32
 
-The function bench read 11.36 to 14.20 dB of gain at mid-scale codes. Power is
-specified at tt only, and 14.13 mW at ss, -40 C and 1.98 V is the highest. The buffer
-alone read 7.5 to 12.9 dBm of IIP3 referred to the input, with every buffer device in
-saturation at the two-tone trough (32.7 mV or more, least at ff_hot_1v62 in the
-buffer's supply diode).
+The buffer alone, driven through the core's Thevenin model, and the function bench's gain
+from a supply ramp at mid-scale codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Buffer gain at 1.5 GHz (dB)
+     - Buffer IIP3, referred to the input (dBm)
+     - Buffer sat. margin (mV)
+     - Loop gain at 2 GHz
+     - Function gain (dB)
+   * - ss_cold_1v98
+     - -0.55
+     - 10.48
+     - 325
+     - 4.33
+     - 13.91
+   * - ff_hot_1v62
+     - -1.05
+     - 7.70
+     - 24
+     - 3.06
+     - 12.98
+   * - ff_hot_1v62_rc_low
+     - -1.07
+     - 8.90
+     - 143
+     - 2.95
+     - 11.23
+   * - ss_cold_rc_low
+     - -0.60
+     - 5.96
+     - 145
+     - 3.65
+     - 11.94
+   * - ss_hot_rc_low
+     - -0.59
+     - 5.72
+     - 114
+     - 3.40
+     - 11.69
+   * - tt_rc_low
+     - -0.75
+     - 8.77
+     - 199
+     - 3.68
+     - 11.70
+   * - tt_rc_high
+     - -0.70
+     - 9.76
+     - 229
+     - 3.75
+     - 13.56
+
+Power is specified at tt only, and 14.09 mW at ss, -40 C and 1.98 V is the highest.
 
 Notes
 -----
 
-- NF is 5.88 dB at ss, 85 C with low R and C, 0.12 dB under the row. There RL is low,
+- NF is 5.96 dB at ss, 85 C with low R and C, 0.04 dB under the row. There RL is low,
   so the trim climbs to gain code 15, and the device noise is at its hot value. The
-  locked ss_hot corner with high R reads 5.52 dB, because the floor then holds x.
+  locked ss_hot corner with high R reads less (Results of the README), because the
+  gain DAC's floor then holds x. On the design at commit e5d75ec, before the power-down
+  devices and the drawn buffer, this crossing read 5.88 dB.
+- The buffer's least saturation margin is 24 mV at ff, 85 C, 1.62 V with high R and C.
+  It is met, and it is the smallest of the buffer's margins in these runs; at the locked
+  corners it is larger (README, Results).
 - The trim picked auxiliary code 5 at ff_hot_1v62, where the predicted output IIP3
-  peaks inside the range. The two-tone there reads 0.07 dB under code zero.
-- The previous run of the crossings, on the design before the resistor window, found NF
-  6.79 dB and 6.29 dB at 85 C with high R. Those points are now the locked ss_hot corner
-  and ff_hot_1v62, and read 5.52 dB (CI run) and 5.30 dB.
+  peaks inside the range. The two-tone there reads 0.01 dB under code zero.
+- The buffer's loop gain at 2 GHz is 2.95 to 4.33 here, under the plan's budget of
+  about 15, as at the locked corners (README, Open items).
 
 Power-down and auxiliary current at the crossings
 -------------------------------------------------
-
-The power-down current, wake and auxiliary current benches were run at the seven
-crossings on the design with its power-down switches, core extracted, with
-``signoff sim benches/crossings.toml BENCH --samples 0`` (pd_current and aux_current at
-commit 13ea385, wake at commit 5ad5447; the benches and circuits are the same at both).
-The trim and the other benches were not run at the crossings again on this design.
 
 .. list-table::
    :header-rows: 1
@@ -188,55 +242,56 @@ The trim and the other benches were not run at the crossings again on this desig
      - Excursion at out (mV)
      - Maux at code 7 (uA)
    * - ss_cold_1v98
-     - 0.13
+     - 0.14
      - 0.50
-     - -0.28, -0.23
-     - 160
-     - 302
+     - -0.28, -0.22
+     - 156
+     - 289
      - 80.6
    * - ff_hot_1v62
-     - 3.08
+     - 3.13
      - 0.50
-     - -0.28, -0.19
-     - 120
-     - 201
+     - -0.28, -0.22
+     - 127
+     - 196
      - 96.9
    * - ff_hot_1v62_rc_low
-     - 3.14
+     - 3.19
      - 0.50
      - -0.22, -0.17
-     - 107
-     - 224
+     - 116
+     - 218
      - 76.1
    * - ss_cold_rc_low
-     - 0.10
+     - 0.11
      - 0.50
      - -0.23, -0.19
-     - 97
-     - 285
+     - 104
+     - 271
      - 50.3
    * - ss_hot_rc_low
-     - 0.10
+     - 0.11
      - 0.50
      - -0.27, -0.21
-     - 86
-     - 271
+     - 89
+     - 262
      - 72.6
    * - tt_rc_low
-     - 0.61
+     - 0.62
      - 0.50
-     - -0.25, -0.20
-     - 107
-     - 282
+     - -0.24, -0.20
+     - 119
+     - 272
      - 68.8
    * - tt_rc_high
-     - 0.61
+     - 0.62
      - 0.50
      - -0.29, -0.23
-     - 129
-     - 251
+     - 138
+     - 242
      - 92.7
 
 Every row is met. The auxiliary current comes closest at ff_hot_1v62, 96.9 uA at gain
 code 15 against 100 uA, because the replica's resistor at its high corner lifts vrep
-over src there as it does at ss_hot.
+over src there as it does at ss_hot. The power-down current is highest at ff, 85 C, where
+the off devices leak most.
