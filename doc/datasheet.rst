@@ -385,12 +385,12 @@ Compression, isolation and pad capacitance
 ------------------------------------------
 
 These figures come from ``make compression``, ``make isolation`` and ``make pad`` at each
-of the five corners (``CORNER=tt`` and so on, two corners at a time), run outside CI at
-commit 46310bc. The core is simulated from its extracted layout (C only) and the buffer
-from its schematic with its estimated wire loads. The targets load whatever
-``board.use_extracted_core()`` loads, so they will be run again on the drawn buffer. Each
-run trims the LNA first and reads its figures at the codes that trim picks, which are the
-codes of the Results table.
+of the five corners (``CORNER=tt`` and so on), run outside CI at commit 46c9990 on
+2026-12-24, the five compression runs side by side and the isolation and pad runs one
+after another beside them. Both drawn cells are simulated from their extracted layouts
+(C only): the core, and the buffer from its matched extraction with its two well
+junctions put back, as in the Results table. Each run trims the LNA first and reads its
+figures at the codes that trim picks, which are the codes of the Results table.
 
 Input compression
 ~~~~~~~~~~~~~~~~~
@@ -402,7 +402,15 @@ reference is the gain at -30 dBm in the same kind of transient, which agrees wit
 gain at the same codes within 0.003 dB at every corner. The levels are -30, -15, -12, -9,
 -6, -3 and 0 dBm, then 0.5 dB steps inside the 3 dB step that crosses 1 dB of compression,
 and the input P1dB is interpolated linearly between the two levels that bracket it. A
-parabola through the three nearest levels gives the same point within 0.02 dB.
+parabola through the three nearest levels gives the same point within 0.01 dB.
+
+A level's transient is 8 ns long, much shorter than the follower's gate feed behind its
+9 pF coupling capacitor (about 0.5 us), so that first reading sees a tone that has just
+been switched on. A CW measurement sees the settled bias. The target therefore also holds
+levels on the 0.5 dB grid near the first point, each for 1.5 us with steps of up to
+20 ps, and reads the gain in the last six periods, stepping out one level at a time until
+two held levels bracket 1 dB of compression; the settled input P1dB is interpolated
+between them.
 
 .. list-table::
    :header-rows: 1
@@ -411,91 +419,109 @@ parabola through the three nearest levels gives the same point within 0.02 dB.
      - Codes (gain, auxiliary)
      - Gain on AC (dB)
      - Gain at -30 dBm, transient (dB)
-     - Input P1dB (dBm)
-     - Amplitude at out at P1dB (mV)
+     - Input P1dB, 4 to 8 ns (dBm)
+     - Input P1dB, held 1.5 us (dBm)
+     - Amplitude at out at P1dB, 4 to 8 ns (mV)
    * - tt
      - 0, 7
-     - 12.836
-     - 12.834
-     - -7.57
-     - 517
+     - 12.642
+     - 12.640
+     - -7.55
+     - -7.06
+     - 506
    * - ss_cold
      - 0, 7
-     - 14.012
-     - 14.009
-     - -8.82
-     - 512
+     - 13.741
+     - 13.739
+     - -8.73
+     - -8.21
+     - 501
    * - ss_hot
-     - 0, 5
-     - 13.677
-     - 13.674
-     - -8.42
-     - 516
+     - 0, 3
+     - 13.285
+     - 13.282
+     - -8.36
+     - -8.51
+     - 497
    * - ff_cold
      - 15, 7
-     - 11.944
-     - 11.943
+     - 11.843
+     - 11.841
      - -7.22
-     - 486
+     - -6.64
+     - 480
    * - ff_cold_rhigh
      - 0, 7
-     - 13.724
-     - 13.722
-     - -7.25
-     - 594
+     - 13.355
+     - 13.353
+     - -7.11
+     - -6.92
+     - 578
 
-The AC gain here is read at the trimmed auxiliary code, and the trimmed gain of the table
-above at auxiliary code 4, so the two differ by up to 0.11 dB. The input P1dB is -8.82 dBm
-at worst (ss_cold), where the gain is highest. The fundamental at out is 0.49 to 0.59 V
-peak at the compression point, and at 0 dBm it reaches 0.58 to 0.68 V. At the compression
-point the gain from the source to out_cg has
-fallen 0.49 to 0.69 dB, so the common-gate stage and the buffer share the compression,
-the stage taking the larger part at ss_hot. The compression run takes 207 to 233 s of CPU
-per corner, of which the trim is 70 to 100 s.
+The settled input P1dB is -8.51 dBm at worst (ss_hot), and the first reading is -8.73 dBm
+at worst (ss_cold), where the gain is highest. At four corners the point rises by 0.19 to
+0.58 dB as the bias settles, but at ss_hot it falls by 0.15 dB, so the first reading is
+not a bound on the settled one. The fundamental at out is 0.48 to 0.58 V peak at the
+first compression point, and at 0 dBm it reaches 0.57 to 0.66 V. At that point the gain
+from the source to out_cg has fallen 0.52 to 0.71 dB, so the common-gate stage and the
+buffer share the compression.
 
-A level's transient is 8 ns long, much shorter than the follower's gate feed behind its
-9 pF coupling capacitor (about 0.5 us), so the table reads a tone that has just been
-switched on. A CW measurement sees the settled bias, which we checked at tt and ss_cold by
-holding one level for 2 us with steps of up to 20 ps (``python -m noolin_lna.datasheet
-compression --corner tt --extracted --hold 2e-6``, which holds the 0.5 dB level nearest the
-point, and ``--hold-dbm -7`` for the second level). The gain at the level rises with a time constant near 0.4 us, close
-to that of the follower's gate feed (41 kohm with 9 pF), and settles within about 0.01 dB
-by 2 us. The 20 ps steps read the first window 0.006 to 0.009 dB
-above the 5 ps run, and the settled compression below is corrected by that offset.
+Splitting each held level at out_cg shows where the settling acts. At tt and ff_cold the
+common-gate stage's part falls by 0.04 to 0.05 dB between the first and the held
+reading and the buffer's by 0.14 to 0.25 dB, as the follower's gate feed settles. At
+ss_hot the held reading is 0.05 to 0.06 dB lower than the first at each level, 0.01 to
+0.02 dB of it at out_cg and the rest in the buffer. Why the buffer's bias settles the
+other way at ss_hot was not analysed. The held levels:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Level (dBm)
-     - Compression at 4 ns (dB)
-     - Compression at 2 us (dB)
-     - Run
+     - Compression at 1.5 us (dB)
    * - tt
      - -7.5
-     - 1.03
-     - 0.83
-     - commit 35923dc
+     - 0.841
    * - tt
      - -7.0
-     - 1.28
-     - 1.01
-     - commit 1183399
+     - 1.022
    * - ss_cold
-     - -9.0
-     - 0.92
-     - 0.72
-     - commit 35923dc
+     - -8.5
+     - 0.878
    * - ss_cold
      - -8.0
-     - 1.41
-     - 1.10
-     - commit 1183399
+     - 1.086
+   * - ss_hot
+     - -9.0
+     - 0.837
+   * - ss_hot
+     - -8.5
+     - 1.003
+   * - ss_hot
+     - -8.0
+     - 1.199
+   * - ss_hot
+     - -7.5
+     - 1.427
+   * - ff_cold
+     - -7.0
+     - 0.863
+   * - ff_cold
+     - -6.5
+     - 1.052
+   * - ff_cold_rhigh
+     - -7.0
+     - 0.964
+   * - ff_cold_rhigh
+     - -6.5
+     - 1.194
 
-Interpolated between the two held levels, the settled input P1dB is -7.02 dBm at tt and
--8.26 dBm at ss_cold, 0.55 and 0.56 dB above the 8 ns readings. The other three corners
-were not held. The table's figures are therefore the lower ones. A held run costs 835 to
-908 s of CPU, so it is not part of ``make compression``.
+An earlier comparison at tt and ss_cold (commit 35923dc, buffer from its schematic) read
+the first window with 20 ps steps 0.006 to 0.009 dB above the 5 ps run. The held readings
+are not corrected for it, and at the slope near the point (about 0.36 dB of compression
+per dB of input) it moves the settled point by no more than 0.03 dB. A compression run took 1,480 to
+1,530 s of CPU per corner with two held levels, and 2,580 s at ss_hot with four, most of
+it in the held transients, with eight jobs on the machine's eight cores.
 
 Reverse isolation
 ~~~~~~~~~~~~~~~~~
@@ -513,34 +539,34 @@ S12 is 2 v(rf_in)/E, on AC over 0.7 to 2.5 GHz in 50 MHz steps.
      - 2.5 GHz (dB)
      - Greatest in the band (dB)
    * - tt
-     - -79.53
-     - -71.14
-     - -65.28
-     - -65.28
+     - -78.06
+     - -69.98
+     - -64.85
+     - -64.85
    * - ss_cold
-     - -80.44
-     - -72.23
-     - -66.56
-     - -66.56
+     - -78.86
+     - -71.01
+     - -66.15
+     - -66.15
    * - ss_hot
-     - -80.05
-     - -71.84
-     - -66.24
-     - -66.24
+     - -78.80
+     - -70.99
+     - -66.25
+     - -66.25
    * - ff_cold
-     - -78.34
-     - -69.76
-     - -63.67
-     - -63.67
+     - -76.96
+     - -68.61
+     - -63.03
+     - -63.03
    * - ff_cold_rhigh
-     - -76.46
-     - -68.63
-     - -63.64
-     - -63.64
+     - -75.19
+     - -67.77
+     - -63.53
+     - -63.53
 
-S12 rises with frequency by 7 to 8 dB per octave at every corner, so it is greatest at
-2.5 GHz, and it is no worse than -63.6 dB in the band. The isolation run takes 70 to
-102 s of CPU per corner.
+S12 rises with frequency by 6 to 8 dB per octave at every corner, so it is greatest at
+2.5 GHz, and it is no worse than -63.0 dB in the band (ff_cold). The isolation run took
+91 to 101 s of CPU per corner.
 
 Pad and ESD capacitance at rf_in
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -553,10 +579,8 @@ codes with the pad in place and with it removed. NF is the input-referred noise 
 over the 50 ohm source's 4kTR at 290 K, and without the pad it repeats the trim's own NF
 and S11 to 0.0001 dB.
 
-With the pad the trim picks the same codes at four corners. At ss_hot it picks auxiliary
-code 4 instead of 5, because the pad moves the input network that the trim's prediction
-uses, and without the pad that prediction is already flat within 0.02 dB over codes 3 to 7
-there (README).
+With the pad the trim picks the same codes as without it at every corner, so the table
+gives each corner's one trim read with and without the pad.
 
 .. list-table::
    :header-rows: 1
@@ -571,80 +595,73 @@ there (README).
    * - tt
      - no pad
      - 0, 7
-     - -13.02
-     - -11.37
-     - 4.85
-     - 5.50
+     - -13.12
+     - -11.41 (0.70 GHz)
+     - 4.91
+     - 5.52 (0.70 GHz)
    * - tt
      - pad
      - 0, 7
-     - -12.56
-     - -11.23
-     - 4.87
-     - 5.48
+     - -12.68
+     - -11.27 (0.70 GHz)
+     - 4.93
+     - 5.51 (0.70 GHz)
    * - ss_cold
      - no pad
      - 0, 7
-     - -11.59
-     - -10.33
-     - 3.82
-     - 4.42
+     - -11.64
+     - -10.36 (0.70 GHz)
+     - 3.89
+     - 4.44 (0.70 GHz)
    * - ss_cold
      - pad
      - 0, 7
-     - -11.26
-     - -10.22
-     - 3.84
-     - 4.40
+     - -11.34
+     - -10.25 (0.70 GHz)
+     - 3.90
+     - 4.42 (0.70 GHz)
    * - ss_hot
      - no pad
-     - 0, 5
-     - -14.60
-     - -12.59
-     - 5.58
-     - 6.16
+     - 0, 3
+     - -15.23
+     - -12.95 (0.70 GHz)
+     - 5.76
+     - 6.27 (0.70 GHz)
    * - ss_hot
-     - pad, trimmed without it
-     - 0, 5
-     - -14.00
-     - -12.21
-     - 5.61
-     - 6.14
-   * - ss_hot
-     - pad, trimmed with it
-     - 0, 4
-     - -14.21
-     - -12.33
-     - 5.64
-     - 6.17
+     - pad
+     - 0, 3
+     - -14.62
+     - -12.85 (0.70 GHz)
+     - 5.77
+     - 6.30 (2.50 GHz)
    * - ff_cold
      - no pad
      - 15, 7
-     - -10.55
-     - -9.36
-     - 3.84
-     - 4.60
+     - -10.62
+     - -9.39 (0.70 GHz)
+     - 3.87
+     - 4.61 (0.70 GHz)
    * - ff_cold
      - pad
      - 15, 7
-     - -10.25
-     - -9.21
-     - 3.86
-     - 4.59
+     - -10.32
+     - -9.25 (0.70 GHz)
+     - 3.89
+     - 4.60 (0.70 GHz)
    * - ff_cold_rhigh
      - no pad
      - 0, 7
-     - -11.08
-     - -9.93
-     - 3.54
-     - 4.22
+     - -11.10
+     - -9.96 (0.70 GHz)
+     - 3.59
+     - 4.24 (0.70 GHz)
    * - ff_cold_rhigh
      - pad
      - 0, 7
-     - -10.79
-     - -9.83
-     - 3.56
-     - 4.21
+     - -10.82
+     - -9.85 (0.70 GHz)
+     - 3.60
+     - 4.22 (0.70 GHz)
 
 S11 is worst at ff_cold and NF at ss_hot, with or without the pad. Over the band at those
 corners:
@@ -656,46 +673,40 @@ corners:
      - S11 at ff_cold, no pad (dB)
      - S11 at ff_cold, pad (dB)
      - NF at ss_hot, no pad (dB)
-     - NF at ss_hot, pad, trimmed without it (dB)
-     - NF at ss_hot, pad, trimmed with it (dB)
+     - NF at ss_hot, pad (dB)
    * - 0.7
-     - -9.36
-     - -9.21
-     - 6.16
-     - 6.14
-     - 6.17
+     - -9.39
+     - -9.25
+     - 6.27
+     - 6.25
    * - 1.0
-     - -10.14
-     - -9.95
-     - 5.74
-     - 5.73
-     - 5.76
+     - -10.19
+     - -10.00
+     - 5.87
+     - 5.85
    * - 1.5
-     - -10.55
-     - -10.25
-     - 5.58
-     - 5.61
-     - 5.64
+     - -10.62
+     - -10.32
+     - 5.76
+     - 5.77
    * - 2.0
-     - -10.57
-     - -10.12
-     - 5.67
-     - 5.74
-     - 5.78
+     - -10.65
+     - -10.22
+     - 5.90
+     - 5.96
    * - 2.5
-     - -10.42
-     - -9.81
-     - 5.88
-     - 6.01
-     - 6.05
+     - -10.51
+     - -9.93
+     - 6.19
+     - 6.30
 
-The pad costs most at the top of the band, 0.6 to 1.3 dB of S11 at 2.5 GHz, and S11 stays
-at or below -9.21 dB over the band at every corner. It adds 0.02 dB of NF at 1.5 GHz at
-the same codes (0.06 dB at ss_hot with the trim's move to code 4) and up to 0.17 dB at
-2.5 GHz. The NF row is set at 1.5 GHz only, and there ss_hot reads 5.64 dB
-with the pad. At the band's edges ss_hot reads more than 6 dB, with or without the pad:
-6.16 dB at 0.7 GHz without it, and 6.17 dB at 0.7 GHz and 6.05 dB at 2.5 GHz with it.
-The pad run takes 157 to 195 s of CPU per corner for its two trims.
+The pad costs most at the top of the band, 0.59 to 1.41 dB of S11 at 2.5 GHz, and S11
+stays at or below -9.25 dB over the band at every corner (ff_cold, 0.7 GHz). It adds
+0.01 dB of NF at 1.5 GHz and 0.08 to 0.11 dB at 2.5 GHz. The NF row is set at 1.5 GHz
+only, and there ss_hot reads 5.77 dB with the pad. At the band's edges ss_hot reads more
+than 6 dB, with or without the pad: 6.27 dB at 0.7 GHz without it, and 6.25 dB at
+0.7 GHz and 6.30 dB at 2.5 GHz with it. The pad run took 177 to 229 s of CPU per corner
+for its two trims.
 
 Power-down
 ----------

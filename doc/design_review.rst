@@ -183,7 +183,7 @@ on its netlists, its CI run and schematic runs at the crossings. The findings mo
 locked corners to follow the rows and added a resistor window to the plan. No limit was
 eased. Findings R18, R20, R26 and R27 bear on the improvement row and the auxiliary
 code. The trim now predicts the output's IIP3, and the row was judged again at the new
-ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
+ss_cold point and stays out of reach ("IIP3 improvement at the resistor window's ss_cold point").
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
      - A sweep of the floor at ss_cold from 0.99 to 2.42 mA (schematic) with the chain
        record at each point, the auxiliary DAC scaled to 8 times past the output's
        peak, and the plan's variants (dense pair, twice the auxiliary current, a linear
-       buffer), in ``doc/attempts/iip3_gain_bounds.rst``. The best within the rows is
+       buffer), in "IIP3 improvement at the resistor window's ss_cold point". The best within the rows is
        0.71 dB. The ``iip3_gain_mismatch`` row of the CI run stays in
        ``signoff/pending`` with its best figure.
    * - R19
@@ -228,7 +228,7 @@ ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
        ff_hot_1v62).
      - ``make chain`` at tt and ss_cold (README), the ``aux_code`` column at every
        corner of the CI run and of the crossings, and the range runs in
-       ``doc/attempts/iip3_gain_bounds.rst``.
+       "IIP3 improvement at the resistor window's ss_cold point".
    * - R21
      - major
      - At ss_hot with high R the drop at code 15 was 0.905 V and the gain fell above
@@ -274,7 +274,7 @@ ss_cold point and stays out of reach (``doc/attempts/iip3_gain_bounds.rst``).
        stages' IIP3.
      - The row is judged at the output at the new ss_cold point, with the code picked
        for the output, before the out-of-reach entry.
-     - ``doc/attempts/iip3_gain_bounds.rst``: the model's decomposition of the output
+     - "IIP3 improvement at the resistor window's ss_cold point": the model's decomposition of the output
        IM3 at ss_cold (pair, cascode, buffer), the density sweep, the auxiliary range
        past the output's peak and the plan's variants, each judged by the output's
        two-tone.
@@ -356,7 +356,7 @@ drawn macro. No requirement was eased.
      - ``lna_macro.area_um2`` from ``signoff run signoff/lna_macro.toml``: 111,650 um2
        against 120,000 (lna_core 65,022 and lna_buffer 27,796 um2 from their own
        configurations). The RF nets' extracted capacitance against the old core's
-       (``doc/layout.rst``): src 1178 fF against 1173, x 68 against 72, out_cg 34 against
+       ("Layout of the core and the macro"): src 1178 fF against 1173, x 68 against 72, out_cg 34 against
        38.
    * - R32
      - minor

@@ -666,5 +666,7 @@ constant near 0.4 us, as the bias feeds behind the bypass and coupling capacitor
 under the large tone, and the compression point 0.55 dB higher than the early reading
 (-7.02 against -7.57 dBm at tt, commit 35923dc, buffer from its schematic). The target
 now holds each level near the point for 1.5 us and reads its last window. The early
-reading stays in the record.
+reading stays in the record. On the drawn buffer (commit 46c9990) the held point at ss_hot
+is 0.15 dB under the early reading rather than over it, so the early reading is not a
+bound at every corner, and the datasheet gives the held point as the input P1dB.
 

@@ -244,7 +244,7 @@ ss_cold against 0.59 and 0.48 dB measured. Both the prediction and the two-tone 
 rise at code 7 at both corners. The range is bounded there by the auxiliary current
 row, which ss_hot reaches first (91.5 uA at code 7). Scaled copies of the DAC put the
 output's peak at 125 to 140 uA at ss_cold, 0.03 dB above its value at 100 uA, and at
-350 to 400 uA at tt (schematic, `doc/attempts/iip3_gain_bounds.rst`). The buffer alone,
+350 to 400 uA at tt (schematic, "IIP3 improvement at the resistor window's ss_cold point"). The buffer alone,
 driven through the core's Thevenin model (buffer_tone bench of the CI run), has an IIP3
 referred to the LNA input of 11.47 dBm at tt and 10.51 dBm at ss_cold.
 
@@ -275,14 +275,15 @@ The datasheet sets this beside the trend that the reference paper reports.
 ### Compression, isolation and pad
 
 `make compression`, `make isolation` and `make pad` ran at the five corners at commit
-46310bc, with the core extracted and the buffer from its schematic, and
-`doc/datasheet.rst` gives their tables. The input 1 dB compression point at 1.5 GHz is
--8.82 dBm at worst (ss_cold) and -7.22 dBm at best (ff_cold), read 4 to 8 ns after the
-tone starts. With the tone held for 2 us the bias settles and the point rises by 0.55 dB
-at tt and 0.56 dB at ss_cold. S12 with 50 ohm at both ports is -63.6 dB or lower over the band, greatest
-at 2.5 GHz. With 150 fF of pad capacitance at rf_in, S11 over the band is -9.21 dB at
-worst (ff_cold, 0.7 GHz) and NF at 1.5 GHz 5.64 dB at worst (ss_hot). At ss_hot the NF
-is over 6 dB at the band's edges (6.16 dB at 0.7 GHz without the pad).
+46c9990, with both drawn cells extracted (C only), and the datasheet's section "Compression,
+isolation and pad capacitance" gives their tables. With each level held 1.5 us so that the bias settles, the input 1 dB compression
+point at 1.5 GHz is -8.51 dBm at worst (ss_hot) and -6.64 dBm at best (ff_cold). Read
+4 to 8 ns after the tone starts it is 0.19 to 0.58 dB lower at four corners and 0.15 dB
+higher at ss_hot. S12 with 50 ohm at both ports is -63.0 dB or lower over the band,
+greatest at 2.5 GHz. With 150 fF of pad capacitance at rf_in the trim picks the same codes
+at every corner, S11 over the band is -9.25 dB at worst (ff_cold, 0.7 GHz) and NF at
+1.5 GHz 5.77 dB at worst (ss_hot). At ss_hot the NF is over 6 dB at the band's edges
+(6.27 dB at 0.7 GHz without the pad, 6.30 dB at 2.5 GHz with it).
 
 ## Power-down
 
@@ -297,7 +298,7 @@ lna_buffer, a cell of its own with pd as its only control pin, makes its own.
 
 Each node is parked where its current stops and as close to its operating level as that
 allows, so wake-up is a short settling. vcas was first parked at vss, where the
-cascode DAC took up to 1.3 us to charge it, and is parked at vdd now (`doc/failures.rst`).
+cascode DAC took up to 1.3 us to charge it, and is parked at vdd now (Design failures, "Cascode gate parked at vss").
 The tone at out is within 0.34 dB of its settled amplitude 0.5 us after pd falls at
 every corner and at both bounding gain codes. `benches/pd_current.sp` carries the
 power-down current rows and fault, and `benches/wake.sp` with `noolin_lna/wake.py` the
@@ -326,7 +327,7 @@ replica sit in isolated p-wells over deep n-well.
 
 The areas are signoff's figures from the CI run that Results names. `make layout` writes
 the GDS files, the LEF and the C-only extractions to `build/`, and none is committed.
-`doc/layout.rst` gives the floorplans, the joining wires and the RF nets' extracted
+"Layout of the core and the macro" gives the floorplans, the joining wires and the RF nets' extracted
 capacitance against the old core's, and the datasheet the pin map.
 
 Magic's sky130A technology extracts no device for the junction between the buffer's
@@ -337,7 +338,8 @@ those two elements, listed in `signoff/pending` with reasons that start with 'to
 less the two elements (`layout/lna_buffer_lvs.toml`, `layout/lna_macro_lvs.toml`), and
 `layout/wells.py`, which compares the drawn wells with the elements by area and
 perimeter. signoff/lna.toml simulates the buffer's matched extraction with the two
-elements put back (`layout/junctions.py`), as `doc/failures.rst` tells.
+elements put back (`layout/junctions.py`), as Design failures tells under "Deep n-well
+junction not extracted".
 
 ## Model
 
@@ -364,7 +366,7 @@ is out of reach within this architecture and its rows. The auxiliary device's ow
 acting through the input network, takes back most of its g3, and the drawn Maux sits in
 moderate inversion at the row's currents. A pair dense enough to be cancelled fails NF
 at ss_hot and still stops under 3 dB. The runs are in
-`doc/attempts/iip3_gain_bounds.rst`, and the six earlier attempts in `doc/attempts`.
+"IIP3 improvement at the resistor window's ss_cold point", and the six earlier attempts in their own records.
 The bounds record also gives the criterion by which the auxiliary device gains anything
 at src, with a source-driven probe of the kit's nfet: the drawn Maux reads g3/g2 of
 6.6 V^-1 against a threshold of 8.0 V^-1.
@@ -518,7 +520,7 @@ core extracted, signoff's own share included).
 
 `make trim`, `noise`, `chain`, `levels`, `spacing`, `compression`, `isolation` and `pad` need
 `make layout` first. The crossings of
-device and passive corners run with the commands in `doc/crossings.rst`.
+device and passive corners run with the commands in "Corner crossings".
 
 The project needs ngspice 45, OpenVAF, Magic 8.3, Netgen 1.5 and KLayout 0.30, the
 sky130A kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in
