@@ -13,9 +13,9 @@ pair's cubic, the cascode's cubic, the load at out_cg and the buffer's cubic. It
 parameters are fitted at each corner, at the codes the trim picks there, from block
 simulations of the drawn core and the buffer.
 
-Unless a figure says otherwise, it comes from the CI run of 2026-12-24 at commit 5ad5447
-that the README's results table names, with the core (lna_cg and its three bias blocks)
-simulated from its extracted layout (C only) and the buffer from its schematic.
+Unless a figure says otherwise, it comes from the CI run of 2026-12-24 at commit e43da8a
+that the README's results table names, with both drawn cells, the core (lna_cg and its
+three bias blocks) and the buffer, simulated from their extracted layouts (C only).
 
 Ports and operating range
 -------------------------
@@ -168,8 +168,9 @@ Results
 
 Each row of the specification at the five corners, from the CI run named above. The
 mismatch rows are judged over 20 fixed-seed samples at ss_cold. Figures marked
-"extracted" come from the whole LNA with the core extracted, "schematic" from the
-buffer alone on its schematic, and "model" from the Verilog-A model.
+"extracted" come from the whole LNA with both drawn cells extracted (C only), "core
+extracted", "buffer extracted" and "macro extracted" from the rows of lna_core,
+lna_buffer and lna_macro on their own extractions, and "model" from the Verilog-A model.
 
 .. list-table::
    :header-rows: 1
@@ -185,139 +186,139 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
    * - Gain, least over 0.7 to 2.5 GHz (dB)
      - at least 9
      - extracted
-     - 11.98
-     - 13.29
-     - 12.99
-     - 10.94
-     - 13.12
+     - 11.92
+     - 13.22
+     - 12.82
+     - 10.89
+     - 13.02
    * - S11, greatest over the band (dB)
      - at most -8
      - extracted
-     - -11.37
-     - -10.33
-     - -12.59
-     - -9.36
-     - -9.93
+     - -11.41
+     - -10.36
+     - -12.95
+     - -9.39
+     - -9.96
    * - NF at 1.5 GHz (dB)
      - at most 6
      - extracted
-     - 4.85
-     - 3.82
-     - 5.58
-     - 3.84
-     - 3.54
+     - 4.91
+     - 3.89
+     - 5.76
+     - 3.87
+     - 3.59
    * - IIP3, 1.9 and 2.1 GHz, -25 dBm (dBm)
      - at least -5
      - extracted
-     - 3.89
-     - 3.26
-     - 1.61
-     - 5.20
-     - 4.56
+     - 3.62
+     - 2.65
+     - 1.69
+     - 5.00
+     - 4.55
    * - IIP3 improvement, 20 samples (dB)
      - at least 3
      - extracted
-     - 
-     - 0.19 to 0.54
-     - 
-     - 
-     - 
+     -
+     - 0.25 to 0.42
+     -
+     -
+     -
    * - Gain, 20 samples (dB)
      - at least 9
      - extracted
-     - 
-     - 13.18 to 13.57
-     - 
-     - 
-     - 
+     -
+     - 12.97 to 13.33
+     -
+     -
+     -
    * - S11, 20 samples (dB)
      - at most -8
      - extracted
-     - 
-     - -10.85 to -9.78
-     - 
-     - 
-     - 
+     -
+     - -10.99 to -10.06
+     -
+     -
+     -
    * - Power, mid-scale codes (mW)
      - at most 15
      - extracted
-     - 12.70
-     - 
-     - 
-     - 
-     - 
+     - 12.74
+     -
+     -
+     -
+     -
    * - Gain from a supply ramp, tt (dB)
      - at least 9
      - extracted
-     - 12.94
-     - 
-     - 
-     - 
-     - 
+     - 12.74
+     -
+     -
+     -
+     -
    * - Gain from a supply ramp, untrimmed (dB)
      - at least 6
      - extracted
-     - 12.94
-     - 14.10
-     - 13.82
-     - 11.72
-     - 13.81
+     - 12.74
+     - 13.83
+     - 13.50
+     - 11.62
+     - 13.44
    * - Least mu, 0.1 to 50 GHz
      - at least 1
      - extracted
-     - 1.0100
-     - 1.0105
-     - 1.0125
-     - 1.0076
-     - 1.0109
+     - 1.0117
+     - 1.0124
+     - 1.0145
+     - 1.0088
+     - 1.0124
    * - Buffer loop phase margin (degrees)
      - at least 45
      - extracted
-     - 58.2
-     - 54.4
-     - 54.7
-     - 66.0
-     - 64.7
+     - 60.4
+     - 56.5
+     - 56.8
+     - 67.9
+     - 66.4
    * - Model IIP3 error at 2.0 GHz (dB)
      - at most 1.5
      - model
-     - 0.21
-     - 0.08
-     - 0.22
-     - 0.00
-     - 0.25
+     - 0.67
+     - 0.84
+     - 0.67
+     - 0.41
+     - 0.71
    * - NF at tt, stretch (dB)
      - at most 4.5
      - extracted
-     - 4.85
-     - 
-     - 
-     - 
-     - 
+     - 4.91
+     -
+     -
+     -
+     -
    * - IIP3 at tt, stretch (dBm)
      - at least 0
      - extracted
-     - 3.89
-     - 
-     - 
-     - 
-     - 
+     - 3.62
+     -
+     -
+     -
+     -
    * - Saturation margin at the two-tone trough (mV)
      - at least 0
      - extracted
+     - 253
+     - 167
+     - 93
      - 246
-     - 163
-     - 89
-     - 242
      - 267
    * - IM3 over the spectrum's floor (dB)
      - at least 20
      - extracted
-     - 42.2
-     - 40.5
-     - 39.5
-     - 40.1
-     - 42.2
+     - 44.7
+     - 43.6
+     - 42.1
+     - 46.1
+     - 44.2
    * - Maux at auxiliary code 7, gain codes 0 and 15 (uA)
      - at most 100
      - extracted
@@ -328,28 +329,28 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
      - 77.3
    * - Buffer saturation margin, buffer alone (mV)
      - at least 0
-     - schematic
-     - 262
-     - 163
-     - 92
-     - 246
-     - 315
+     - extracted
+     - 268
+     - 167
+     - 95
+     - 257
+     - 306
    * - Supply current in power-down (uA)
      - at most 1
      - extracted
-     - 0.067
-     - 
-     - 
-     - 
-     - 
+     - 0.076
+     -
+     -
+     -
+     -
    * - Supply current in power-down at 85 C (uA)
      - at most 10
      - extracted
-     - 0.61
-     - 0.099
-     - 0.099
-     - 5.96
-     - 5.76
+     - 0.62
+     - 0.11
+     - 0.11
+     - 6.05
+     - 5.85
    * - Wake-up, gain codes 0 and 15 (us)
      - at most 1
      - extracted
@@ -361,25 +362,58 @@ buffer alone on its schematic, and "model" from the Verilog-A model.
    * - Settled gain after a second wake-up (dB)
      - at most 0.1
      - extracted
-     - 0.0007
-     - 
-     - 
-     - 
-     - 
+     - 0.0005
+     -
+     -
+     -
+     -
+   * - S11 of lna_core alone at 1.5 GHz, mid-scale codes (dB)
+     - at most -8
+     - core extracted
+     - -12.58
+     - -11.23
+     - -13.85
+     - -11.59
+     - -10.74
+   * - Gain of lna_buffer alone at 1.5 GHz into the load (dB)
+     - at least -1.5
+     - buffer extracted
+     - -0.74
+     - -0.56
+     - -0.58
+     - -1.01
+     - -0.96
+   * - Gain of lna_macro at 1.5 GHz, mid-scale codes (dB)
+     - at least 9
+     - macro extracted
+     - 12.71
+     - 13.78
+     - 13.43
+     - 11.60
+     - 13.41
+   * - S11 of lna_macro at 1.5 GHz, mid-scale codes (dB)
+     - at most -8
+     - macro extracted
+     - -12.57
+     - -11.22
+     - -13.83
+     - -11.58
+     - -10.71
 
-The IIP3 improvement row is missed in every sample (0.19 to 0.54 dB against 3 dB) and
+The IIP3 improvement row is missed in every sample (0.25 to 0.42 dB against 3 dB) and
 stands open, recorded as out of reach. The linearizer's measured benefit at each corner,
-IIP3 at the trimmed auxiliary code over code zero in the same run, is 0.58 dB at tt,
-0.48 dB at ss_cold, -0.17 dB at ss_hot (code 5), 0.60 dB at ff_cold and 0.66 dB at
+IIP3 at the trimmed auxiliary code over code zero in the same run, is 0.51 dB at tt,
+0.33 dB at ss_cold, -0.03 dB at ss_hot (code 3), 0.55 dB at ff_cold and 0.64 dB at
 ff_cold_rhigh. Its bounds are given in the README's open items. The stretch rows read NF
-4.85 dB against 4.5 dB (missed) and IIP3 3.89 dBm against 0 dBm (met) at tt.
+4.91 dB against 4.5 dB (missed) and IIP3 3.62 dBm against 0 dBm (met) at tt. lna_macro
+covers 111,650 um2 against 0.12 mm2 (lna_core 65,022 um2, lna_buffer
+27,796 um2).
 
 .. image:: gain_s11.png
 
-Gain and S11 at the trimmed codes at the five corners, core extracted, from the trim
-with ``--noise`` (``make noise``) at each corner at commit 3d1e63e, before the power-down
-devices. It was not run again on this design, whose CI run reads the same gain and S11
-within 0.01 dB at every corner.
+Gain, S11 and NF at the trimmed codes at the five corners, core and buffer extracted,
+from ``make pad`` at commit 46c9990 (the trim's own codes, read without the pad; section
+"Compression, isolation and pad capacitance"), drawn by ``doc/plots.py``.
 
 Compression, isolation and pad capacitance
 ------------------------------------------
@@ -411,6 +445,11 @@ levels on the 0.5 dB grid near the first point, each for 1.5 us with steps of up
 20 ps, and reads the gain in the last six periods, stepping out one level at a time until
 two held levels bracket 1 dB of compression; the settled input P1dB is interpolated
 between them.
+
+.. image:: compression.png
+
+Compression against available input power at the five corners, from the records of the
+runs that this section names, drawn by ``doc/plots.py``.
 
 .. list-table::
    :header-rows: 1
@@ -742,22 +781,22 @@ pd rises, mean of the last 100 ns:
      - ff_cold
      - ff_cold_rhigh
    * - at the corner's temperature (uA)
-     - 0.067
+     - 0.076
      -
      -
      -
      -
    * - at 85 C (uA)
-     - 0.61
-     - 0.099
-     - 0.099
-     - 5.96
-     - 5.76
+     - 0.62
+     - 0.11
+     - 0.11
+     - 6.05
+     - 5.85
 
 At ff and 85 C most of it is the subthreshold leakage of the buffer's supply pfet, whose
 gate is parked at vdd: an operating-point listing of the schematic at ff_cold and 85 C
 put 5.1 uA of 5.9 uA there (a deck outside the benches). The supply current falls under
-10 uA 97 to 166 ns after pd rises (entry time, gain code 0).
+10 uA 104 to 178 ns after pd rises (entry time, gain code 0).
 
 Wake-up
 ~~~~~~~
@@ -778,51 +817,51 @@ against its settled amplitude (dB), at gain codes 0 and 15 with auxiliary code 7
      - ff_cold
      - ff_cold_rhigh
    * - 0.25 us, code 0
-     - -1.22
-     - -3.03
-     - -2.30
+     - -1.21
+     - -3.01
+     - -2.26
      - -0.55
-     - -1.98
+     - -1.97
    * - 0.25 us, code 15
-     - -0.86
-     - -1.93
-     - -1.41
-     - -0.41
-     - -1.32
+     - -0.84
+     - -1.85
+     - -1.34
+     - -0.40
+     - -1.30
    * - 0.5 us, code 0
-     - -0.26
-     - -0.31
+     - -0.25
+     - -0.32
      - -0.34
-     - -0.21
+     - -0.20
      - -0.22
    * - 0.5 us, code 15
-     - -0.21
-     - -0.28
+     - -0.20
      - -0.31
+     - -0.39
      - -0.16
      - -0.16
-   * - 1.0 us, code 0
+   * - 1 us, code 0
      - +0.01
-     - -0.04
+     - -0.05
      - +0.01
      - +0.00
      - +0.01
-   * - 1.0 us, code 15
-     - +0.01
-     - -0.03
+   * - 1 us, code 15
      - +0.02
-     - +0.00
+     - -0.04
+     - +0.02
+     - +0.01
      - +0.02
    * - 0.5 us, second wake-up, code 0
      - -0.22
      - -0.30
-     - -0.32
-     - -0.12
-     - -0.21
-   * - 1.0 us, second wake-up, code 0
+     - -0.31
+     - -0.14
+     - -0.20
+   * - 1 us, second wake-up, code 0
      - +0.01
      - +0.00
-     - +0.02
+     - +0.03
      - +0.00
      - +0.02
    * - wake-up time (us)
@@ -832,25 +871,25 @@ against its settled amplitude (dB), at gain codes 0 and 15 with auxiliary code 7
      - 0.50
      - 0.50
    * - settled gain, second wake-up against the first (dB)
-     - 0.0007
-     - 0.0001
-     - 0.0039
+     - 0.0005
+     - 0.0068
      - 0.0002
-     - 0.0033
+     - 0.0003
+     - 0.0053
 
 The wake-up time is the first window from which every later window lies within 0.5 dB
 of the reference, so it is resolved to the windows: the tone is within 0.5 dB by 0.5 us
 at every corner (by 0.25 us at ff_cold, gain code 15), against the 1 us of the row. The
 settled gain after a power-down from the active state matches the one after the supply
-ramp within 0.004 dB. The IIP3 during wake-up was not measured.
+ramp within 0.007 dB. The IIP3 during wake-up was not measured.
 
 .. image:: wake_up.png
 
-Bias nodes and out at tt, gain code 0, from the wake bench of the CI run (core
-extracted). The tone windows show as the short bursts at out. The follower's source
+Bias nodes and out at tt, gain code 0, from the wake bench of the CI run (core and buffer
+extracted), drawn by ``doc/plots.py``. The tone windows show as the short bursts at out. The follower's source
 rises from vss as its current returns, which couples through Cout into the load. At tt
-out swings by 264 mV for about 50 ns, 0.12 us after pd falls, and the largest excursion
-at out outside the tone windows is 243 to 284 mV over the five corners. A mixer input that follows the
+out swings by 255 mV for about 50 ns, 0.13 us after pd falls, and the largest excursion
+at out outside the tone windows is 235 to 273 mV over the five corners. A mixer input that follows the
 LNA sees this step once at every wake-up.
 
 Settling chain
@@ -861,7 +900,7 @@ current that charges it, its bypass and its 10 kohm feed (4.6 time constants to 
 with the DAC currents of the design (gain DAC 75 uA at code 0, cascode DAC 13 to 20 uA,
 auxiliary DAC 10 to 11 uA at code 7, iref 50 uA) and each corner's operating levels.
 The simulated times are the wake bench's, to within 10 mV of the level just before the
-reference window, the worse of gain codes 0 and 15 (CI run, core extracted).
+reference window, the worse of gain codes 0 and 15 (CI run, core and buffer extracted).
 
 .. list-table::
    :header-rows: 1
@@ -891,11 +930,11 @@ reference window, the worse of gain codes 0 and 15 (CI run, core extracted).
      - 0.92 to 1.05 V
      - gain DAC into 5.3 pF behind 10 kohm
      - 0.31 to 0.32
-     - 0.58
+     - 0.60
      - 0.77
      - 0.66
      - 0.54
-     - 0.67
+     - 0.66
    * - vcas, first cut
      - vss
      - 1.29 to 1.55 V
@@ -911,41 +950,41 @@ reference window, the worse of gain codes 0 and 15 (CI run, core extracted).
      - 1.29 to 1.55 V
      - the stack pulls it down
      - about 0.3
-     - 0.56
-     - 0.43
-     - 0.32
-     - 0.54
-     - 0.78
+     - 0.59
+     - 0.44
+     - 0.31
+     - 0.58
+     - 0.80
    * - vga
      - vss
      - 0.75 to 0.86 V
      - auxiliary DAC into 5.3 pF behind 10 kohm
      - 0.60 to 0.69
-     - 0.74
-     - 0.93
-     - 0.84
-     - 0.66
-     - 0.81
+     - 0.76
+     - 0.95
+     - 0.86
+     - 0.68
+     - 0.80
    * - out_cg
      - vdd
      - 0.89 to 1.59 V
      - follows vgm and vcas
      -
-     - 0.78
-     - 1.02
-     - 0.92
+     - 0.80
+     - 1.03
+     - 0.94
      - 0.68
-     - 0.89
+     - 0.88
    * - follower gate
      - vdd
      - 1.30 to 1.44 V
      - lands after out_cg falls, then 56 kohm with 9 pF
      - 0.9 to 2.0
-     - 1.93
-     - 2.20
-     - 2.24
-     - 1.31
-     - 2.16
+     - 1.97
+     - 2.23
+     - 2.25
+     - 1.33
+     - 2.18
    * - buffer supply gate
      - vdd
      - 0.41 to 0.89 V
@@ -959,11 +998,11 @@ reference window, the worse of gain codes 0 and 15 (CI run, core extracted).
 
 The first cut parked vcas at vss. Its estimate of 0.68 to 0.85 us, and 0.85 to 1.27 us
 in a transient of the schematic, left too little of the 1 us, so vcas is parked at vdd
-(Design failures). vgm and vga settle more slowly than estimated (0.54 to 0.93 us
-against 0.31 to 0.69 us), and the gain is still within 0.34 dB at 0.5 us. The follower's
-gate is the one node that does not settle within 1 us. It lands up to 0.5 V from its
+(Design failures). vgm and vga settle more slowly than estimated (0.54 to 0.95 us
+against 0.31 to 0.69 us), and the gain is still within 0.39 dB at 0.5 us. The follower's
+gate is the one node that does not settle within 1 us. It lands away from its
 level after out_cg falls and returns through the 56 kohm feed, while the gain is already
-within 0.04 dB at 1 us at every corner. The buffer's supply gate and level shift were not
+within 0.06 dB at 1 us at every corner. The buffer's supply gate and level shift were not
 recorded by the bench.
 
 Linearity against the auxiliary code
@@ -972,7 +1011,8 @@ Linearity against the auxiliary code
 .. image:: iip3_aux.png
 
 IIP3 at src, out_cg and out for every auxiliary code at the trimmed gain code, core
-extracted, from ``make chain`` at tt and ss_cold at commit e5d75ec (the README lists the
+extracted, from ``make chain`` at tt and ss_cold at commit e5d75ec, before the power-down
+devices and the drawn buffer, and not run again since (the README lists the
 values). The dashed lines are the trim's prediction from the pair's fit at each code and
 the model's terms, within 0.08 dB at src and 0.35 dB at out. The auxiliary device
 raises the output IIP3 by only 0.6 dB at tt and 0.5 dB at ss_cold from code zero to

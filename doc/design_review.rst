@@ -339,7 +339,9 @@ drawn macro. No requirement was eased.
        resets, reads the model's core terms in the auxiliary sweep's run and takes S11
        from the final run.
      - ``time bash .ci/run`` in a fresh clone with an empty HOME at commit 5ad5447:
-       66.0 CPU-minutes (user time) and 10 min 52 s on 8 cores. The trim at tt, core extracted, side by side in one run: 124 s of CPU
+       66.0 CPU-minutes (user time) and 10 min 52 s on 8 cores, and at commit e43da8a,
+       with both cells drawn, 81.1 CPU-minutes and 13 min 23 s. The trim at tt, core
+       extracted, side by side in one run: 124 s of CPU
        at commit 894e020 and 73 s after, a ratio of 0.59, with the same codes, gain,
        S11 and NF and the IIP3 within 0.01 dB. Each fault's build and bench, run alone
        on a patched copy with the old and the new side by side: aux_diode_half took 202 s
@@ -401,7 +403,9 @@ drawn macro. No requirement was eased.
      - The wake bench holds the bounding codes, runs its bias transient on long steps
        and reads the tone in 12 ns windows.
      - The wake bench took 41 to 51 s of CPU a corner (``signoff sim`` alone at each
-       corner at commit 5ad5447, core extracted), against 60 s.
+       corner at commit 5ad5447, core extracted), against 60 s. On both drawn cells at
+       commit e43da8a it takes 57.5 s at tt, 58.1 s at ss_hot and 73.0 to 74.2 s at the
+       three cold corners, so the 60 s is missed there (README, Open items).
    * - R37
      - major
      - A plain deck cannot read Maux's current on the extracted core, and ss_hot at gain

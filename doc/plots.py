@@ -1,6 +1,6 @@
-# Usage: PYTHONPATH=. python doc/plots.py, after make layout, make noise at the five corners,
-# make chain at tt and ss_cold, make spacing at tt and a signoff run of signoff/lna.toml;
-# needs matplotlib
+# Usage: PYTHONPATH=. python doc/plots.py [PLOT ...], after make layout, make pad and make
+# compression at the five corners, make chain at tt and ss_cold, make spacing at tt and a
+# signoff run of signoff/lna.toml; needs matplotlib. It writes the datasheet's PNG plots.
 import sys
 from pathlib import Path
 
@@ -25,22 +25,66 @@ def save(figure, name):
     print(DOC / name)
 
 
+def band_at_trim(corner):
+    # pad.csv of make pad: the rows trimmed and measured without the pad are the trim's own codes
+    table = np.genfromtxt(BUILD / "pad" / corner / "pad.csv", delimiter=",", names=True, dtype=None,
+                          encoding="utf-8")
+    bare = (table["trimmed"] == "bare") & (table["measured"] == "bare")
+    return table["frequency_ghz"][bare], table["gain_db"][bare], table["s11_db"][bare], table["nf_db"][bare]
+
+
 def gain_s11():
-    figure, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
+    figure, (gain_axis, s11_axis, nf_axis) = plt.subplots(1, 3, figsize=(10, 3.2), dpi=100)
     for corner in CORNERS:
-        band = np.loadtxt(BUILD / "noise" / corner / "band.txt")
-        gain_axis.plot(band[:, 0] / 1e9, band[:, 1], label=corner)
-        s11_axis.plot(band[:, 0] / 1e9, band[:, 3], label=corner)
+        frequency, gain, s11, nf = band_at_trim(corner)
+        gain_axis.plot(frequency, gain, label=corner)
+        s11_axis.plot(frequency, s11, label=corner)
+        nf_axis.plot(frequency, nf, label=corner)
     gain_axis.axhline(9, color="grey", linestyle=":", linewidth=1)
     s11_axis.axhline(-8, color="grey", linestyle=":", linewidth=1)
+    nf_axis.axvline(1.5, color="grey", linestyle=":", linewidth=1)
     gain_axis.set_ylabel("gain 2 Vout/Vs (dB)")
     s11_axis.set_ylabel("S11 (dB)")
-    for axis in (gain_axis, s11_axis):
+    nf_axis.set_ylabel("NF (dB)")
+    for axis in (gain_axis, s11_axis, nf_axis):
         axis.set_xlabel("frequency (GHz)")
         axis.grid(alpha=0.3)
-    gain_axis.legend(fontsize=8)
-    figure.suptitle("Trimmed gain and S11, core extracted (make noise)", fontsize=9)
+    gain_axis.legend(fontsize=7, loc="lower right")
+    figure.suptitle("Trimmed gain, S11 and NF, core and buffer extracted (make pad, without the pad)",
+                    fontsize=9)
     save(figure, "gain_s11.png")
+
+
+def held_levels(corner):
+    # the held table of make compression's record: level, gain and compression
+    lines = (BUILD / "compression" / corner / "compression_record.txt").read_text().splitlines()
+    start = lines.index("held_pin_dbm  held_gain_db  compression_db") + 1
+    rows = []
+    for line in lines[start:]:
+        words = line.split()
+        if len(words) != 3 or words[1] == "=":
+            break
+        rows.append([float(word) for word in words])
+    return np.array(rows)
+
+
+def compression():
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        table = np.genfromtxt(BUILD / "compression" / corner / "compression.csv", delimiter=",", names=True)
+        line, = axis.plot(table["pin_dbm"], table["compression_db"], marker=".", label=corner)
+        held = held_levels(corner)
+        axis.plot(held[:, 0], held[:, 2], marker="o", linestyle="none", fillstyle="none",
+                  color=line.get_color())
+    axis.axhline(1, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlim(-16, 0.5)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("compression (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    figure.suptitle("Gain compression at 1.5 GHz, core and buffer extracted (make compression);\n"
+                    "dots 4 to 8 ns into the tone, circles held 1.5 us", fontsize=8)
+    save(figure, "compression.png")
 
 
 def chain_predictions(folder):
@@ -114,10 +158,11 @@ def wake_up():
     out_axis.set_xlabel("time after pd falls (us)")
     for axis in (bias_axis, out_axis):
         axis.grid(alpha=0.3)
-    figure.suptitle("Wake-up at tt, gain code 0, auxiliary code 7, core extracted (wake bench)", fontsize=9)
+    figure.suptitle("Wake-up at tt, gain code 0, auxiliary code 7, core and buffer extracted (wake bench)",
+                    fontsize=9)
     save(figure, "wake_up.png")
 
 
 if __name__ == "__main__":
-    for plot in sys.argv[1:] or ("gain_s11", "chain", "spacing", "wake_up"):
+    for plot in sys.argv[1:] or ("gain_s11", "compression", "chain", "spacing", "wake_up"):
         globals()[plot]()

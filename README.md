@@ -55,72 +55,84 @@ The pin map with each pin's place and layer, from the LEF, is in the datasheet.
 ## Results
 
 Every figure below comes from the CI run `bash .ci/run` in a fresh clone with an empty
-HOME on 2026-12-24 at commit 5ad5447, which took 10 min 52 s and 66.0 CPU-minutes (user time)
-on 8 cores, and whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN and `signoff run
-signoff/lna_core.toml` SIGNOFF PASS. The core (lna_cg and its three bias blocks) is
-simulated from its extracted layout (C only) and the buffer from its schematic, so every
-figure of the whole LNA is marked "core extracted". The trim picks its codes in each run.
+HOME on 2026-12-24 at commit e43da8a, which took 13 min 23 s and 81.1 CPU-minutes (user
+time) on 8 cores. In it `signoff run signoff/lna.toml` ended SIGNOFF OPEN on the
+out-of-reach row only, `signoff run signoff/lna_core.toml` SIGNOFF PASS, and
+`signoff/lna_buffer.toml` and `signoff/lna_macro.toml` SIGNOFF OPEN on their LVS rows
+only, which stand as tool rows (Layout). Both drawn cells, the core (lna_cg and its
+three bias blocks) and the buffer, are simulated from their extracted layouts (C only),
+so every figure of the whole LNA is marked "extracted"; the macro's rows come from the
+macro's own flat extraction. The trim picks its codes in each run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|---|
-| gain, least over the band (dB, core extracted) | at least 9 | 11.98 | 13.29 | 12.99 | 10.94 | 13.12 |
-| S11, greatest over the band (dB, core extracted) | at most -8 | -11.37 | -10.33 | -12.59 | -9.36 | -9.93 |
-| NF at 1.5 GHz (dB, core extracted) | at most 6 | 4.85 | 3.82 | 5.58 | 3.84 | 3.54 |
-| IIP3 at the trimmed auxiliary code (dBm, core extracted) | at least -5 | 3.89 | 3.26 | 1.61 | 5.20 | 4.56 |
-| IIP3 at auxiliary code zero (dBm, core extracted) | | 3.31 | 2.79 | 1.79 | 4.60 | 3.90 |
-| IIP3 improvement, the linearizer's benefit (dB, core extracted) | at least 3 (mismatch row) | **0.58** | **0.48** | **-0.17** | **0.60** | **0.66** |
-| IM3 over the spectrum's floor (dB, core extracted) | at least 20 | 42.2 | 40.5 | 39.5 | 40.1 | 42.2 |
-| gain at 1.5 GHz at code 8, before trim (dB, core extracted) | | 12.94 | 14.10 | 13.81 | 11.72 | 13.80 |
-| gain at 1.5 GHz at the trimmed code (dB, core extracted) | | 12.73 | 13.92 | 13.64 | 11.87 | 13.63 |
-| gain code, auxiliary code | | 0, 7 | 0, 7 | 0, 5 | 15, 7 | 0, 7 |
-| saturation margin at the two-tone trough (mV, core extracted) | at least 0 | 246 | 163 | 89 | 242 | 267 |
-| function gain from a supply ramp, mid-scale codes (dB, core extracted) | at least 6 (9 at tt) | 12.94 | 14.10 | 13.82 | 11.72 | 13.81 |
-| power, mid-scale codes (mW, core extracted) | at most 15 | 12.70 | | | | |
-| least two-port mu, 0.1 to 50 GHz (core extracted) | at least 1 | 1.0100 | 1.0105 | 1.0125 | 1.0076 | 1.0109 |
-| buffer loop phase margin (degrees, core extracted) | at least 45 | 58.2 | 54.4 | 54.7 | 66.0 | 64.7 |
-| buffer loop gain at 2 GHz (core extracted) | | 4.96 | 5.04 | 4.64 | 5.31 | 5.51 |
-| buffer alone, IIP3 referred to the input (dBm, schematic) | | 11.41 | 10.54 | 8.24 | 14.21 | 14.22 |
-| buffer saturation margin, buffer alone (mV, schematic) | at least 0 | 262 | 163 | 92 | 246 | 315 |
-| model IIP3 at 1.9 and 2.1 GHz (dBm, model) | | 4.10 | 3.34 | 1.83 | 5.20 | 4.81 |
-| transistors' IIP3 in the same run (dBm, core extracted) | | 3.89 | 3.26 | 1.61 | 5.20 | 4.56 |
-| model error (dB) | at most 1.5 | 0.21 | 0.08 | 0.22 | 0.00 | 0.25 |
-| Maux at auxiliary code 7, larger of gain codes 0 and 15 (uA, core extracted) | at most 100 | 80.5 | 69.1 | 91.8 | 54.8 | 77.3 |
-| buffer gain at 0.7, 1.5, 2.5 GHz (dB, schematic) | | -0.79, -0.74, -0.63 | -0.63, -0.57, -0.44 | -0.66, -0.59, -0.44 | -1.02, -0.99, -0.94 | -0.97, -0.94, -0.89 |
-| power-down current, 2 us after pd rises (uA, core extracted) | at most 1 at tt | 0.067 | | | | |
-| power-down current at 85 C (uA, core extracted) | at most 10 | 0.61 | 0.099 | 0.099 | 5.96 | 5.76 |
-| wake-up, tone within 0.5 dB, gain codes 0 and 15 (us, core extracted) | at most 1 | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |
-| settled gain, second wake-up against the first (dB, core extracted) | at most 0.1 at tt | 0.0007 | | | | |
-| power-down entry, supply under 10 uA (ns, core extracted) | | 121 | 101 | 97 | 132 | 166 |
-| excursion at out during wake-up (mV, core extracted) | | 264 | 265 | 243 | 284 | 252 |
+| gain, least over the band (dB, extracted) | at least 9 | 11.92 | 13.22 | 12.82 | 10.89 | 13.02 |
+| S11, greatest over the band (dB, extracted) | at most -8 | -11.41 | -10.36 | -12.95 | -9.39 | -9.96 |
+| NF at 1.5 GHz (dB, extracted) | at most 6 | 4.91 | 3.89 | 5.76 | 3.87 | 3.59 |
+| IIP3 at the trimmed auxiliary code (dBm, extracted) | at least -5 | 3.62 | 2.65 | 1.69 | 5.00 | 4.55 |
+| IIP3 at auxiliary code zero (dBm, extracted) | | 3.11 | 2.32 | 1.72 | 4.45 | 3.92 |
+| IIP3 improvement, the linearizer's benefit (dB, extracted) | at least 3 (mismatch row) | **0.51** | **0.33** | **-0.03** | **0.55** | **0.64** |
+| IM3 over the spectrum's floor (dB, extracted) | at least 20 | 44.7 | 43.6 | 42.1 | 46.1 | 44.2 |
+| gain at 1.5 GHz at code 8, before trim (dB, extracted) | | 12.74 | 13.83 | 13.49 | 11.62 | 13.43 |
+| gain at 1.5 GHz at the trimmed code (dB, extracted) | | 12.54 | 13.65 | 13.32 | 11.77 | 13.26 |
+| gain code, auxiliary code | | 0, 7 | 0, 7 | 0, 3 | 15, 7 | 0, 7 |
+| saturation margin at the two-tone trough (mV, extracted) | at least 0 | 253 | 167 | 93 | 246 | 267 |
+| function gain from a supply ramp, mid-scale codes (dB, extracted) | at least 6 (9 at tt) | 12.74 | 13.83 | 13.50 | 11.62 | 13.44 |
+| power, mid-scale codes (mW, extracted) | at most 15 | 12.74 | | | | |
+| least two-port mu, 0.1 to 50 GHz (extracted) | at least 1 | 1.0117 | 1.0124 | 1.0145 | 1.0088 | 1.0124 |
+| buffer loop phase margin (degrees, extracted) | at least 45 | 60.4 | 56.5 | 56.8 | 67.9 | 66.4 |
+| buffer loop gain at 2 GHz (extracted) | | 3.72 | 3.70 | 3.42 | 4.16 | 4.38 |
+| buffer alone, IIP3 referred to the input (dBm, extracted) | | 9.63 | 7.68 | 6.70 | 12.54 | 13.17 |
+| buffer saturation margin, buffer alone (mV, extracted) | at least 0 | 268 | 167 | 95 | 257 | 306 |
+| model IIP3 at 1.9 and 2.1 GHz (dBm, model) | | 4.29 | 3.49 | 2.36 | 5.41 | 5.27 |
+| transistors' IIP3 in the same run (dBm, extracted) | | 3.62 | 2.65 | 1.69 | 5.00 | 4.55 |
+| model error (dB) | at most 1.5 | 0.67 | 0.84 | 0.67 | 0.41 | 0.71 |
+| Maux at auxiliary code 7, larger of gain codes 0 and 15 (uA, extracted) | at most 100 | 80.5 | 69.1 | 91.8 | 54.8 | 77.3 |
+| buffer gain at 0.7, 1.5, 2.5 GHz, in the LNA's buffer bench (dB, extracted) | | -0.81, -0.72, -0.55 | -0.64, -0.54, -0.33 | -0.67, -0.55, -0.30 | -1.05, -1.01, -0.92 | -0.99, -0.96, -0.88 |
+| power-down current, 2 us after pd rises (uA, extracted) | at most 1 at tt | 0.076 | | | | |
+| power-down current at 85 C (uA, extracted) | at most 10 | 0.62 | 0.11 | 0.11 | 6.05 | 5.85 |
+| wake-up, tone within 0.5 dB, gain codes 0 and 15 (us, extracted) | at most 1 | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |
+| settled gain, second wake-up against the first (dB, extracted) | at most 0.1 at tt | 0.0005 | | | | |
+| power-down entry, supply under 10 uA (ns, extracted) | | 134 | 111 | 104 | 134 | 178 |
+| excursion at out during wake-up (mV, extracted) | | 256 | 252 | 235 | 273 | 243 |
+| lna_core alone: S11 at 1.5 GHz, mid-scale codes (dB, core extracted) | at most -8 | -12.58 | -11.23 | -13.85 | -11.59 | -10.74 |
+| lna_buffer alone: gain at 1.5 GHz into the load (dB, buffer extracted) | at least -1.5 | -0.74 | -0.56 | -0.58 | -1.01 | -0.96 |
+| lna_macro: gain at 1.5 GHz, mid-scale codes (dB, macro extracted) | at least 9 | 12.71 | 13.78 | 13.43 | 11.60 | 13.41 |
+| lna_macro: S11 at 1.5 GHz, mid-scale codes (dB, macro extracted) | at most -8 | -12.57 | -11.22 | -13.83 | -11.58 | -10.71 |
 
-The 20 fixed-seed mismatch samples at ss_cold (core extracted) chose gain code 0 and
-auxiliary code 7 in every sample. They gave a trimmed gain at 1.5 GHz of 13.80 to
-14.18 dB, a least gain over the band of 13.18 to 13.57 dB (met), S11 of -10.85 to
--9.78 dB (met), IIP3 of 2.75 to 3.57 dBm, and an IIP3 improvement of 0.19 to 0.54 dB
-(missed, recorded as out of reach). The power-down devices added instances to the
-netlist, so each sample now draws differently from the runs before them. The stretch
-rows read NF 4.85 dB against 4.5 dB (missed) and IIP3 3.89 dBm against 0 dBm (met) at
-tt. lna_core alone, with its layout, has no DRC error, matches its schematic in LVS,
-covers 208,368 um2 and meets its own row, S11 of the core at 1.5 GHz at mid-scale codes.
-The four planted faults were caught: the buffer's supply mirror ratio by the power row
-(32.5 mW), an Maux finger on Mmain's gate by LVS, the auxiliary diode at half its
-fingers by the auxiliary current row (106 to 174 uA over the corners), and the buffer's
-level-shift reference left on in power-down by the power-down current row (24.3 uA).
-Misses are in bold and stand in `signoff/pending`.
+| Cell | Area (um2) | Limit |
+|---|---|---|
+| lna_core | 65,022 | |
+| lna_buffer | 27,796 | |
+| lna_macro | 111,650 | at most 120,000 (0.12 mm2) |
 
-The linearizer's benefit is the improvement row above: 0.48 to 0.66 dB at tt, ss_cold,
-ff_cold and ff_cold_rhigh, where the trim keeps auxiliary code 7, and -0.17 dB at
-ss_hot, where the output's prediction peaks at code 5 and the two-tone there reads under
-code zero. The seven crossings of `doc/crossings.rst`, run on the design at commit
-e5d75ec with the core extracted, meet every row, with NF at most 5.88 dB (ss, 85 C, low
-R and C) and S11 at most -9.91 dB. On this design the crossings were run with the
-power-down, wake and auxiliary current benches only (`doc/crossings.rst`), and meet those
-rows; the trim and the other benches were not run there again.
+The 20 fixed-seed mismatch samples at ss_cold (both cells extracted) chose gain code 0
+and auxiliary code 7 in every sample. They gave a trimmed gain at 1.5 GHz of 13.44 to
+13.73 dB, a least gain over the band of 12.97 to 13.33 dB (met), S11 of -10.99 to
+-10.06 dB (met), IIP3 of 2.04 to 3.08 dBm, and an IIP3 improvement of 0.25 to 0.42 dB
+(missed, recorded as out of reach). The stretch rows read NF 4.91 dB against 4.5 dB
+(missed) and IIP3 3.62 dBm against 0 dBm (met) at tt. lna_core, lna_buffer and lna_macro
+have no DRC error; lna_core matches its schematic in LVS, and lna_buffer and lna_macro
+match theirs but for the two well junctions that Magic does not extract (Layout).
+lna_macro's LEF passes signoff's checks. The four planted faults were caught: the
+buffer's supply mirror ratio by the power row (32.8 mW), an Maux finger on Mmain's gate
+by LVS of lna_core, the auxiliary diode at half its fingers by the auxiliary current row
+(106 to 174 uA over the corners), and the buffer's level-shift reference left on in
+power-down by the power-down current row (23.8 uA). Misses are in bold and stand in
+`signoff/pending`.
+
+The linearizer's benefit is the improvement row above: 0.33 to 0.64 dB at tt, ss_cold,
+ff_cold and ff_cold_rhigh, where the trim keeps auxiliary code 7, and -0.03 dB at
+ss_hot, where the output's prediction is flat within 0.06 dB over codes 1 to 7 and peaks
+at code 3, and the two-tone there reads under code zero. The seven crossings of "Corner
+crossings", run on this design at commit 46c9990 with both cells extracted and every
+bench of the whole LNA but the mismatch rows, meet every row, with NF at most 5.96 dB
+(ss, 85 C, low R and C) and S11 at most -9.93 dB.
 
 The gain lands more than 1 dB above 12 dB at ss_cold, ss_hot and ff_cold_rhigh, and
-0.73 dB above at tt, at gain code 0 in each case. That code is the gain DAC's floor,
+0.54 dB above at tt, at gain code 0 in each case. That code is the gain DAC's floor,
 which is set by NF at ss_hot with RL at its high corner (see Resistor window). At
-ff_cold, where RL is at its low corner, the trim climbs to code 15 and stops 0.12 dB
+ff_cold, where RL is at its low corner, the trim climbs to code 15 and stops 0.23 dB
 under 12 dB.
 
 The trim's prediction of the output's IIP3 at each auxiliary code, from the pair's DC
@@ -129,11 +141,11 @@ the gain code chosen at each corner (`trim.iip3_predicted_code0_dbm` and the res
 
 | Corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | predicted IIP3 (dBm) | 3.65 | 3.81 | 3.89 | 3.96 | 4.02 | 4.08 | 4.13 | 4.18 |
-| ss_cold | predicted IIP3 (dBm) | 2.97 | 3.13 | 3.20 | 3.26 | 3.31 | 3.36 | 3.40 | 3.44 |
-| ss_hot | predicted IIP3 (dBm) | 1.83 | 1.90 | 1.92 | 1.93 | 1.94 | 1.94 | 1.94 | 1.92 |
-| ff_cold | predicted IIP3 (dBm) | 4.74 | 4.91 | 4.99 | 5.06 | 5.12 | 5.17 | 5.22 | 5.26 |
-| ff_cold_rhigh | predicted IIP3 (dBm) | 4.27 | 4.47 | 4.56 | 4.63 | 4.69 | 4.75 | 4.81 | 4.86 |
+| tt | predicted IIP3 (dBm) | 3.87 | 4.02 | 4.10 | 4.16 | 4.22 | 4.27 | 4.32 | 4.37 |
+| ss_cold | predicted IIP3 (dBm) | 3.23 | 3.35 | 3.40 | 3.45 | 3.48 | 3.52 | 3.54 | 3.57 |
+| ss_hot | predicted IIP3 (dBm) | 2.30 | 2.35 | 2.36 | 2.36 | 2.36 | 2.35 | 2.34 | 2.33 |
+| ff_cold | predicted IIP3 (dBm) | 4.99 | 5.16 | 5.23 | 5.30 | 5.35 | 5.40 | 5.45 | 5.49 |
+| ff_cold_rhigh | predicted IIP3 (dBm) | 4.66 | 4.89 | 4.99 | 5.08 | 5.15 | 5.22 | 5.28 | 5.34 |
 | tt | Maux (uA) | 0 | 13.7 | 23.7 | 33.7 | 43.9 | 54.2 | 64.7 | 75.3 |
 | ss_cold | Maux (uA) | 0 | 11.6 | 20.2 | 29.0 | 37.8 | 46.9 | 56.2 | 65.8 |
 | ss_hot | Maux (uA) | 0 | 16.8 | 29.0 | 41.2 | 53.5 | 66.0 | 78.7 | 91.6 |
@@ -176,9 +188,8 @@ Mmain at the trimmed codes:
 | ff_cold | 15 | 2.90 | 12.66 | 1.84 | 0.48 | 3.84 | 11.88 |
 | ff_cold_rhigh | 0 | 2.72 | 12.95 | 1.76 | 0.72 | 3.55 | 13.64 |
 
-Those runs picked auxiliary code 7 at every corner. The trim now picks code 5 at ss_hot,
-where the CI run reads NF 5.59 dB, 0.07 dB above code 7, because Maux's
-transconductance also lowers the noise.
+Those runs picked auxiliary code 7 at every corner. The trim of the CI run picks code 3
+at ss_hot, where it reads NF 5.76 dB with both cells extracted.
 
 The contributions to the output noise at 1.5 GHz in the same runs:
 
@@ -197,11 +208,11 @@ The contributions to the output noise at 1.5 GHz in the same runs:
 | every other device | 0.1 or less each | 0.1 or less each | 0.1 or less each |
 
 The gain at 1.5 GHz at ss_hot against the gain code (CI run, `trim.gain_code0_db` to
-`trim.gain_code15_db`) rises steadily from 13.64 dB at code 0 to 13.91 dB at code 15:
+`trim.gain_code15_db`) rises steadily from 13.32 dB at code 0 to 13.58 dB at code 15:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 13.64 | 13.66 | 13.69 | 13.71 | 13.73 | 13.76 | 13.78 | 13.79 | 13.81 | 13.83 | 13.84 | 13.86 | 13.87 | 13.89 | 13.90 | 13.91 |
+| gain (dB) | 13.32 | 13.35 | 13.37 | 13.40 | 13.42 | 13.44 | 13.46 | 13.48 | 13.49 | 13.51 | 13.52 | 13.54 | 13.55 | 13.56 | 13.57 | 13.58 |
 
 ## Records outside CI
 
@@ -245,8 +256,9 @@ rise at code 7 at both corners. The range is bounded there by the auxiliary curr
 row, which ss_hot reaches first (91.5 uA at code 7). Scaled copies of the DAC put the
 output's peak at 125 to 140 uA at ss_cold, 0.03 dB above its value at 100 uA, and at
 350 to 400 uA at tt (schematic, "IIP3 improvement at the resistor window's ss_cold point"). The buffer alone,
-driven through the core's Thevenin model (buffer_tone bench of the CI run), has an IIP3
-referred to the LNA input of 11.47 dBm at tt and 10.51 dBm at ss_cold.
+driven through the core's Thevenin model (buffer_tone bench of the CI run, buffer
+extracted), has an IIP3 referred to the LNA input of 9.63 dBm at tt and 7.68 dBm at
+ss_cold.
 
 ### Input level
 
@@ -299,7 +311,7 @@ lna_buffer, a cell of its own with pd as its only control pin, makes its own.
 Each node is parked where its current stops and as close to its operating level as that
 allows, so wake-up is a short settling. vcas was first parked at vss, where the
 cascode DAC took up to 1.3 us to charge it, and is parked at vdd now (Design failures, "Cascode gate parked at vss").
-The tone at out is within 0.34 dB of its settled amplitude 0.5 us after pd falls at
+The tone at out is within 0.39 dB of its settled amplitude 0.5 us after pd falls at
 every corner and at both bounding gain codes. `benches/pd_current.sp` carries the
 power-down current rows and fault, and `benches/wake.sp` with `noolin_lna/wake.py` the
 wake rows. The datasheet gives the settling chain at each corner, the wake-up waveform,
@@ -354,34 +366,47 @@ simulation behind each parameter and the values at each corner.
 
 ## Open items
 
-One binding row is missed with the core extracted: the IIP3 improvement of the mismatch
-run, worst 0.19 dB against 3 dB in the CI run above. The lock records it as out of reach,
-naming attempts 4 and 6 and the bounds record, so it may stand open at a release. At
-commit 5ad5447, `signoff run signoff/lna.toml --release` ended SIGNOFF OPEN with this row
-the only one open, and `signoff run signoff/lna_core.toml --release` ended SIGNOFF PASS,
-both with the lock compared. It was
-judged again at the ss_cold point that the gain
-DAC's floor sets (2.5 mA, 22 uA/um), with the auxiliary code picked for the output, and
-is out of reach within this architecture and its rows. The auxiliary device's own g2,
-acting through the input network, takes back most of its g3, and the drawn Maux sits in
-moderate inversion at the row's currents. A pair dense enough to be cancelled fails NF
-at ss_hot and still stops under 3 dB. The runs are in
-"IIP3 improvement at the resistor window's ss_cold point", and the six earlier attempts in their own records.
-The bounds record also gives the criterion by which the auxiliary device gains anything
-at src, with a source-driven probe of the kit's nfet: the drawn Maux reads g3/g2 of
-6.6 V^-1 against a threshold of 8.0 V^-1.
+One binding row is missed: the IIP3 improvement of the mismatch run, worst 0.25 dB
+against 3 dB in the CI run above, with both cells extracted. The lock records it as out
+of reach, naming attempts 4 and 6 and the bounds record, so it may stand open at a
+release. It was judged again at the ss_cold point that the gain DAC's floor sets
+(2.5 mA, 22 uA/um), with the auxiliary code picked for the output, and is out of reach
+within this architecture and its rows. The auxiliary device's own g2, acting through the
+input network, takes back most of its g3, and the drawn Maux sits in moderate inversion
+at the row's currents. A pair dense enough to be cancelled fails NF at ss_hot and still
+stops under 3 dB. The runs are in "IIP3 improvement at the resistor window's ss_cold
+point", and the six earlier attempts in their own records. The bounds record also gives
+the criterion by which the auxiliary device gains anything at src, with a source-driven
+probe of the kit's nfet: the drawn Maux reads g3/g2 of 6.6 V^-1 against a threshold of
+8.0 V^-1.
+
+Two items stand open on signoff itself: LVS of lna_buffer and of lna_macro, whose two
+well junctions Magic's sky130A technology does not extract (Layout). They are listed in
+`signoff/pending` with reasons that start with 'tool:', and `make layout` runs the own
+checks that stand in. So lna_buffer and lna_macro end SIGNOFF OPEN rather than SIGNOFF
+PASS, in CI and at a release, and only SIGNOFF PASS is signed off.
+
+{release}
 
 At ss_hot and at the crossing ff_hot_1v62 the output's prediction peaks inside the
-auxiliary range, and the trim's code reads up to 0.2 dB under code zero, because the
-prediction's error there is larger than what the code changes.
+auxiliary range, and the two-tone at the trim's code reads up to 0.03 dB under code zero
+(0.01 dB at the crossing), because the prediction's error there is larger than what the
+code changes.
+
+At ss_hot the NF exceeds 6 dB at the band's edges, 6.27 dB at 0.7 GHz and 6.19 dB at
+2.5 GHz (make pad, without the pad), and 6.30 dB at 2.5 GHz with 150 fF of pad
+capacitance. The specification sets NF at 1.5 GHz only, where ss_hot reads 5.76 dB, so
+no limit is missed, but a receiver that needs 6 dB over the whole band does not get it
+at that corner.
 
 Several budgets of "noolin-cg-lna architecture" are also missed, though no limit of the
 specification is: the auxiliary code is 7 at tt and ss_cold, bounded by the auxiliary
-current row, the buffer reaches 11.4 dBm against 20 dBm and its loop gain at 2 GHz 5.0
-against about 15, and a trim takes 71 to 100 s of CPU in CI against the 45 s planned. The
-trimmed gain is 1.6 to 1.9 dB above 12 dB at three corners, as the gain DAC's floor
-allows. The buffer and the whole macro are not drawn yet. `signoff/pending` lists the
-open row with its reason and the cells not drawn.
+current row; the buffer reaches 9.6 dBm against 20 dBm (6.7 dBm at ss_hot) and its loop
+gain at 2 GHz 3.7 against about 15, both lower on the drawn buffer than on its
+schematic; a trim takes 110 to 153 s of CPU in CI against the 45 s planned; and the wake bench
+takes up to 74 s of CPU a corner at the cold corners against the design review's 60 s. The
+trimmed gain is 1.3 to 1.7 dB above 12 dB at three corners, as the gain DAC's floor
+allows.
 
 ## Production trim
 
@@ -467,7 +492,7 @@ as the trim finds them. The current is read from a transient because a failed op
 point silently becomes a transient one. A reading that still moves by more than 0.05 uA
 in the last 0.2 us fails.
 
-In the CI run above, with the core extracted, the row reads 80.5, 69.1, 91.8, 54.8 and
+In the CI run above, with both cells extracted, the row reads 80.5, 69.1, 91.8, 54.8 and
 77.3 uA at tt, ss_cold, ss_hot, ff_cold and ff_cold_rhigh, each at gain code 15, so the
 auxiliary DAC needs no smaller LSB. On the schematic the bench reads, in uA:
 
@@ -484,22 +509,25 @@ A run takes about 2 s of CPU on the schematic.
 ## CI time
 
 CI must fit 150 CPU-minutes (user time of `bash .ci/run`) and 30 minutes on 8 cores, so
-that a 2-core machine finishes within CI's 120 minutes. The run at commit 5ad5447 took
-66.0 CPU-minutes and 10 min 52 s on 8 cores, against 200 CPU-minutes and 38 minutes at
+that a 2-core machine finishes within CI's 120 minutes. The run at commit e43da8a took
+81.1 CPU-minutes and 13 min 23 s on 8 cores, against 200 CPU-minutes and 38 minutes at
 commit ad20616. Each planted fault reruns its row on a short bench. Side by side in one
 run on 8 cores, with each fault's build and bench run alone on a patched copy, the faults
 took, in wall and CPU seconds:
 
-| Fault | Row it fails | Commit ad20616 | This design |
+| Fault | Row it fails | Commit ad20616 | Commit 3423f3a, buffer from its schematic |
 |---|---|---|---|
 | buffer_supply_ratio | power (function bench, tt) | 36, 34 | 38, 34 |
 | aux_diode_half | aux_current | 202, 832 (model bench, five corners) | 42, 54 (its own bench, five corners) |
 | pair_finger | LVS of lna_core (`signoff run --only faults` on a copy of its configuration with this fault alone) | 57, 31 | 59, 33 |
 | pd_shift_reference | pd_current (tt) | | 8, 10 |
 
-In the CI run itself the faults took 47 s in signoff/lna.toml and 28 s in
-signoff/lna_core.toml. The wake bench takes 41 to 51 s of CPU a corner (`signoff sim` alone at each corner,
-core extracted, signoff's own share included).
+In the CI run at commit e43da8a the faults took 48 s in signoff/lna.toml and 26 s in
+signoff/lna_core.toml. The wake bench took 41 to 51 s of CPU a corner before the buffer
+was drawn, and on both drawn cells at commit e43da8a 57.5 s at tt, 58.1 s at ss_hot and
+73.0 to 74.2 s at ss_cold, ff_cold and ff_cold_rhigh, over the 60 s that the design
+review set (`signoff sim signoff/lna.toml wake --corner C --samples 0` under
+`/usr/bin/time`, two or three corners side by side, signoff's own share included).
 
 ## Use
 
