@@ -222,7 +222,7 @@ Notes
   devices and the drawn buffer, this crossing read 5.88 dB.
 - The buffer's least saturation margin is 24 mV at ff, 85 C, 1.62 V with high R and C.
   It is met, and it is the smallest of the buffer's margins in these runs; at the locked
-  corners it is larger (README, Results).
+  corners the least is 93 mV, at ss_hot (README, Results: the CI run at commit e43da8a).
 - The trim picked auxiliary code 5 at ff_hot_1v62, where the predicted output IIP3
   peaks inside the range. The two-tone there reads 0.01 dB under code zero.
 - The buffer's loop gain at 2 GHz is 2.95 to 4.33 here, under the plan's budget of

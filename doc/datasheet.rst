@@ -155,7 +155,7 @@ Trim procedure
 6. Check S11 over the band at the chosen pair of codes. If it fails, take the next
    ranked gain code and repeat from step 3.
 
-In simulation the trim took 73 to 100 s of CPU per corner and 71 to 91 s per mismatch
+In simulation the trim took 123 to 153 s of CPU per corner and 110 to 133 s per mismatch
 sample in the CI run, with signoff's runs sharing eight cores. Step 3 is a one-second ramp in
 transient, because this ngspice solves each point of a DC sweep from a cold start, which
 cost about 200 Newton iterations a point on this board. On a tester the same steps are
@@ -1030,9 +1030,11 @@ codes, with every port voltage measured from its bias. Its equations, named as i
 
 - u = -v(src), the pair's gate-source increment
 - i_pair = g1 u + g2 u^2 + g3 u^3, drawn from src and from out_cg
-- i_cas = i_pair + k3 i_pair^3, the current the cascode passes to out_cg
+- i_cas = i_pair + k3 i_pair^3 + (k3q / 2 pi fq) d(i_pair^3)/dt, the current the
+  cascode passes to out_cg
 - out_cg loaded by rl in series with Lpk (lpk, rpk) to the supply, beside cl
 - v(out) = b1 v(out_cg) + b2 v(out_cg)^2 + b3 v(out_cg)^3
+  + (b3q / 2 pi fq) d(v(out_cg)^3)/dt
 - cin from rf_in to src, Lin (lin, rlin) from src to ground, and csrc at src
 
 The frequency dependence comes from the input network, which sets the second-order
@@ -1052,23 +1054,31 @@ load at out_cg. The model bench fits the parameters at each corner as follows.
    * - cin, csrc, cl
      - AC at 2 GHz with src forced, from the currents at src and rf_in and the transfer
        to out_cg
-   * - k3
+   * - k3, k3q
      - two tones of 18 mV at 1.9 and 2.1 GHz forced on src, the IM3 at out_cg beyond
-       what the pair's cubic gives
+       what the pair's cubic gives, its part in phase with the fundamental (k3) and in
+       quadrature (k3q)
    * - b1
      - AC gain from out_cg to out at 2 GHz in the LNA
-   * - b2, b3
+   * - b2, b3, b3q, fq
      - lna_buffer alone, two tones of 85 mV at out_cg into the load, its IM2 and IM3
-       over its gain, each signed by its part in phase with the fundamental
+       over its gain: b2 signed by its part in phase with the fundamental, b3 and b3q
+       the IM3's parts in phase and in quadrature, at fq = 2 f1 - f2
    * - lin, rlin, lpk, rpk
      - the top cell's lumped inductors
 
-A coefficient of a product is signed by its part in phase with the fundamental, so the
-stages' IM3 add in the model as they do in the circuit only while the phase shift across
-each stage stays small. The model holds no noise and no bias, and it must be refitted
+The drawn buffer's IM3 lags its fundamental by 100 to 140 degrees, so the cubics keep
+their part in quadrature, which the model applies as a derivative scaled to fq: it is
+exact at the fitted product's frequency and grows in proportion to frequency about it.
+b2 is signed by its part in phase with the fundamental, so the second-order products add
+in the model as they do in the circuit only while the phase shift across the buffer stays
+small. The model holds no noise and no bias, and it must be refitted
 when the codes change.
 
-The model bench's fits and figures in the CI run, at the codes that the trim picked:
+The model bench's fits and figures, at the codes that the trim picked, from
+``signoff run signoff/lna.toml --release`` at commit 0d6478c, whose circuits are those of
+the CI run named above; its IIP3 figures and codes equal the CI run's. Both cells are
+extracted (C only):
 
 .. list-table::
    :header-rows: 1
@@ -1082,33 +1092,39 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
    * - codes (gain, auxiliary)
      - 0, 7
      - 0, 7
-     - 0, 5
+     - 0, 3
      - 15, 7
      - 0, 7
    * - g1 (mS)
      - 31.02
-     - 33.90
-     - 28.60
+     - 33.9
+     - 27.98
      - 36.59
      - 35.17
    * - g2 (mA/V2)
      - 107.1
      - 121.3
-     - 82.07
+     - 79.78
      - 121.2
      - 118.4
    * - g3 (mA/V3)
      - -70.98
      - -128.2
-     - -134.9
-     - -138.0
-     - -163.0
+     - -133.7
+     - -138
+     - -163
    * - k3 (1/A2)
-     - -1482
-     - -2581
-     - -6742
-     - -859.0
-     - -940.6
+     - -90.71
+     - 250
+     - -1219
+     - -132.2
+     - 155.4
+   * - k3q (1/A2)
+     - -1534
+     - -2831
+     - -5115
+     - -757.4
+     - -768.9
    * - rl (ohm)
      - 182.7
      - 202.4
@@ -1116,75 +1132,88 @@ The model bench's fits and figures in the CI run, at the codes that the trim pic
      - 154.5
      - 203.9
    * - cl (fF)
-     - 264.5
-     - 261.0
-     - 269.7
-     - 258.9
-     - 253.0
+     - 341.8
+     - 337.4
+     - 346.1
+     - 336.9
+     - 330.1
    * - csrc (fF)
-     - 465.7
-     - 481.8
-     - 477.2
-     - 455.1
-     - 484.4
+     - 417.7
+     - 433.3
+     - 424.2
+     - 415.1
+     - 444
    * - cin (pF)
-     - 21.28
-     - 23.77
-     - 23.77
-     - 18.92
-     - 23.77
+     - 21.31
+     - 23.79
+     - 23.8
+     - 18.94
+     - 23.79
    * - b1
-     - 0.9235
-     - 0.9434
-     - 0.9422
-     - 0.8943
-     - 0.8989
+     - 0.9281
+     - 0.9511
+     - 0.9511
+     - 0.8942
+     - 0.899
    * - b2 (1/V)
-     - -0.000808
-     - 0.004808
-     - -0.007404
-     - 0.000716
-     - -0.005061
+     - 0.01328
+     - 0.02461
+     - 0.01107
+     - 0.01095
+     - 0.002426
    * - b3 (1/V2)
-     - -0.02333
-     - -0.02430
-     - -0.05152
-     - -0.01204
-     - -0.01367
+     - -0.01982
+     - -0.008983
+     - -0.04575
+     - -0.01238
+     - -0.01508
+   * - b3q (1/V2)
+     - -0.03057
+     - -0.04958
+     - -0.05498
+     - -0.01633
+     - -0.01179
+   * - fq (GHz)
+     - 1.7
+     - 1.7
+     - 1.7
+     - 1.7
+     - 1.7
    * - IIP3, model (dBm)
-     - 4.101
-     - 3.341
-     - 1.829
-     - 5.197
-     - 4.806
+     - 4.29
+     - 3.49
+     - 2.36
+     - 5.41
+     - 5.27
    * - IIP3, transistors (dBm)
-     - 3.893
-     - 3.264
-     - 1.612
-     - 5.202
-     - 4.561
+     - 3.62
+     - 2.65
+     - 1.69
+     - 5.00
+     - 4.55
    * - error (dB)
-     - 0.2084
-     - 0.07648
-     - 0.2174
-     - 0.004824
-     - 0.2454
+     - 0.67
+     - 0.84
+     - 0.67
+     - 0.41
+     - 0.71
    * - model bench time (s)
-     - 124
-     - 114
-     - 110
-     - 132
-     - 133
+     - 128
+     - 128
+     - 127
+     - 158
+     - 155
 
-The model bench's time (wall seconds, with signoff's runs sharing eight cores) includes its
-own production trim.
+The model bench's time (wall seconds, with the run's benches sharing eight cores)
+includes its own production trim.
 
 Tone spacing
 ------------
 
-``make spacing CORNER=tt`` at commit 1814b94 trims the LNA (codes 0 and 7), fits the
-model and reads its IIP3 with two tones of -25 dBm placed symmetrically about 1.6 GHz.
-The transistors, core extracted, are read at 100 and 400 MHz as a check. Every IM3
+``make spacing CORNER=tt`` at commit 1814b94, before the power-down devices and the drawn
+buffer and not run again since, trims the LNA (codes 0 and 7), fits the model and reads
+its IIP3 with two tones of -25 dBm placed symmetrically about 1.6 GHz. The transistors,
+core extracted and buffer from its schematic, are read at 100 and 400 MHz as a check. Every IM3
 product stood at least 76 dB above its spectrum's floor.
 
 .. list-table::

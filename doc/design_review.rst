@@ -328,7 +328,7 @@ drawn macro. No requirement was eased.
        Maux reads 6.6 V^-1 against 8.0 V^-1, and 448 um clears it by about 1 V^-1 only
        (``benches/attempts/probe_source_driven.py`` at commit a655d38). The row is
        printed unmet in every CI run. ``signoff run signoff/lna.toml --release`` at commit
-       5ad5447 ends SIGNOFF OPEN with only this row open, and
+       0d6478c, with both cells extracted, ends SIGNOFF OPEN with only this row open, and
        ``signoff run signoff/lna_core.toml --release`` ends SIGNOFF PASS.
    * - R30
      - major

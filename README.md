@@ -218,8 +218,9 @@ The gain at 1.5 GHz at ss_hot against the gain code (CI run, `trim.gain_code0_db
 
 The chain record was made on the extracted core at commit e5d75ec, and the level and
 spacing records at commit 1814b94, whose circuits differ from it only in two comments.
-Both are older than the power-down devices and were not run again on this design, whose
-trim picks the same codes (0, 7) at tt and reads the same IIP3 within 0.01 dB. Each
+Both are older than the power-down devices and the drawn buffer and were not run again on
+this design, whose trim picks the same codes (0, 7) at tt; their figures describe the
+earlier design, with the buffer from its schematic. Each
 `make` target runs the production trim first.
 
 ### Linearity chain
@@ -386,7 +387,12 @@ well junctions Magic's sky130A technology does not extract (Layout). They are li
 checks that stand in. So lna_buffer and lna_macro end SIGNOFF OPEN rather than SIGNOFF
 PASS, in CI and at a release, and only SIGNOFF PASS is signed off.
 
-{release}
+`signoff run --release` ran on each configuration in a clone of commit 0d6478c, next to
+the lock, after `make layout`: lna ends SIGNOFF OPEN with only the out-of-reach row open
+(lock 2 of 2, spec 20 of 21, faults 3 of 3), lna_core ends SIGNOFF PASS, and lna_buffer
+and lna_macro end SIGNOFF FAIL on their LVS alone, because a release bar admits no open
+row and the two 'tool:' rows above are open. Their other checks pass (lna_buffer: lock,
+pex, spec, DRC; lna_macro: also the LEF).
 
 At ss_hot and at the crossing ff_hot_1v62 the output's prediction peaks inside the
 auxiliary range, and the two-tone at the trim's code reads up to 0.03 dB under code zero
