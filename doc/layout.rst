@@ -12,8 +12,9 @@ buffer's east edge. The bias blocks and the DACs lie south of the signal row.
 Core floorplan
 --------------
 
-``layout/lna_core.tcl`` draws the core in Magic from the kit's device generators. Rows are
-placed from south to north, each with a metal2 channel above it, as before. What changed
+``layout/lna_core.tcl`` draws the core in Magic from the kit's device generators, with
+the drawing procedures of ``layout/devices.tcl``, which the buffer and the macro share.
+Rows are placed from south to north, each with a metal2 channel above it, as before. What changed
 is where the rows go and how their nets meet.
 
 .. image:: lna_core.png

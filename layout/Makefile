@@ -5,7 +5,7 @@ all: build/layout/lna_core.gds build/extracted/lna_core.spice build/layout/lna_b
 	build/extracted/lna_buffer_junctions.spice wells build/layout/lna_macro.lef build/extracted/lna_macro.spice
 
 # Magic keeps going after a Tcl error, so the old GDS is removed first and the closing line is checked
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1
@@ -37,7 +37,7 @@ wells: build/layout/lna_buffer.gds
 	klayout -zz -r layout/wells.py
 
 # The macro reads both cells' pins from their GDS labels. lna_buffer.gds comes from its own rule.
-build/layout/lna_macro.gds: layout/lna_macro.tcl layout/pins.py build/layout/lna_core.gds build/layout/lna_buffer.gds
+build/layout/lna_macro.gds: layout/lna_macro.tcl layout/devices.tcl layout/pins.py build/layout/lna_core.gds build/layout/lna_buffer.gds
 	klayout -zz -rd gds=build/layout/lna_core.gds -r layout/pins.py > build/layout/lna_core.pins
 	klayout -zz -rd gds=build/layout/lna_buffer.gds -r layout/pins.py > build/layout/lna_buffer.pins
 	rm -f $@ build/layout/lna_macro.lef

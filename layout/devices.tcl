@@ -27,7 +27,8 @@ proc pad {layer x y dx dy} {
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# Contact stack between two levels, centred at x y (0 is local interconnect, 1 is metal1).
+# Contact stack between two levels, centred at x y (0 is local interconnect, 1 is metal1,
+# 5 is metal5).
 # Metal3 and metal4 pads are drawn tall, because a square one is under their area rule.
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
@@ -36,6 +37,7 @@ proc stack {x y from to} {
             1 { square m1 $x $y 0.16; square via1 $x $y 0.13; square m2 $x $y 0.2 }
             2 { square m2 $x $y 0.2; square via2 $x $y 0.14; pad m3 $x $y 0.2 0.31 }
             3 { pad m3 $x $y 0.2 0.31; square via3 $x $y 0.16; pad m4 $x $y 0.2 0.31 }
+            4 { square m4 $x $y 0.8; square via4 $x $y 0.59; square m5 $x $y 0.8 }
         }
     }
 }

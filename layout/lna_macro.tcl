@@ -10,36 +10,8 @@ set strap_width 1.0
 set jog_pitch 1.0
 
 # HELPERS
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pad {layer x y dx dy} {
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-# contact stack between metal levels, centred at x y (1 is metal1, 5 is metal5)
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        switch $level {
-            1 { square m1 $x $y 0.16; square via1 $x $y 0.13; square m2 $x $y 0.2 }
-            2 { square m2 $x $y 0.2; square via2 $x $y 0.14; pad m3 $x $y 0.2 0.31 }
-            3 { pad m3 $x $y 0.2 0.31; square via3 $x $y 0.16; pad m4 $x $y 0.2 0.31 }
-            4 { square m4 $x $y 0.8; square via4 $x $y 0.59; square m5 $x $y 0.8 }
-        }
-    }
-}
+set top_cell lna_macro
+source layout/devices.tcl
 
 # The label covers the end of its wire, because the LEF pin is the label's area alone.
 proc label_rect {net layer x1 y1 x2 y2} {
