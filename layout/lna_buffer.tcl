@@ -148,9 +148,9 @@ proc outer_source_items {table} {
 }
 
 # TRUNKS AND PORTS
-# As in lna_core, nets that reach more than one channel climb metal3 trunks to the left of
-# the rows. Supply and signal trunks are wider, and every port runs out to the west or
-# east edge of the cell, on metal2 or for the supplies on metal4, where it is labelled.
+# Nets that reach more than one channel climb metal3 trunks to the left of the rows.
+# Supply and signal trunks are wider, and every port runs out to the west or east edge
+# of the cell, on metal2 or for the supplies on metal4, where it is labelled.
 proc buffer_trunks {} {
     global channels ports west_ports east_ports pitch wire trunk_widths track_widths row_boxes
     global power_ports power_stub upper_track_ports
