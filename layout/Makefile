@@ -5,22 +5,15 @@ all: build/layout/lna_core.gds build/extracted/lna_core.spice build/layout/lna_b
 	build/extracted/lna_buffer_junctions.spice wells build/layout/lna_macro.lef build/extracted/lna_macro.spice
 
 # Magic keeps going after a Tcl error, so the old GDS is removed first and the closing line is checked
-build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.tcl
+build/layout/lna_core.gds build/layout/lna_buffer.gds: build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1
-	grep -q "^lna_core drawn" build/layout/lna_core.log
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	grep -q "^$* drawn" build/layout/$*.log
 	test -s $@
 
 build/extracted/lna_core.spice: build/layout/lna_core.gds signoff/lna_core.toml circuits/lna_core.spice circuits/lna_cg.spice circuits/lna_main_bias.spice circuits/lna_aux_bias.spice circuits/lna_cas_bias.spice
 	signoff extract signoff/lna_core.toml lna_core
-
-build/layout/lna_buffer.gds: layout/lna_buffer.tcl layout/devices.tcl
-	mkdir -p build/layout
-	rm -f $@
-	$(MAGIC) layout/lna_buffer.tcl < /dev/null > build/layout/lna_buffer.log 2>&1
-	grep -q "^lna_buffer drawn" build/layout/lna_buffer.log
-	test -s $@
 
 # The buffer is matched without its two well junctions, which Magic does not extract,
 # and they are put back into the netlist that signoff/lna.toml simulates.
