@@ -444,7 +444,9 @@ been switched on. A CW measurement sees the settled bias. The target therefore a
 levels on the 0.5 dB grid near the first point, each for 1.5 us with steps of up to
 20 ps, and reads the gain in the last six periods, stepping out one level at a time until
 two held levels bracket 1 dB of compression; the settled input P1dB is interpolated
-between them.
+between them. ``make compression CORNER=tt`` was run again alone, with the tone now read by the
+two-tone reader's phasor function (the commit after 7860b88). It took 1,580 s of CPU
+with two held levels and gave the same early and settled points, -7.55 and -7.06 dBm.
 
 .. image:: compression.png
 

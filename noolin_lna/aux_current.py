@@ -59,7 +59,7 @@ def main():
     arguments = parser.parse_args()
     try:
         if arguments.extracted:
-            board.use_extracted_core()
+            board.use_extracted_cells()
         text = board.netlist(board.corner_temperature(arguments.corner), arguments.corner)
         aux_devices = board.probe_board().devices(*bench.AUX_DEVICE)
         figures = read_currents(text, arguments.folder, aux_devices)

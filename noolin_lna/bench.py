@@ -330,7 +330,7 @@ def main():
     started = time.time()
     try:
         if arguments.extracted:
-            board.use_extracted_core()
+            board.use_extracted_cells()
         if arguments.levels or arguments.chain:
             if arguments.levels:
                 lines, record = record_levels(arguments.folder, arguments.corner, arguments.levels), "levels"

@@ -98,7 +98,7 @@ EXTRACTED = [ROOT / "build" / "extracted" / "lna_core.spice",
 local_leaves = [ROOT / "circuits" / f"{leaf}.spice" for leaf in SCHEMATIC]
 
 
-def use_extracted_core():
+def use_extracted_cells():
     global local_leaves
     for path in EXTRACTED:
         if not path.is_file():

@@ -39,12 +39,12 @@ cpad rf_in 0 {PAD_FARAD:g}
 
 
 # TONE READING
-# The fundamental is read on its own DFT bin over a whole number of periods, with the
-# Hann window of the two-tone reader, so harmonics and a slow bias drift stay off it.
+# The fundamental is read by the two-tone reader on its own DFT bin over a whole number of
+# periods, with its Hann window, so harmonics and a slow bias drift stay off it, and it
+# must stand above the spectrum's floor.
 def tone_phasor(t, v, frequency, start, stop):
-    window_v, step = iip3.window_samples(t, v, start, stop)
-    bins = iip3.whole_bins({"tone": frequency}, len(window_v), step)
-    return complex(iip3.complex_spectrum(window_v)[bins["tone"]])
+    (value,), _ = iip3.phasors(t, v, (frequency,), start, stop)
+    return value
 
 
 def tone_gain_db(t, out, emf, frequency, start, stop):
@@ -361,7 +361,7 @@ def main():
     started = time.time()
     try:
         if arguments.extracted:
-            board.use_extracted_core()
+            board.use_extracted_cells()
         lines = RECORDS[arguments.record](arguments.folder, arguments.corner)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -130,7 +130,7 @@ def main():
     started = time.time()
     try:
         if arguments.extracted:
-            board.use_extracted_core()
+            board.use_extracted_cells()
         if arguments.spacing:
             print("\n".join(record_spacing(arguments.folder, arguments.corner)))
             return 0
