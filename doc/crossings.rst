@@ -3,12 +3,14 @@ Corner crossings
 
 The locked corners pair slow devices with high resistance and fast devices with low
 resistance only where a row binds (ss_hot for NF, ff_cold and ff_cold_rhigh for S11),
-and they hold the supply at its low end for both slow corners. We ran the crossings that
-the specification's ranges allow and the lock does not hold once, outside CI, on the
-design at commit 46c9990 with both drawn cells extracted from their layouts (C only): the
-core, and the buffer with its two well junctions put back as signoff/lna.toml loads it.
-The corners are defined in ``benches/crossings.toml`` and ``benches/crossings_core.toml``,
-and the commands were::
+and they hold the supply at its low end for both slow corners. We ran seven crossings
+that the lock does not hold once, outside CI, on the design at commit 46c9990 with both
+drawn cells extracted from their layouts (C only): the core, and the buffer with its two
+well junctions put back as signoff/lna.toml loads it. Five more crossings that the
+specification's ranges allow were not run: ss at 1.98 V and 85 C with high R and C, ff at
+1.98 V and 85 C with low R and C, ff at 1.62 V and -40 C with low R and C, tt at 1.62 V
+and 85 C, and tt at 1.98 V and -40 C. The seven are defined in ``benches/crossings.toml``
+and ``benches/crossings_core.toml``, and the commands were::
 
     signoff sim benches/crossings.toml trim function buffer buffer_tone stability \
         pd_current aux_current wake \
@@ -65,11 +67,11 @@ Results
 -------
 
 Each figure comes from the runs above, at the codes that the trim picked there. Every
-row of the specification and every own row is met at every crossing. Two rows that the
-lock sets at tt only read over their tt limits here and are not rows at these corners:
-the stretch NF of 4.5 dB (five crossings over it, 5.96 dB at most) and the power-down
-current of 1 uA at 27 C (3.19 uA at ff, 85 C; the 85 C row of 10 uA is met). The
-mismatch rows were not run at the crossings.
+row of the specification and every own row is met at each of the seven crossings. Two
+rows that the lock sets at tt only read over their tt limits here and are not rows at
+these corners: the stretch NF of 4.5 dB (five crossings over it, 5.96 dB at most) and
+the power-down current of 1 uA at 27 C (3.19 uA at ff, 85 C; the 85 C row of 10 uA is
+met). The mismatch rows were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +293,11 @@ Power-down and auxiliary current at the crossings
      - 242
      - 92.7
 
-Every row is met. The auxiliary current comes closest at ff_hot_1v62, 96.9 uA at gain
-code 15 against 100 uA, because the replica's resistor at its high corner lifts vrep
-over src there as it does at ss_hot. The power-down current is highest at ff, 85 C, where
-the off devices leak most.
+Every row is met at these seven crossings. The auxiliary current comes closest at
+ff_hot_1v62, 96.9 uA at gain code 15 against 100 uA, because the replica's resistor at
+its high corner lifts vrep over src there as it does at ss_hot. The power-down current
+is highest at ff, 85 C, where the off devices leak most.
+
+The auxiliary current row fails at ss, 1.98 V and 85 C with high R and C, one of the
+crossings not run here, where the high supply adds to the lift of vrep by the replica's
+resistor and so raises vga and Maux's current above 100 uA at auxiliary code 7.

@@ -82,60 +82,48 @@ Gain is 2 Vout/Vs from a 50 ohm source at 1.5 GHz. The trim picks the code neare
    :header-rows: 1
 
    * - Corner
-     - Code 0 (dB)
      - Code 8, untrimmed (dB)
-     - Code 15 (dB)
      - Gain code
      - Trimmed (dB)
      - From 12 dB
      - Auxiliary code
    * - tt
-     - 12.73
-     - 12.94
-     - 13.09
+     - 12.74
      - 0
-     - 12.73
-     - +0.73
+     - 12.54
+     - +0.54
      - 7
    * - ss_cold
-     - 13.92
-     - 14.10
-     - 14.23
+     - 13.83
      - 0
-     - 13.92
-     - +1.92
+     - 13.65
+     - +1.65
      - 7
    * - ss_hot
-     - 13.64
-     - 13.81
-     - 13.91
+     - 13.49
      - 0
-     - 13.64
-     - +1.64
-     - 5
+     - 13.32
+     - +1.32
+     - 3
    * - ff_cold
-     - 11.52
-     - 11.72
-     - 11.87
+     - 11.62
      - 15
-     - 11.87
-     - -0.13
+     - 11.77
+     - -0.23
      - 7
    * - ff_cold_rhigh
-     - 13.63
-     - 13.80
-     - 13.93
+     - 13.43
      - 0
-     - 13.63
-     - +1.63
+     - 13.26
+     - +1.26
      - 7
 
 The gain DAC's lowest code is a floor set by the noise figure at ss_hot, where RL sits
-at its high corner. At the corners where RL is high or typical, every code gives more
-than 12 dB and the trim keeps code 0, as its rule allows. At ff_cold, where RL is at
-its low corner, it climbs to code 15. Over the 20 mismatch samples at ss_cold the trim
-chose gain code 0 and auxiliary code 7 every time, and the trimmed gain at 1.5 GHz lay
-between 13.80 and 14.18 dB.
+at its high corner. At the corners where RL is high or typical, code 0 already gives
+more than 12 dB and the trim keeps it, as its rule allows. At ff_cold, where RL is at
+its low corner, it climbs to code 15 and stops 0.23 dB under 12 dB. Over the 20 mismatch
+samples at ss_cold the trim chose gain code 0 and auxiliary code 7 every time, and the
+trimmed gain at 1.5 GHz lay between 13.44 and 13.73 dB.
 
 Trim procedure
 --------------

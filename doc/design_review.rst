@@ -224,8 +224,8 @@ ss_cold point and stays out of reach ("IIP3 improvement at the resistor window's
        ss_hot reaches first at 91.5 uA at code 7. At ss_cold the output peaks at 125 to
        140 uA, 0.03 dB above its value at 100 uA, and at tt at 350 to 400 uA
        (schematic). The DAC is left as drawn, and the trim now picks a code inside the
-       range where the prediction peaks there (code 5 at ss_hot in the CI run and at
-       ff_hot_1v62).
+       range where the prediction peaks there (code 3 at ss_hot in the CI run that the
+       README names, code 5 at ff_hot_1v62).
      - ``make chain`` at tt and ss_cold (README), the ``aux_code`` column at every
        corner of the CI run and of the crossings, and the range runs in
        "IIP3 improvement at the resistor window's ss_cold point".
@@ -411,8 +411,8 @@ drawn macro. No requirement was eased.
      - A plain deck cannot read Maux's current on the extracted core, and ss_hot at gain
        code 15 sits near the 100 uA row.
      - A short command bench sums Maux's fingers by their nets at auxiliary code 7 and
-       gain codes 0 and 15, and carries the half-diode fault. The DAC's LSB needs no
-       change, because ss_hot at code 15 reads under 100 uA.
+       gain codes 0 and 15, and carries the half-diode fault. At the five corners the
+       DAC's LSB needs no change, because ss_hot at code 15 reads under 100 uA.
      - The ``aux_current`` row at every corner (91.8 uA at ss_hot, gain code 15, core
        extracted), and the
        ``aux_diode_half`` fault caught by it.
@@ -424,3 +424,9 @@ drawn macro. No requirement was eased.
        vdd. The datasheet gives the iref pin's level in power-down.
      - The ``pd_current`` row at tt with the bench's sink on, ``pd_current.iref_pin_mv``
        and the ``pd_shift_reference`` fault.
+   * - R39
+     - minor
+     - At ss, 1.98 V, 85 C with high R and C, a crossing not run, Maux exceeds 100 uA
+       at auxiliary code 7.
+     - None. The case is listed.
+     - Not run. Listed in ``signoff/pending`` and "Corner crossings".

@@ -399,6 +399,12 @@ auxiliary range, and the two-tone at the trim's code reads up to 0.03 dB under c
 (0.01 dB at the crossing), because the prediction's error there is larger than what the
 code changes.
 
+The aux_current row fails at ss, 1.98 V and 85 C with high R and C, a crossing that the
+lock does not hold and that was not run here ("Corner crossings"). There the high supply
+adds to the lift of vrep by the replica's resistor, so Maux carries more than 100 uA at
+auxiliary code 7. It is listed in `signoff/pending`. Four more crossings of the
+specification's ranges were not run either.
+
 At ss_hot the NF exceeds 6 dB at the band's edges, 6.27 dB at 0.7 GHz and 6.19 dB at
 2.5 GHz (make pad, without the pad), and 6.30 dB at 2.5 GHz with 150 fF of pad
 capacitance. The specification sets NF at 1.5 GHz only, where ss_hot reads 5.76 dB, so
@@ -499,8 +505,9 @@ point silently becomes a transient one. A reading that still moves by more than 
 in the last 0.2 us fails.
 
 In the CI run above, with both cells extracted, the row reads 80.5, 69.1, 91.8, 54.8 and
-77.3 uA at tt, ss_cold, ss_hot, ff_cold and ff_cold_rhigh, each at gain code 15, so the
-auxiliary DAC needs no smaller LSB. On the schematic the bench reads, in uA:
+77.3 uA at tt, ss_cold, ss_hot, ff_cold and ff_cold_rhigh, each at gain code 15, so at
+these five corners the auxiliary DAC needs no smaller LSB. At one crossing outside the
+lock the row fails (Open items). On the schematic the bench reads, in uA:
 
 | Corner | gain code 0 | gain code 15 | auxiliary diode at half its fingers, codes 0 and 15 |
 |---|---|---|---|
