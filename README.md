@@ -416,7 +416,8 @@ specification is: the auxiliary code is 7 at tt and ss_cold, bounded by the auxi
 current row; the buffer reaches 9.6 dBm against 20 dBm (6.7 dBm at ss_hot) and its loop
 gain at 2 GHz 3.7 against about 15, both lower on the drawn buffer than on its
 schematic; a trim takes 110 to 153 s of CPU in CI against the 45 s planned; and the wake bench
-takes up to 74 s of CPU a corner at the cold corners against the design review's 60 s. The
+takes up to 74 s of CPU a corner at the cold corners against the design review's 60 s
+(twice that on the slower machine of "CI time", where CI misses its 150 CPU-minutes). The
 trimmed gain is 1.3 to 1.7 dB above 12 dB at three corners, as the gain DAC's floor
 allows.
 
@@ -524,7 +525,11 @@ A run takes about 2 s of CPU on the schematic.
 CI must fit 150 CPU-minutes (user time of `bash .ci/run`) and 30 minutes on 8 cores, so
 that a 2-core machine finishes within CI's 120 minutes. The run at commit e43da8a took
 81.1 CPU-minutes and 13 min 23 s on 8 cores, against 200 CPU-minutes and 38 minutes at
-commit ad20616. Each planted fault reruns its row on a short bench. Side by side in one
+commit ad20616. The run at commit 561d297, whose gain, NF and aux_current rows are those
+of e43da8a, took 181 CPU-minutes and 28 min 52 s on 8 cores of a slower machine, so the
+150 CPU-minutes are missed there. On that machine the wake bench alone at tt took 114 s
+of CPU against 57.5 s, and the faults 102 s against 48 s in signoff/lna.toml. Each
+planted fault reruns its row on a short bench. Side by side in one
 run on 8 cores, with each fault's build and bench run alone on a patched copy, the faults
 took, in wall and CPU seconds:
 
