@@ -399,11 +399,9 @@ auxiliary range, and the two-tone at the trim's code reads up to 0.03 dB under c
 (0.01 dB at the crossing), because the prediction's error there is larger than what the
 code changes.
 
-The aux_current row fails at ss, 1.98 V and 85 C with high R and C, a crossing that the
-lock does not hold and that was not run here ("Corner crossings"). There the high supply
-adds to the lift of vrep by the replica's resistor, so Maux carries more than 100 uA at
-auxiliary code 7. It is listed in `signoff/pending`. Four more crossings of the
-specification's ranges were not run either.
+Five crossings of the specification's ranges were not run, and at one of them, ss at
+1.98 V and 85 C with high R and C, the aux_current row fails ("Corner crossings"). Both
+are listed in `signoff/pending`.
 
 At ss_hot the NF exceeds 6 dB at the band's edges, 6.27 dB at 0.7 GHz and 6.19 dB at
 2.5 GHz (make pad, without the pad), and 6.30 dB at 2.5 GHz with 150 fF of pad
@@ -416,10 +414,9 @@ specification is: the auxiliary code is 7 at tt and ss_cold, bounded by the auxi
 current row; the buffer reaches 9.6 dBm against 20 dBm (6.7 dBm at ss_hot) and its loop
 gain at 2 GHz 3.7 against about 15, both lower on the drawn buffer than on its
 schematic; a trim takes 110 to 153 s of CPU in CI against the 45 s planned; and the wake bench
-takes up to 74 s of CPU a corner at the cold corners against the design review's 60 s
-(twice that on the slower machine of "CI time", where CI misses its 150 CPU-minutes). The
+takes up to 74 s of CPU a corner at the cold corners against the design review's 60 s. The
 trimmed gain is 1.3 to 1.7 dB above 12 dB at three corners, as the gain DAC's floor
-allows.
+allows. On a slower machine CI misses its 150 CPU-minutes (CI time).
 
 ## Production trim
 
@@ -529,9 +526,9 @@ commit ad20616. The run at commit 561d297, whose gain, NF and aux_current rows a
 of e43da8a, took 181 CPU-minutes and 28 min 52 s on 8 cores of a slower machine, so the
 150 CPU-minutes are missed there. On that machine the wake bench alone at tt took 114 s
 of CPU against 57.5 s, and the faults 102 s against 48 s in signoff/lna.toml. Each
-planted fault reruns its row on a short bench. Side by side in one
-run on 8 cores, with each fault's build and bench run alone on a patched copy, the faults
-took, in wall and CPU seconds:
+planted fault reruns its row on a short bench. Side by side in one run on 8 cores, with
+each fault's build and bench run alone on a patched copy, the faults took, in wall and
+CPU seconds:
 
 | Fault | Row it fails | Commit ad20616 | Commit 3423f3a, buffer from its schematic |
 |---|---|---|---|
